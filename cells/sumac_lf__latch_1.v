@@ -15,11 +15,7 @@ module sumac_lf__latch_1 (
     input  wire GATE_N,
     output wire Q_N
 `ifdef USE_POWER_PINS
-    ,
-    inout  wire VPWR,
-    inout  wire VGND,
-    inout  wire VPB,
-    inout  wire VNB
+    , inout wire VPWR, inout wire VGND, inout wire VPB, inout wire VNB
 `endif
 );
 

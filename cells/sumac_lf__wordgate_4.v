@@ -15,11 +15,7 @@ module sumac_lf__wordgate_4 (
     output wire GCLK,
     output wire GCLK_N
 `ifdef USE_POWER_PINS
-    ,
-    inout  wire VPWR,
-    inout  wire VGND,
-    inout  wire VPB,
-    inout  wire VNB
+    , inout wire VPWR, inout wire VGND, inout wire VPB, inout wire VNB
 `endif
 );
 

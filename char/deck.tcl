@@ -2,9 +2,9 @@
 # deck.tcl  Writes ngspice decks whose control loop sweeps a cell
 # ----------------------------------------------------------------------
 #
-# Every input pin is driven by a PWL source with up to six straight
+# Every input pin is driven by a PWL source with up to eight straight
 # ramps. Parameters PIN_v (starting level, 0 or 1), PIN_r (full ramp
-# time) and PIN_t1 to PIN_t6 (ramp starts) set its waveform, and each
+# time) and PIN_t1 to PIN_t8 (ramp starts) set its waveform, and each
 # ramp toggles the level. A behavioural source in series adds a pulse
 # while PIN_pulse is 1, rising from PIN_p1 and falling from PIN_p2 at
 # the same ramp. Unlike the PWL, its ramps may overlap, which makes a
@@ -12,11 +12,15 @@
 # pin's waveform. Experiments set the parameters with alterparam and
 # run one transient each. Results are printed as lines '@ KEY = VALUE'.
 
+# Leakage operating points run at a gmin of 1e-15 S. At ngspice's default
+# of 1e-12 S the gmin conductances carry more current than the devices.
 namespace eval deck {
-    variable ramps      6
+    variable ramps      8
     variable unused     1e-6
     variable step       2e-12
-    variable thresholds {low 0.2 middle 0.5 high 0.8}
+    variable resolution 2e-12
+    variable gmin       1e-15
+    variable supplies   {VPWR VPB}
 }
 
 # ---------------- Netlist ----------------
@@ -77,12 +81,40 @@ proc deck::header {title models netlist corner cell ports inputs complements out
     return [join $lines "\n"]
 }
 
+# unused_time: ramp k's start when unused, far past every stop and
+# spaced wider than the slowest ramp
 proc deck::unused_time {k} {
     variable unused
-    return [expr {$unused + $k * 1e-9}]
+    return [expr {$unused + $k * 1e-8}]
 }
 
 # ---------------- Control commands ----------------
+
+# vectors: lines that make the loop's shared vectors. Vectors made
+# before the first transient live in the const plot and keep their
+# values across runs; later ones vanish with a run.
+proc deck::vectors {names} {
+    lmap vector $names {set vector "let $vector = 0"}
+}
+
+# times: the caller's array of event times, from start on at the given
+# lengths apart
+proc deck::times {name start lengths} {
+    upvar 1 $name at
+    set at(0) $start
+    set k 0
+    foreach length $lengths {
+        incr k
+        set at($k) [expr {$at([expr {$k - 1}]) + $length}]
+    }
+}
+
+# scaled: the plan's constraint grid in seconds and farads
+proc deck::scaled {cell} {
+    dict set cell constraint_slews [lmap slew [dict get $cell constraint_slews] {expr {$slew * 1e-9}}]
+    dict set cell constraint_load [expr {[dict get $cell constraint_load] * 1e-12}]
+    return $cell
+}
 
 # waveform: alterparam lines for one pin; events are ramp start times,
 # each a number or the name of a control vector that holds one
@@ -144,18 +176,104 @@ proc deck::charge {name source t1 t2} {
                  "let $name = -${name}_raw"]
 }
 
+# edge: delay, slew and level at the window's end of one output edge,
+# printed under the prefix; the window opens at the input ramp's start
+proc deck::edge {prefix name node direction at ramp span vdd} {
+    set lines [list [crossing ${name}_middle $node 0.5 $direction $at $vdd]]
+    if {$direction eq "rise"} {
+        lappend lines [crossing ${name}_first $node 0.2 rise $at $vdd]
+        lappend lines [crossing ${name}_last  $node 0.8 rise $at $vdd]
+    } else {
+        lappend lines [crossing ${name}_first $node 0.8 fall $at $vdd]
+        lappend lines [crossing ${name}_last  $node 0.2 fall $at $vdd]
+    }
+    lappend lines "let ${name}_delay = ${name}_middle - [number [expr {$at + $ramp / 2.0}]]"
+    lappend lines "let ${name}_slew = ${name}_last - ${name}_first"
+    lappend lines [value_at ${name}_end $node [expr {$at + $span - 1e-11}]]
+    foreach measure {delay slew end} {
+        lappend lines [report "$prefix $direction $measure" ${name}_$measure]
+    }
+    return $lines
+}
+
+# supply: charge delivered by both supplies from t1 to t2
+proc deck::supply {name t1 t2} {
+    variable supplies
+    set lines {}
+    set terms {}
+    foreach source $supplies {
+        lappend lines {*}[charge ${name}_$source V$source $t1 $t2]
+        lappend terms ${name}_$source
+    }
+    lappend lines "let $name = [join $terms { + }]"
+    return $lines
+}
+
 # report: print a vector under a key
 proc deck::report {key vector} {
     return "echo \"@ $key = \$&$vector\""
 }
 
+# ---------------- Leakage ----------------
+
+# leakage: operating points of legal states at the low gmin. Each state
+# is {name settings stored when}, settings a list of parameter and
+# value. The power is that delivered by every source, the supplies and
+# each driven input, and stored is the storage node as a share of vdd.
+proc deck::leakage {states inputs vdd state_node} {
+    variable gmin
+    variable supplies
+    set terms {}
+    foreach source $supplies {
+        lappend terms "[number $vdd] * i(V$source)"
+    }
+    foreach pin $inputs {
+        lappend terms "v(${pin}_drive) * i(V$pin)"
+    }
+    # reset restores the netlist's options, so gmin is set after it
+    set lines [list "* leakage"]
+    foreach {state settings stored when} $states {
+        foreach {parameter value} $settings {
+            lappend lines "alterparam $parameter = $value"
+        }
+        lappend lines "alterparam stored = $stored" reset "option gmin=[number $gmin]" op
+        lappend lines "let ${state}_power = -([join $terms { + }])"
+        lappend lines "let ${state}_stored = v(xdut.$state_node) / [number $vdd]"
+        lappend lines [report "leakage $state" ${state}_power]
+        lappend lines [report "leakage $state stored" ${state}_stored]
+        lappend lines [release]
+    }
+    return $lines
+}
+
+# leakage_figures: {figures mean} in nW from the printed operating
+# points of the states, figures a list of when and power; every storage
+# node must have held its value
+proc deck::leakage_figures {results states context} {
+    set figures {}
+    set total 0.0
+    foreach {state settings stored when} $states {
+        settled "leakage $state stored" [result $results "leakage $state stored" $context] $stored $context
+        set power [expr {[result $results "leakage $state" $context] * 1e9}]
+        lappend figures $when $power
+        set total [expr {$total + $power}]
+    }
+    return [list $figures [expr {$total / ([llength $figures] / 2)}]]
+}
+
 # ---------------- Searches ----------------
 
-# search: both ends of a bisection, then a fixed number of halvings if
-# they bracket the answer. trial is a command prefix that, given the
-# name of the vector that holds the offset, returns the control lines
-# of one trial, which leave the vector trial_pass at 1 or 0.
-proc deck::search {key steps trial pass fail} {
+# search: both ends of a bisection, then halvings until the bracket is
+# no wider than the resolution, if the ends bracket the answer. trial is
+# a command prefix that, given the name of the vector that holds the
+# offset, returns the control lines of one trial, which leave the vector
+# trial_pass at 1 or 0. The passing end and the final bracket are printed.
+proc deck::search {key trial pass fail} {
+    variable resolution
+    set steps 0
+    for {set width [expr {abs($pass - $fail)}]} {$width > $resolution} {set width [expr {$width / 2}]} {
+        incr steps
+    }
     set lines [list "* $key" "let pass_end = [number $pass]" "let fail_end = [number $fail]"]
     lappend lines {*}[{*}$trial pass_end] "let pass_ok = trial_pass"
     lappend lines {*}[{*}$trial fail_end] "let fail_ok = trial_pass"
@@ -165,16 +283,24 @@ proc deck::search {key steps trial pass fail} {
     lappend lines {*}[{*}$trial middle]
     lappend lines "if trial_pass" "let pass_end = middle" "else" "let fail_end = middle" "end"
     lappend lines "end" "end"
+    lappend lines "let bracket = abs(pass_end - fail_end)"
     lappend lines [report "$key value" pass_end]
+    lappend lines [report "$key bracket" bracket]
     return $lines
 }
 
-# bracketed: a searched value in ns, refused unless its ends bracketed it
+# bracketed: a searched value in ns, refused unless its ends bracketed
+# it and the final bracket is within the resolution
 proc deck::bracketed {results key context} {
+    variable resolution
     set passes [result $results "$key pass_end_passes" $context]
     set fails  [result $results "$key fail_end_passes" $context]
     if {$passes != 1 || $fails != 0} {
         error "$context: search '$key' does not bracket its answer (passing end [expr {$passes == 1 ? "passes" : "fails"}], failing end [expr {$fails == 0 ? "fails" : "passes"}])"
+    }
+    set bracket [result $results "$key bracket" $context]
+    if {$bracket > $resolution * (1 + 1e-6)} {
+        error "$context: search '$key' ended with a bracket of [format %.3f [expr {$bracket * 1e12}]] ps, wider than [format %.1f [expr {$resolution * 1e12}]] ps"
     }
     return [expr {[result $results "$key value" $context] * 1e9}]
 }
@@ -212,6 +338,13 @@ proc deck::settled {key level rail context} {
     }
 }
 
+# still: a level, as a share of vdd, within band of its rail
+proc deck::still {key level rail band why context} {
+    if {$rail ? $level < 1 - $band : $level > $band} {
+        error "$context: '$key' is at [format %.3f $level] of vdd, more than [expr {round($band * 100)}]% from [expr {$rail ? "vdd" : "ground"}] $why"
+    }
+}
+
 # ---------------- Output ----------------
 
 # parse: the '@' lines of a log, refusing errors and unparsed lines
@@ -240,6 +373,16 @@ proc deck::parse {log context} {
         dict set results $key [expr {double($value)}]
     }
     return $results
+}
+
+# energy: a printed charge times vdd, in pJ
+proc deck::energy {results key vdd context} {
+    expr {[result $results $key $context] * $vdd * 1e12}
+}
+
+# capacitance: a printed charge over a swing of vdd, in pF
+proc deck::capacitance {results key vdd context} {
+    expr {abs([result $results $key $context]) / $vdd * 1e12}
 }
 
 # result: one value, which must have been printed

@@ -17,7 +17,6 @@ namespace eval gate {
     variable settle     1e-9
     variable settle_per 5e4
     variable step       [expr {pow(2, -39)}]
-    variable steps      8
     variable trial_step [expr {pow(2, -36)}]
     variable pushout    1.1
     variable band       0.1
@@ -47,7 +46,8 @@ proc gate::window {ramp load} {
 
 # ---------------- Delay and energy tables ----------------
 
-# clock: GATE high and captured, CLK rises then falls
+# clock: GATE high and captured, one full clock cycle, then CLK rises
+# and falls again for the measured edges
 proc gate::clock {cell i j slew load} {
     variable start
     variable step
@@ -55,16 +55,18 @@ proc gate::clock {cell i j slew load} {
     set ramp [expr {$slew / 0.6}]
     set span [window $ramp $load]
     set key  "clock $i $j"
+    set t1   [expr {$start + 2 * $span}]
+    set t2   [expr {$start + 3 * $span}]
 
     set lines [list "* clock to outputs, slew $i load $j" "alterparam cload = [deck::number $load]"]
     lappend lines {*}[deck::waveform $enable 1 $ramp {}]
-    lappend lines {*}[deck::waveform $clock 0 $ramp [list $start [expr {$start + $span}]]]
-    lappend lines {*}[deck::run [expr {$start + 2 * $span}] $step]
-    foreach {edge at} [list rise $start fall [expr {$start + $span}]] {
+    lappend lines {*}[deck::waveform $clock 0 $ramp [list $start [expr {$start + $span}] $t1 $t2]]
+    lappend lines {*}[deck::run [expr {$start + 4 * $span}] $step]
+    foreach {edge at} [list rise $t1 fall $t2] {
         set other [expr {$edge eq "rise" ? "fall" : "rise"}]
-        lappend lines {*}[edge_measures "$key $edge" ${edge}_out $output $edge $at $ramp $span $vdd]
-        lappend lines {*}[edge_measures "$key $edge" ${edge}_out_n $output_n $other $at $ramp $span $vdd]
-        lappend lines {*}[deck::charge ${edge}_supply VVPWR $at [expr {$at + $span}]]
+        lappend lines {*}[deck::edge "$key $edge $output" ${edge}_out $out $edge $at $ramp $span $vdd]
+        lappend lines {*}[deck::edge "$key $edge $output_n" ${edge}_out_n $out_n $other $at $ramp $span $vdd]
+        lappend lines {*}[deck::supply ${edge}_supply $at [expr {$at + $span}]]
         lappend lines [deck::report "$key $edge energy" ${edge}_supply]
         lappend lines {*}[deck::charge ${edge}_clock V$clock $at [expr {$at + $span}]]
         lappend lines [deck::report "$key $edge clock_charge" ${edge}_clock]
@@ -73,27 +75,8 @@ proc gate::clock {cell i j slew load} {
     return $lines
 }
 
-# edge_measures: delay, slew and settled level of one output edge
-proc gate::edge_measures {key name pin direction at ramp span vdd} {
-    set node  [string tolower $pin]
-    set lines [list [deck::crossing ${name}_middle $node 0.5 $direction $at $vdd]]
-    if {$direction eq "rise"} {
-        lappend lines [deck::crossing ${name}_first $node 0.2 rise $at $vdd]
-        lappend lines [deck::crossing ${name}_last  $node 0.8 rise $at $vdd]
-    } else {
-        lappend lines [deck::crossing ${name}_first $node 0.8 fall $at $vdd]
-        lappend lines [deck::crossing ${name}_last  $node 0.2 fall $at $vdd]
-    }
-    lappend lines "let ${name}_delay = ${name}_middle - [deck::number [expr {$at + $ramp / 2.0}]]"
-    lappend lines "let ${name}_slew = ${name}_last - ${name}_first"
-    lappend lines [deck::value_at ${name}_end $node [expr {$at + $span - 1e-11}]]
-    foreach {measure vector} [list delay ${name}_delay slew ${name}_slew end ${name}_end] {
-        lappend lines [deck::report "$key $pin $direction $measure" $vector]
-    }
-    return $lines
-}
-
-# pins: input pin energies and charges with both outputs still
+# pins: input pin energies and charges with both outputs still, each
+# the last of repeated cycles
 proc gate::pins {cell i slew load} {
     variable start
     variable step
@@ -102,25 +85,23 @@ proc gate::pins {cell i slew load} {
     set quiet [window $ramp 0]
     set key   "pins $i"
 
-    # Starts with CLK and GATE low. CLK rises and falls with the gate
-    # disabled, GATE rises and falls through the open latch, CLK rises
-    # and holds the disabled gate closed, and GATE rises and falls.
-    set at(0) $start
-    for {set k 1} {$k <= 7} {incr k} {
-        set at($k) [expr {$at([expr {$k - 1}]) + $quiet}]
-    }
+    # Starts with CLK and GATE low. CLK rises and falls three times with
+    # the gate disabled, GATE rises and falls twice through the open
+    # latch, CLK rises and holds the disabled gate closed, and GATE
+    # rises and falls twice more.
+    deck::times at $start [lrepeat 15 $quiet]
     set lines [list "* input pins, slew $i" "alterparam cload = [deck::number $load]"]
-    lappend lines {*}[deck::waveform $clock 0 $ramp [list $at(0) $at(1) $at(4)]]
-    lappend lines {*}[deck::waveform $enable 0 $ramp [list $at(2) $at(3) $at(5) $at(6)]]
-    lappend lines {*}[deck::run $at(7) $step]
+    lappend lines {*}[deck::waveform $clock 0 $ramp [list $at(0) $at(1) $at(2) $at(3) $at(4) $at(5) $at(10)]]
+    lappend lines {*}[deck::waveform $enable 0 $ramp [list $at(6) $at(7) $at(8) $at(9) $at(11) $at(12) $at(13) $at(14)]]
+    lappend lines {*}[deck::run $at(15) $step]
 
-    lappend lines "meas tran still_out max v($out) from=0 to=[deck::number $at(7)]"
-    lappend lines "meas tran still_out_n min v($out_n) from=0 to=[deck::number $at(7)]"
+    lappend lines "meas tran still_out max v($out) from=0 to=[deck::number $at(15)]"
+    lappend lines "meas tran still_out_n min v($out_n) from=0 to=[deck::number $at(15)]"
     lappend lines [deck::report "$key $output highest" still_out]
     lappend lines [deck::report "$key $output_n lowest" still_out_n]
-    foreach {event k pin} [list clock_rise 0 $clock clock_fall 1 $clock open_rise 2 $enable \
-                                open_fall 3 $enable closed_rise 5 $enable closed_fall 6 $enable] {
-        lappend lines {*}[deck::charge ${event}_supply VVPWR $at($k) [expr {$at($k) + $quiet}]]
+    foreach {event k pin} [list clock_rise 4 $clock clock_fall 5 $clock open_rise 8 $enable \
+                                open_fall 9 $enable closed_rise 13 $enable closed_fall 14 $enable] {
+        lappend lines {*}[deck::supply ${event}_supply $at($k) [expr {$at($k) + $quiet}]]
         lappend lines [deck::report "$key $event energy" ${event}_supply]
         lappend lines {*}[deck::charge ${event}_input V$pin $at($k) [expr {$at($k) + $quiet}]]
         lappend lines [deck::report "$key $event input_charge" ${event}_input]
@@ -237,7 +218,6 @@ proc gate::reference {cell key clock_ramp load} {
 
 # constraints: setup and hold of GATE, low pulse width of CLK
 proc gate::constraints {cell} {
-    variable steps
     set slews [dict get $cell constraint_slews]
     set load  [dict get $cell constraint_load]
     set lines {}
@@ -254,14 +234,14 @@ proc gate::constraints {cell} {
             foreach direction {rise fall} {
                 foreach {kind pass fail} [list setup [expr {$reach + 1.5e-9}] [expr {-$reach - 0.3e-9}] \
                                                hold  [expr {$reach + 0.3e-9}] [expr {-$reach - 1.5e-9}]] {
-                    lappend lines {*}[deck::search "$kind $i $j $direction" $steps \
+                    lappend lines {*}[deck::search "$kind $i $j $direction" \
                         [list gate::trial $cell $kind $direction $clock_ramp $data_ramp $load] $pass $fail]
                 }
             }
         }
         set data_ramp [expr {[lindex $slews 0] / 0.6}]
         foreach direction {rise fall} {
-            lappend lines {*}[deck::search "pulse $i $direction" $steps \
+            lappend lines {*}[deck::search "pulse $i $direction" \
                 [list gate::trial $cell pulse $direction $clock_ramp $data_ramp $load] \
                 [expr {$clock_ramp + 3e-9}] 0]
         }
@@ -288,7 +268,7 @@ proc gate::states {cell} {
     } {
         set when [join [list [expr {$level ? "" : "!"}]$clock [expr {$value ? "" : "!"}]$enable \
                              [expr {$level && $stored ? "" : "!"}]$output] &]
-        lappend states $state $level $value $stored $when
+        lappend states $state [list ${clock}_v $level ${clock}_pulse 0 ${enable}_v $value] $stored $when
     }
     return $states
 }
@@ -297,29 +277,15 @@ proc gate::states {cell} {
 # chosen by the nodeset on the storage node, as for the latch
 proc gate::leakage {cell} {
     names $cell
-    set lines [list "* leakage"]
-    foreach {state level value stored when} [states $cell] {
-        lappend lines "alterparam ${clock}_v = $level" "alterparam ${clock}_pulse = 0" \
-            "alterparam ${enable}_v = $value" "alterparam stored = $stored" reset op
-        lappend lines "let ${state}_power = -(i(VVPWR) + i(VVPB)) * [deck::number $vdd]"
-        lappend lines "let ${state}_stored = v(xdut.[dict get $cell state_node]) / [deck::number $vdd]"
-        lappend lines [deck::report "leakage $state" ${state}_power]
-        lappend lines [deck::report "leakage $state stored" ${state}_stored]
-        lappend lines [deck::release]
-    }
-    return $lines
+    return [deck::leakage [states $cell] [list $clock $enable] $vdd [dict get $cell state_node]]
 }
 
 # ---------------- The whole control loop ----------------
 
 proc gate::control {cell} {
-    # Vectors made before the first transient live in the const plot
-    # and keep their values across runs; later ones vanish with a run.
-    set lines {}
-    foreach vector {out_delay out_n_delay clock_delay pass_end fail_end middle pass_ok fail_ok
-                    trial_pass closing judge stop check_out check_out_n clock_start data_start clock_stop} {
-        lappend lines "let $vector = 0"
-    }
+    set lines [deck::vectors {out_delay out_n_delay clock_delay pass_end fail_end middle pass_ok fail_ok
+                              bracket trial_pass closing judge stop check_out check_out_n clock_start
+                              data_start clock_stop}]
     set slews [dict get $cell slews]
     set loads [dict get $cell loads]
     set i 0
@@ -332,10 +298,7 @@ proc gate::control {cell} {
             lappend lines {*}[clock $cell $i $j [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
         }
     }
-    set scaled $cell
-    dict set scaled constraint_slews [lmap slew [dict get $cell constraint_slews] {expr {$slew * 1e-9}}]
-    dict set scaled constraint_load [expr {[dict get $cell constraint_load] * 1e-12}]
-    lappend lines {*}[constraints $scaled]
+    lappend lines {*}[constraints [deck::scaled $cell]]
     lappend lines {*}[leakage $cell]
     return $lines
 }
@@ -344,6 +307,7 @@ proc gate::control {cell} {
 
 # liberty: the cell group of one corner from the printed results
 proc gate::liberty {name cell corner results area context} {
+    variable band
     set vdd      [dict get $corner vdd]
     set slews    [dict get $cell slews]
     set loads    [dict get $cell loads]
@@ -354,29 +318,20 @@ proc gate::liberty {name cell corner results area context} {
     set get      [list deck::result $results]
 
     # leakage of each legal state, in nW
-    set leakage {}
-    set total 0.0
-    foreach {state level value stored when} [states $cell] {
-        deck::settled "leakage $state stored" [{*}$get "leakage $state stored" $context] $stored $context
-        set power [expr {[{*}$get "leakage $state" $context] * 1e9}]
-        lappend leakage $when $power
-        set total [expr {$total + $power}]
-    }
-    set mean_leakage [expr {$total / ([llength $leakage] / 2)}]
+    lassign [deck::leakage_figures $results [states $cell] $context] leakage mean_leakage
 
-    # Energies in pJ, less leakage. An edge of CLK switches both
+    # Energies in pJ, less leakage. An enabled clock edge switches both
     # outputs, and the supply charges the load of the one that rises.
-    # What is left after that load and the CLK pin's own energy is
-    # shared equally between the two outputs' tables.
-    set energy [list apply {{get key vdd context} {
-        expr {[{*}$get $key $context] * $vdd * 1e12}
-    }} $get]
+    # What is left after that load is the whole internal energy of the
+    # enabled edge, shared equally between the two outputs' tables, so
+    # CLK's own energy is booked only while GATE is low.
+    set energy [list deck::energy $results]
     foreach table_name {out_rise_delay out_rise_slew out_fall_delay out_fall_slew
                         out_n_rise_delay out_n_rise_slew out_n_fall_delay out_n_fall_slew
                         rise_energy fall_energy} {
         set table($table_name) {}
     }
-    foreach pin_name {clock_rise clock_fall enable_rise enable_fall} {
+    foreach pin_name {clock_rise clock_fall open_rise open_fall closed_rise closed_fall} {
         set pin($pin_name) {}
     }
     set i 0
@@ -385,10 +340,12 @@ proc gate::liberty {name cell corner results area context} {
         set ramp  [expr {$slew * 1e-9 / 0.6}]
         set quiet [expr {$mean_leakage * 1e-9 * [window $ramp 0] * 1e12}]
         set p     "pins $i"
-        still "$p $output highest" [expr {[{*}$get "$p $output highest" $context] / $vdd}] 0 $context
-        still "$p $output_n lowest" [expr {[{*}$get "$p $output_n lowest" $context] / $vdd}] 1 $context
-        foreach {pin_name event} {clock_rise clock_rise clock_fall clock_fall enable_rise open_rise enable_fall open_fall} {
-            lappend pin($pin_name) [expr {[{*}$energy "$p $event energy" $vdd $context] - $quiet}]
+        foreach {pin_ extreme rail} [list $output highest 0 $output_n lowest 1] {
+            deck::still "$p $pin_ $extreme" [expr {[{*}$get "$p $pin_ $extreme" $context] / $vdd}] \
+                $rail $band "while the gate is disabled" $context
+        }
+        foreach pin_name [array names pin] {
+            lappend pin($pin_name) [expr {[{*}$energy "$p $pin_name energy" $vdd $context] - $quiet}]
         }
         set j 0
         foreach load $loads {
@@ -406,8 +363,7 @@ proc gate::liberty {name cell corner results area context} {
                 lappend row(${prefix}_${direction}_slew)  [expr {[{*}$get "$point $edge $pin_ $direction slew" $context] * 1e9}]
             }
             foreach edge {rise fall} {
-                lappend row(${edge}_energy) [expr {([{*}$energy "$point $edge energy" $vdd $context] - $leak - $charge \
-                                                    - [lindex $pin(clock_$edge) end]) / 2}]
+                lappend row(${edge}_energy) [expr {([{*}$energy "$point $edge energy" $vdd $context] - $leak - $charge) / 2}]
             }
         }
         foreach table_name [array names table] {
@@ -418,9 +374,7 @@ proc gate::liberty {name cell corner results area context} {
 
     # capacitances at the middle slew and lightest load, worst state
     set middle [expr {([llength $slews] + 1) / 2}]
-    set cap [list apply {{get key vdd context} {
-        expr {abs([{*}$get $key $context]) / $vdd * 1e12}
-    }} $get]
+    set cap [list deck::capacitance $results]
     foreach edge {rise fall} {
         set c(clock_$edge) [expr {max([{*}$cap "pins $middle clock_$edge input_charge" $vdd $context],
                                       [{*}$cap "clock $middle 1 $edge clock_charge" $vdd $context])}]
@@ -442,16 +396,20 @@ proc gate::liberty {name cell corner results area context} {
     lappend body {*}[writer::pg_pins]
 
     # clock pin, its energy that of the disabled gate
+    set powers [list [list "!$enable" $pin(clock_rise) $pin(clock_fall)]]
     set pin_lines [list "clock_gate_clock_pin : \"true\";" \
-        {*}[writer::input_pin $c(clock_rise) $c(clock_fall) true $slews $pin(clock_rise) $pin(clock_fall)]]
+        {*}[writer::input_pin $c(clock_rise) $c(clock_fall) true $slews $powers]]
     set timing [list "related_pin : \"$clock\";" "timing_type : \"min_pulse_width\";"]
     lappend timing {*}[writer::table fall_constraint pulse_3 $cslews $pulse]
     lappend pin_lines {*}[writer::group "timing ()" $timing]
     lappend body {*}[writer::group "pin (\"$clock\")" $pin_lines]
 
-    # enable pin, with its setup and hold to the rising clock edge
+    # enable pin, its energy by the latch's state, with its setup and
+    # hold to the rising clock edge
+    set powers [list [list "!$clock" $pin(open_rise) $pin(open_fall)] \
+                     [list "$clock" $pin(closed_rise) $pin(closed_fall)]]
     set pin_lines [list "clock_gate_enable_pin : \"true\";" \
-        {*}[writer::input_pin $c(enable_rise) $c(enable_fall) false $slews $pin(enable_rise) $pin(enable_fall)]]
+        {*}[writer::input_pin $c(enable_rise) $c(enable_fall) false $slews $powers]]
     foreach {kind type} {setup setup_rising hold hold_rising} {
         set timing [list "related_pin : \"$clock\";" "timing_type : \"$type\";"]
         lappend timing {*}[writer::table rise_constraint constraint_3x3 $cslews $constraint($kind,rise) $cslews]
@@ -484,7 +442,7 @@ proc gate::liberty {name cell corner results area context} {
 }
 
 # disabled_cycle: {slew pJ} of one whole clock cycle with GATE low at
-# the middle slew, the supply's energy and the CLK driver's charge
+# the middle slew, the supplies' energy and the CLK driver's charge
 proc gate::disabled_cycle {cell corner results context} {
     set vdd    [dict get $corner vdd]
     set slews  [dict get $cell slews]
@@ -495,12 +453,4 @@ proc gate::disabled_cycle {cell corner results context} {
         set charge [expr {$charge + [deck::result $results $key $context]}]
     }
     return [list [lindex $slews [expr {$middle - 1}]] [expr {$charge * $vdd * 1e12}]]
-}
-
-# still: an output level, as a share of vdd, within band of its rail
-proc gate::still {key level rail context} {
-    variable band
-    if {$rail ? $level < 1 - $band : $level > $band} {
-        error "$context: '$key' is at [format %.3f $level] of vdd, more than [expr {round($band * 100)}]% from [expr {$rail ? "vdd" : "ground"}] while the gate is disabled"
-    }
 }

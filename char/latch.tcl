@@ -11,7 +11,6 @@ namespace eval latch {
     variable start      2e-10
     variable settle     1e-9
     variable settle_per 1e5
-    variable steps      8
     variable trial_step 1e-11
     variable pushout    1.1
     variable band       0.1
@@ -40,20 +39,21 @@ proc latch::window {ramp load} {
 
 # ---------------- Delay and energy tables ----------------
 
-# transparent: open latch, data rises then falls
+# transparent: open latch, one full data cycle, then data rises and
+# falls again for the measured edges
 proc latch::transparent {cell i j slew load} {
     variable start
     names $cell
     set ramp   [expr {$slew / 0.6}]
     set span   [window $ramp $load]
-    set t1     $start
-    set t2     [expr {$start + $span}]
-    set stop   [expr {$start + 2 * $span}]
+    set t1     [expr {$start + 2 * $span}]
+    set t2     [expr {$start + 3 * $span}]
+    set stop   [expr {$start + 4 * $span}]
     set key    "data $i $j"
 
     set lines [list "* data to output, slew $i load $j" "alterparam cload = [deck::number $load]"]
     lappend lines {*}[deck::waveform $enable 1 $ramp {}]
-    lappend lines {*}[deck::waveform $data 0 $ramp [list $t1 $t2]]
+    lappend lines {*}[deck::waveform $data 0 $ramp [list $start [expr {$start + $span}] $t1 $t2]]
     lappend lines {*}[deck::run $stop]
     foreach {edge t} [list first $t1 second $t2] {
         set direction [expr {($edge eq "first") == $falls ? "fall" : "rise"}]
@@ -73,39 +73,57 @@ proc latch::enable {cell i j slew load} {
     set span   [window $ramp $load]
     set key    "enable $i $j"
 
-    # Starts open with data high. The latch closes, data falls, the
-    # latch opens (output change), closes, data rises, opens (output
-    # change), closes, and opens once more with no change. Windows
-    # without an output change need no time for the load to settle.
+    # Starts open with data high. A close and open with no change set
+    # every internal node. The latch then closes, data falls, the latch
+    # opens (output change), closes, data rises and it opens (output
+    # change). Windows without an output change need no time for the
+    # load to settle.
     set quiet  [window $ramp 0]
-    set at(0)  $start
-    foreach k {1 2 3 4 5 6 7 8} length [list $quiet $quiet $span $quiet $quiet $span $quiet $quiet] {
-        set at($k) [expr {$at([expr {$k - 1}]) + $length}]
-    }
+    deck::times at $start [list $quiet $quiet $quiet $quiet $span $quiet $quiet $span]
 
     set lines [list "* enable to output, slew $i load $j" "alterparam cload = [deck::number $load]"]
-    lappend lines {*}[deck::waveform $enable 1 $ramp [list $at(0) $at(2) $at(3) $at(5) $at(6) $at(7)]]
-    lappend lines {*}[deck::waveform $data 1 $ramp [list $at(1) $at(4)]]
+    lappend lines {*}[deck::waveform $enable 1 $ramp [list $at(0) $at(1) $at(2) $at(4) $at(5) $at(7)]]
+    lappend lines {*}[deck::waveform $data 1 $ramp [list $at(3) $at(6)]]
     lappend lines {*}[deck::run $at(8)]
-
-    foreach {edge k} {open_low 2 open_high 5} {
+    foreach {edge k} {open_low 4 open_high 7} {
         set direction [expr {($edge eq "open_low") == $falls ? "rise" : "fall"}]
         lappend lines {*}[edge_measures $key $edge $out $direction $at($k) $ramp $span $vdd]
     }
-    foreach {event k} {close 0 data_fall 1 data_rise 4 open_same 7} {
-        lappend lines {*}[deck::charge "${event}_supply" VVPWR $at($k) [expr {$at($k) + $quiet}]]
+    lappend lines [deck::release]
+    return $lines
+}
+
+# pins: input pin energies and charges with the output still, for one
+# stored value. With data equal to the stored value the latch closes
+# and opens three times, the last cycle measured, and then stays closed
+# while data moves away and back twice, the last cycle measured.
+proc latch::pins {cell i slew load stored} {
+    variable start
+    names $cell
+    set ramp  [expr {$slew / 0.6}]
+    set quiet [window $ramp 0]
+    set key   "pins $i $stored"
+    deck::times at $start [lrepeat 11 $quiet]
+    set away [expr {$stored ? "fall" : "rise"}]
+    set back [expr {$stored ? "rise" : "fall"}]
+
+    set lines [list "* input pins, slew $i, stored $stored" "alterparam cload = [deck::number $load]"]
+    lappend lines {*}[deck::waveform $enable 1 $ramp [list $at(0) $at(1) $at(2) $at(3) $at(4) $at(5) $at(6)]]
+    lappend lines {*}[deck::waveform $data $stored $ramp [list $at(7) $at(8) $at(9) $at(10)]]
+    lappend lines {*}[deck::run $at(11)]
+    lappend lines "meas tran still_highest max v($out) from=0 to=[deck::number $at(11)]"
+    lappend lines "meas tran still_lowest min v($out) from=0 to=[deck::number $at(11)]"
+    lappend lines [deck::report "$key output highest" still_highest]
+    lappend lines [deck::report "$key output lowest" still_lowest]
+    foreach {event k pins} [list enable_fall 4 [list $enable [dict get $cell enable_n]] \
+                                 enable_rise 5 [list $enable [dict get $cell enable_n]] \
+                                 data_$away 9 [list $data] data_$back 10 [list $data]] {
+        lappend lines {*}[deck::supply ${event}_supply $at($k) [expr {$at($k) + $quiet}]]
         lappend lines [deck::report "$key $event energy" ${event}_supply]
-    }
-    foreach {event k} {close 0 open_same 7} {
-        lappend lines {*}[deck::charge "${event}_enable" V$enable $at($k) [expr {$at($k) + $quiet}]]
-        lappend lines [deck::report "$key $event enable_charge" ${event}_enable]
-        set complement [dict get $cell enable_n]
-        lappend lines {*}[deck::charge "${event}_complement" V$complement $at($k) [expr {$at($k) + $quiet}]]
-        lappend lines [deck::report "$key $event complement_charge" ${event}_complement]
-    }
-    foreach {event k} {data_fall 1 data_rise 4} {
-        lappend lines {*}[deck::charge "${event}_input" V$data $at($k) [expr {$at($k) + $quiet}]]
-        lappend lines [deck::report "$key $event input_charge" ${event}_input]
+        foreach pin $pins {
+            lappend lines {*}[deck::charge ${event}_$pin V$pin $at($k) [expr {$at($k) + $quiet}]]
+            lappend lines [deck::report "$key $event $pin charge" ${event}_$pin]
+        }
     }
     lappend lines [deck::release]
     return $lines
@@ -113,24 +131,9 @@ proc latch::enable {cell i j slew load} {
 
 # edge_measures: delay, slew, settling and supply charge of one output edge
 proc latch::edge_measures {key edge out direction at ramp span vdd} {
-    set end   [expr {$at + $span}]
-    set lines {}
-    lappend lines [deck::crossing ${edge}_middle $out 0.5 $direction $at $vdd]
-    if {$direction eq "rise"} {
-        lappend lines [deck::crossing ${edge}_first $out 0.2 rise $at $vdd]
-        lappend lines [deck::crossing ${edge}_last  $out 0.8 rise $at $vdd]
-    } else {
-        lappend lines [deck::crossing ${edge}_first $out 0.8 fall $at $vdd]
-        lappend lines [deck::crossing ${edge}_last  $out 0.2 fall $at $vdd]
-    }
-    lappend lines "let ${edge}_delay = ${edge}_middle - [deck::number [expr {$at + $ramp / 2.0}]]"
-    lappend lines "let ${edge}_slew = ${edge}_last - ${edge}_first"
-    lappend lines [deck::value_at ${edge}_end $out [expr {$end - 1e-11}]]
-    lappend lines {*}[deck::charge ${edge}_supply VVPWR $at $end]
-    foreach {name vector} [list "$direction delay" ${edge}_delay "$direction slew" ${edge}_slew \
-                               "$direction end" ${edge}_end "$direction energy" ${edge}_supply] {
-        lappend lines [deck::report "$key $edge $name" $vector]
-    }
+    set lines [deck::edge "$key $edge" $edge $out $direction $at $ramp $span $vdd]
+    lappend lines {*}[deck::supply ${edge}_supply $at [expr {$at + $span}]]
+    lappend lines [deck::report "$key $edge $direction energy" ${edge}_supply]
     return $lines
 }
 
@@ -240,7 +243,6 @@ proc latch::reference {cell direction clock_ramp data_ramp load} {
 
 # constraints: setup, hold and pulse width over the constraint grid
 proc latch::constraints {cell} {
-    variable steps
     set slews [dict get $cell constraint_slews]
     set load  [dict get $cell constraint_load]
     set lines {}
@@ -258,7 +260,7 @@ proc latch::constraints {cell} {
                 lappend lines {*}[reference $cell $direction $clock_ramp $data_ramp $load]
                 foreach {kind pass fail} [list setup [expr {$reach + 1.5e-9}] [expr {-$reach - 0.3e-9}] \
                                                hold  [expr {$reach + 0.3e-9}] [expr {-$reach - 1.5e-9}]] {
-                    lappend lines {*}[deck::search "$kind $i $j $direction" $steps \
+                    lappend lines {*}[deck::search "$kind $i $j $direction" \
                         [list latch::trial $cell $kind $direction $clock_ramp $data_ramp $load] $pass $fail]
                 }
             }
@@ -267,7 +269,7 @@ proc latch::constraints {cell} {
         foreach direction {rise fall} {
             lappend lines "* relaxed delays, pulse $i $direction"
             lappend lines {*}[reference $cell $direction $clock_ramp $data_ramp $load]
-            lappend lines {*}[deck::search "pulse $i $direction" $steps \
+            lappend lines {*}[deck::search "pulse $i $direction" \
                 [list latch::trial $cell pulse $direction $clock_ramp $data_ramp $load] \
                 [expr {$clock_ramp + 3e-9}] 0]
         }
@@ -277,14 +279,16 @@ proc latch::constraints {cell} {
 
 # ---------------- Leakage ----------------
 
-# leakage: operating point of each legal state, the stored value
-# chosen by the nodeset on the storage node. A transient cannot serve:
-# the stack nodes of the feedback inverter settle over microseconds.
-proc latch::leakage {cell} {
-    set data   [dict get $cell data]
-    set enable [dict get $cell enable]
-    set vdd    [dict get $cell vdd]
-    set lines [list "* leakage"]
+# states: name, source settings, stored value and Liberty condition of
+# each legal state; a closed state is named by its stored value, then
+# data
+proc latch::states {cell} {
+    set data     [dict get $cell data]
+    set enable   [dict get $cell enable]
+    set enable_n [dict get $cell enable_n]
+    set output   [dict get $cell output]
+    set falls    [dict get $cell inverting]
+    set states {}
     foreach {state open value stored} {
         open_0     1 0 0
         open_1     1 1 1
@@ -293,41 +297,45 @@ proc latch::leakage {cell} {
         closed_0_0 0 0 0
         closed_0_1 0 1 0
     } {
-        lappend lines "alterparam ${enable}_v = $open" "alterparam ${data}_v = $value" \
-            "alterparam stored = $stored" reset op
-        lappend lines "let ${state}_power = -(i(VVPWR) + i(VVPB)) * [deck::number $vdd]"
-        lappend lines "let ${state}_stored = v(xdut.[dict get $cell state_node]) / [deck::number $vdd]"
-        lappend lines [deck::report "leakage $state" ${state}_power]
-        lappend lines [deck::report "leakage $state stored" ${state}_stored]
-        lappend lines [deck::release]
+        set when [list [expr {$value ? "" : "!"}]$data [expr {$open ? "" : "!"}]$enable \
+                       [expr {$open ? "!" : ""}]$enable_n]
+        if {!$open} {
+            lappend when [expr {$stored != $falls ? "" : "!"}]$output
+        }
+        lappend states $state [list ${enable}_v $open ${data}_v $value] $stored [join $when &]
     }
-    return $lines
+    return $states
+}
+
+# leakage: operating point of each legal state, the stored value
+# chosen by the nodeset on the storage node. A transient cannot serve:
+# the stack nodes of the feedback inverter settle over microseconds.
+proc latch::leakage {cell} {
+    names $cell
+    return [deck::leakage [states $cell] [list $data $enable [dict get $cell enable_n]] $vdd \
+        [dict get $cell state_node]]
 }
 
 # ---------------- The whole control loop ----------------
 
 proc latch::control {cell} {
-    # Vectors made before the first transient live in the const plot
-    # and keep their values across runs; later ones vanish with a run.
-    set lines {}
-    foreach vector {clock_delay data_delay pass_end fail_end middle pass_ok fail_ok
-                    trial_pass judge check stop clock_start data_start clock_stop} {
-        lappend lines "let $vector = 0"
-    }
+    set lines [deck::vectors {clock_delay data_delay pass_end fail_end middle pass_ok fail_ok bracket
+                              trial_pass judge check stop clock_start data_start clock_stop}]
+    set loads [dict get $cell loads]
     set i 0
     foreach slew [dict get $cell slews] {
         incr i
+        foreach stored {0 1} {
+            lappend lines {*}[pins $cell $i [expr {$slew * 1e-9}] [expr {[lindex $loads 0] * 1e-12}] $stored]
+        }
         set j 0
-        foreach load [dict get $cell loads] {
+        foreach load $loads {
             incr j
             lappend lines {*}[transparent $cell $i $j [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
             lappend lines {*}[enable $cell $i $j [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
         }
     }
-    set scaled $cell
-    dict set scaled constraint_slews [lmap slew [dict get $cell constraint_slews] {expr {$slew * 1e-9}}]
-    dict set scaled constraint_load [expr {[dict get $cell constraint_load] * 1e-12}]
-    lappend lines {*}[constraints $scaled]
+    lappend lines {*}[constraints [deck::scaled $cell]]
     lappend lines {*}[leakage $cell]
     return $lines
 }
@@ -336,75 +344,64 @@ proc latch::control {cell} {
 
 # liberty: the cell group of one corner from the printed results
 proc latch::liberty {name cell corner results area context} {
-    set vdd     [dict get $corner vdd]
-    set slews   [dict get $cell slews]
-    set loads   [dict get $cell loads]
-    set data    [dict get $cell data]
-    set enable  [dict get $cell enable]
+    variable band
+    set vdd      [dict get $corner vdd]
+    set slews    [dict get $cell slews]
+    set loads    [dict get $cell loads]
+    set data     [dict get $cell data]
+    set enable   [dict get $cell enable]
     set enable_n [dict get $cell enable_n]
-    set output  [dict get $cell output]
-    set get     [list deck::result $results]
+    set output   [dict get $cell output]
+    set falls    [dict get $cell inverting]
+    set get      [list deck::result $results]
 
     # leakage of each legal state, in nW
-    set states {
-        open_0     0 "!D&GATE&!GATE_N"
-        open_1     1 "D&GATE&!GATE_N"
-        closed_1_1 1 "D&!GATE&GATE_N&!Q_N"
-        closed_1_0 1 "!D&!GATE&GATE_N&!Q_N"
-        closed_0_0 0 "!D&!GATE&GATE_N&Q_N"
-        closed_0_1 0 "D&!GATE&GATE_N&Q_N"
-    }
-    set leakage {}
-    set total 0.0
-    foreach {state stored when} $states {
-        deck::settled "leakage $state stored" [{*}$get "leakage $state stored" $context] $stored $context
-        set power [expr {[{*}$get "leakage $state" $context] * 1e9}]
-        lappend leakage $when $power
-        set total [expr {$total + $power}]
-    }
-    set mean_leakage [expr {$total / ([llength $leakage] / 2)}]
+    lassign [deck::leakage_figures $results [states $cell] $context] leakage mean_leakage
 
-    # grid tables; energies in pJ, less leakage, load and pin shares
+    # Input pin energies in pJ, each in steady state and less leakage,
+    # by stored value. The output must not have moved.
+    set energy [list deck::energy $results]
+    set i 0
+    foreach slew $slews {
+        incr i
+        set quiet [expr {$mean_leakage * 1e-9 * [window [expr {$slew * 1e-9 / 0.6}] 0] * 1e12}]
+        foreach stored {0 1} {
+            set p    "pins $i $stored"
+            set rail [expr {$stored != $falls}]
+            foreach extreme {highest lowest} {
+                deck::still "$p output $extreme" [expr {[{*}$get "$p output $extreme" $context] / $vdd}] \
+                    $rail $band "with the output to stay still" $context
+            }
+            foreach event {enable_rise enable_fall data_rise data_fall} {
+                lappend pin($event,$stored) [expr {[{*}$energy "$p $event energy" $vdd $context] - $quiet}]
+            }
+        }
+    }
+
+    # grid tables; arc energies in pJ, less leakage, load and pin shares
     foreach name_ {data_fall_delay data_fall_slew data_rise_delay data_rise_slew
                    enable_rise_delay enable_rise_slew enable_fall_delay enable_fall_slew
                    data_fall_energy data_rise_energy enable_rise_energy enable_fall_energy} {
         set table($name_) {}
     }
-    foreach name_ {data_rise_pin data_fall_pin enable_rise_pin enable_fall_pin} {
-        set pin($name_) {}
-    }
     set i 0
     foreach slew $slews {
         incr i
-        set rows {}
+        set k    [expr {$i - 1}]
         set ramp [expr {$slew * 1e-9 / 0.6}]
         set j 0
         foreach load $loads {
             incr j
-            set span   [window $ramp [expr {$load * 1e-12}]]
-            set leak   [expr {$mean_leakage * 1e-9 * $span * 1e12}]
-            set quiet  [expr {$mean_leakage * 1e-9 * [window $ramp 0] * 1e12}]
+            set leak   [expr {$mean_leakage * 1e-9 * [window $ramp [expr {$load * 1e-12}]] * 1e12}]
             set charge [expr {$load * $vdd * $vdd}]
             set d "data $i $j"
             set e "enable $i $j"
-            set energy [list apply {{get key vdd context} {
-                expr {[{*}$get $key $context] * $vdd * 1e12}
-            }} $get]
 
             # settled by the end of each window
             foreach {key rail} [list "$d first fall end" 0 "$d second rise end" 1 \
                                      "$e open_low rise end" 1 "$e open_high fall end" 0] {
                 deck::settled $key [expr {[{*}$get $key $context] / $vdd}] $rail $context
             }
-
-            # pin energies with no output change, at the lightest load
-            if {$j == 1} {
-                lappend pin(data_rise_pin)   [expr {[{*}$energy "$e data_rise energy" $vdd $context] - $quiet}]
-                lappend pin(data_fall_pin)   [expr {[{*}$energy "$e data_fall energy" $vdd $context] - $quiet}]
-                lappend pin(enable_rise_pin) [expr {[{*}$energy "$e open_same energy" $vdd $context] - $quiet}]
-                lappend pin(enable_fall_pin) [expr {[{*}$energy "$e close energy" $vdd $context] - $quiet}]
-            }
-            set k [expr {$i - 1}]
             lappend row(data_fall_delay)   [expr {[{*}$get "$d first fall delay" $context] * 1e9}]
             lappend row(data_fall_slew)    [expr {[{*}$get "$d first fall slew" $context] * 1e9}]
             lappend row(data_rise_delay)   [expr {[{*}$get "$d second rise delay" $context] * 1e9}]
@@ -413,10 +410,16 @@ proc latch::liberty {name cell corner results area context} {
             lappend row(enable_rise_slew)  [expr {[{*}$get "$e open_low rise slew" $context] * 1e9}]
             lappend row(enable_fall_delay) [expr {[{*}$get "$e open_high fall delay" $context] * 1e9}]
             lappend row(enable_fall_slew)  [expr {[{*}$get "$e open_high fall slew" $context] * 1e9}]
-            lappend row(data_fall_energy)  [expr {[{*}$energy "$d first fall energy" $vdd $context] - $leak - [lindex $pin(data_rise_pin) $k]}]
-            lappend row(data_rise_energy)  [expr {[{*}$energy "$d second rise energy" $vdd $context] - $leak - $charge - [lindex $pin(data_fall_pin) $k]}]
-            lappend row(enable_rise_energy) [expr {[{*}$energy "$e open_low rise energy" $vdd $context] - $leak - $charge - [lindex $pin(enable_rise_pin) $k]}]
-            lappend row(enable_fall_energy) [expr {[{*}$energy "$e open_high fall energy" $vdd $context] - $leak - [lindex $pin(enable_rise_pin) $k]}]
+
+            # each arc less the energy of its input pin in the state it left
+            lappend row(data_fall_energy)   [expr {[{*}$energy "$d first fall energy" $vdd $context] - $leak \
+                                                   - [lindex $pin(data_rise,0) $k]}]
+            lappend row(data_rise_energy)   [expr {[{*}$energy "$d second rise energy" $vdd $context] - $leak \
+                                                   - $charge - [lindex $pin(data_fall,1) $k]}]
+            lappend row(enable_rise_energy) [expr {[{*}$energy "$e open_low rise energy" $vdd $context] - $leak \
+                                                   - $charge - [lindex $pin(enable_rise,0) $k]}]
+            lappend row(enable_fall_energy) [expr {[{*}$energy "$e open_high fall energy" $vdd $context] - $leak \
+                                                   - [lindex $pin(enable_rise,1) $k]}]
         }
         foreach name_ [array names table] {
             lappend table($name_) $row($name_)
@@ -426,17 +429,20 @@ proc latch::liberty {name cell corner results area context} {
 
     # capacitances at the middle slew and lightest load, worst state
     set middle [expr {([llength $slews] + 1) / 2}]
-    set cap [list apply {{get key vdd context} {
-        expr {abs([{*}$get $key $context]) / $vdd * 1e12}
-    }} $get]
-    set c(data_rise) [expr {max([{*}$cap "data $middle 1 first input_charge" $vdd $context],
-                                [{*}$cap "enable $middle 1 data_rise input_charge" $vdd $context])}]
-    set c(data_fall) [expr {max([{*}$cap "data $middle 1 second input_charge" $vdd $context],
-                                [{*}$cap "enable $middle 1 data_fall input_charge" $vdd $context])}]
-    set c(enable_rise) [{*}$cap "enable $middle 1 open_same enable_charge" $vdd $context]
-    set c(enable_fall) [{*}$cap "enable $middle 1 close enable_charge" $vdd $context]
-    set c(enable_n_rise) [{*}$cap "enable $middle 1 close complement_charge" $vdd $context]
-    set c(enable_n_fall) [{*}$cap "enable $middle 1 open_same complement_charge" $vdd $context]
+    set cap [list deck::capacitance $results]
+    set c(data_rise)     [{*}$cap "data $middle 1 first input_charge" $vdd $context]
+    set c(data_fall)     [{*}$cap "data $middle 1 second input_charge" $vdd $context]
+    foreach name_ {enable_rise enable_fall enable_n_rise enable_n_fall} {
+        set c($name_) 0.0
+    }
+    foreach stored {0 1} {
+        set p "pins $middle $stored"
+        foreach {name_ key} [list data_rise "data_rise $data" data_fall "data_fall $data" \
+                                  enable_rise "enable_rise $enable" enable_fall "enable_fall $enable" \
+                                  enable_n_fall "enable_rise $enable_n" enable_n_rise "enable_fall $enable_n"] {
+            set c($name_) [expr {max($c($name_), [{*}$cap "$p $key charge" $vdd $context])}]
+        }
+    }
 
     # constraints, whose searches must have bracketed their answers
     set cslews [dict get $cell constraint_slews]
@@ -450,8 +456,13 @@ proc latch::liberty {name cell corner results area context} {
         [list "data_in : \"$data\";" "enable : \"$enable&!$enable_n\";"]]
     lappend body {*}[writer::pg_pins]
 
-    # data pin, with its constraints to both enable pins
-    set pin_lines [writer::input_pin $c(data_rise) $c(data_fall) false $slews $pin(data_rise_pin) $pin(data_fall_pin)]
+    # data pin, its energy with the latch closed, by the stored value
+    set stored_when [list 0 [expr {$falls ? "" : "!"}]$output 1 [expr {$falls ? "!" : ""}]$output]
+    set powers {}
+    foreach stored {0 1} {
+        lappend powers [list [dict get $stored_when $stored] $pin(data_rise,$stored) $pin(data_fall,$stored)]
+    }
+    set pin_lines [writer::input_pin $c(data_rise) $c(data_fall) false $slews $powers]
     foreach {related setup_type hold_type} [list $enable setup_falling hold_falling $enable_n setup_rising hold_rising] {
         foreach {kind type} [list setup $setup_type hold $hold_type] {
             set timing [list "related_pin : \"$related\";" "timing_type : \"$type\";"]
@@ -462,12 +473,15 @@ proc latch::liberty {name cell corner results area context} {
     }
     lappend body {*}[writer::group "pin (\"$data\")" $pin_lines]
 
-    # enable pair, the energy of a switching pair on the true pin
+    # enable pair, the energy of the switching pair booked on the true
+    # pin by the data level, the complement's tables zero
     set zeros [lrepeat [llength $slews] 0.0]
-    foreach {related rise fall rise_energy fall_energy pulse_group} [list \
-            $enable   $c(enable_rise)   $c(enable_fall)   $pin(enable_rise_pin) $pin(enable_fall_pin) rise_constraint \
-            $enable_n $c(enable_n_rise) $c(enable_n_fall) $zeros                $zeros                fall_constraint] {
-        set pin_lines [writer::input_pin $rise $fall true $slews $rise_energy $fall_energy]
+    set true_powers [list [list "$data" $pin(enable_rise,1) $pin(enable_fall,1)] \
+                          [list "!$data" $pin(enable_rise,0) $pin(enable_fall,0)]]
+    foreach {related rise fall powers pulse_group} [list \
+            $enable   $c(enable_rise)   $c(enable_fall)   $true_powers                 rise_constraint \
+            $enable_n $c(enable_n_rise) $c(enable_n_fall) [list [list "" $zeros $zeros]] fall_constraint] {
+        set pin_lines [writer::input_pin $rise $fall true $slews $powers]
         set timing [list "related_pin : \"$related\";" "timing_type : \"min_pulse_width\";"]
         lappend timing {*}[writer::table $pulse_group pulse_3 $cslews $pulse]
         lappend pin_lines {*}[writer::group "timing ()" $timing]

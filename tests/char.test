@@ -9,6 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {corners deck writer latch} {
     source [file join $root char $part.tcl]
 }
+source [file join $root tools liberty.tcl]
 set scratch [file join $root build tests char]
 file delete -force $scratch
 file mkdir $scratch
@@ -108,6 +109,11 @@ test result-absent "a figure that was not printed fails and is named" -body {
     deck::result {a 1} "leakage open_0" stub
 } -returnCodes error -result "stub: no measurement 'leakage open_0'"
 
+# stub_trial: a trial that always passes or always fails
+proc stub_trial {verdict offset} {
+    return [list "tran 1e-11 1e-10" "let trial_pass = $verdict" "destroy all"]
+}
+
 # ---------------- Limits ----------------
 
 test settled-inside "2% short of a rail, less 1 mV, is settled" -body {
@@ -124,16 +130,39 @@ test settled-high-past "just past 2% below vdd fails" -body {
 } -returnCodes error -match glob -result "*not settled at vdd"
 
 test bracket-good "a search whose ends bracket it gives its value in ns" -body {
-    deck::bracketed {{k pass_end_passes} 1 {k fail_end_passes} 0 {k value} 1.25e-10} k stub
+    deck::bracketed {{k pass_end_passes} 1 {k fail_end_passes} 0 {k value} 1.25e-10 {k bracket} 1.8e-12} k stub
 } -result 0.125
 
 test bracket-all-pass "a search whose failing end passes stops" -body {
-    deck::bracketed {{k pass_end_passes} 1 {k fail_end_passes} 1 {k value} 1e-10} k stub
+    deck::bracketed {{k pass_end_passes} 1 {k fail_end_passes} 1 {k value} 1e-10 {k bracket} 1e-12} k stub
 } -returnCodes error -match glob -result "*search 'k' does not bracket*failing end passes*"
 
 test bracket-all-fail "a search whose passing end fails stops" -body {
-    deck::bracketed {{k pass_end_passes} 0 {k fail_end_passes} 0 {k value} 1e-10} k stub
+    deck::bracketed {{k pass_end_passes} 0 {k fail_end_passes} 0 {k value} 1e-10 {k bracket} 1e-12} k stub
 } -returnCodes error -match glob -result "*search 'k' does not bracket*passing end fails*"
+
+test bracket-width-inside "a final bracket of 2 ps is fine" -body {
+    deck::bracketed {{k pass_end_passes} 1 {k fail_end_passes} 0 {k value} 1e-10 {k bracket} 2.0e-12} k stub
+} -result 0.1
+
+test bracket-width-past "a final bracket of 2.02 ps stops" -body {
+    deck::bracketed {{k pass_end_passes} 1 {k fail_end_passes} 0 {k value} 1e-10 {k bracket} 2.02e-12} k stub
+} -returnCodes error -match glob -result "*search 'k' ended with a bracket of 2.020 ps, wider than 2.0 ps"
+
+test bracket-width-missing "a search that printed no bracket stops" -body {
+    deck::bracketed {{k pass_end_passes} 1 {k fail_end_passes} 0 {k value} 1e-10} k stub
+} -returnCodes error -result "stub: no measurement 'k bracket'"
+
+# halvings: the repeat count that a search of a given range writes
+proc halvings {pass fail} {
+    set lines [deck::search k [list stub_trial 1] $pass $fail]
+    regexp {repeat ([0-9]+)} [join $lines \n] -> count
+    return $count
+}
+
+test search-halvings "each range is halved until it is 2 ps or less, and no more" -body {
+    list [halvings 1.5e-9 -0.3e-9] [halvings 2.04e-9 0] [halvings 2.06e-9 0] [halvings 0 -6.8e-9] [halvings 0 1e-12]
+} -result {10 10 11 12 0}
 
 test liberty-number "a Liberty value that is not a number fails" -body {
     writer::number nan
@@ -142,6 +171,23 @@ test liberty-number "a Liberty value that is not a number fails" -body {
 test liberty-table-shape "a table whose rows do not fit its index fails" -body {
     writer::table cell_rise delay_7x7 {1 2} {{1 2} {3}} {1 2}
 } -returnCodes error -match glob -result "*a row of 1 values for 2 index points"
+
+# ---------------- Leakage operating points ----------------
+
+# reset restores the netlist's options, so gmin must follow every reset
+test leakage-gmin-after-reset "each operating point runs at gmin 1e-15, set after its reset" -body {
+    set lines [deck::leakage {one {D_v 1} 1 two {D_v 0} 0} {D GATE} 1.8 s]
+    set found {}
+    foreach index [lsearch -all -exact $lines reset] {
+        lappend found [lrange $lines $index [expr {$index + 2}]]
+    }
+    set found
+} -result {{reset {option gmin=1.000000e-15} op} {reset {option gmin=1.000000e-15} op}}
+
+test leakage-every-source "leakage counts both supplies and every driven input" -body {
+    set lines [deck::leakage {one {D_v 1} 1} {D GATE} 1.8 s]
+    lindex $lines [lsearch -glob $lines "let one_power *"]
+} -result {let one_power = -(1.800000e+00 * i(VVPWR) + 1.800000e+00 * i(VVPB) + v(D_drive) * i(VD) + v(GATE_drive) * i(VGATE))}
 
 # ---------------- The cell group from a stub set of results ----------------
 
@@ -161,6 +207,9 @@ proc stub_results {plan} {
             "* rise end"         {set value 1.8}
             "*pass_end_passes"   {set value 1}
             "*fail_end_passes"   {set value 0}
+            "* bracket"          {set value 1e-12}
+            "pins * 0 output *"  {set value 1.8}
+            "pins * 1 output *"  {set value 0.0}
             "leakage open_1 stored" -
             "leakage closed_1_* stored" {set value 1.0}
             "leakage * stored"   {set value 0.0}
@@ -189,8 +238,11 @@ foreach {name open closed expected} {
 } {
     test capacitance-$name "D's rise capacitance is the larger of its open and closed charge" -body {
         set results $stub
+        foreach key [dict keys $results "pins 4 * D charge"] {
+            dict set results $key 0.0
+        }
         dict set results "data 4 1 first input_charge" $open
-        dict set results "enable 4 1 data_rise input_charge" $closed
+        dict set results "pins 4 1 data_rise D charge" $closed
         set text [join [latch::liberty cell $plan $corner $results 8.7584 stub] "\n"]
         pin_value $text D rise_capacitance
     } -result $expected
@@ -209,6 +261,51 @@ foreach {name first second expected} {
         set value
     } -result $expected
 }
+
+# when_powers: each internal_power group of a pin as its condition and
+# its rise and fall at the middle slew, in fJ
+proc when_powers {results pin} {
+    set lines [latch::liberty cell $::plan $::corner $results 8.7584 stub]
+    set library [liberty::parse "library (stub) \{\n[join $lines \n]\n\}"]
+    set found {}
+    foreach power [liberty::children [liberty::pin [liberty::cell $library cell] $pin] internal_power] {
+        set when [liberty::attribute $power when -]
+        lappend found $when
+        foreach table {rise_power fall_power} {
+            lappend found [format %.2f [expr {[liberty::point [liberty::table $power $table] 4] * 1000}]]
+        }
+    }
+    return $found
+}
+
+foreach {name high low expected} {
+    high-larger 2e-16 1e-16 {D 0.36 0.00 !D 0.18 0.00}
+    low-larger  1e-16 2e-16 {D 0.18 0.00 !D 0.36 0.00}
+} {
+    test enable-when-$name "the enable pair's energy is booked on GATE by the data level, GATE_N's zero" -body {
+        set results $stub
+        foreach key [concat [dict keys $results "pins 4 * energy"] [dict keys $results "leakage *"]] {
+            if {![string match "* stored" $key]} {
+                dict set results $key 0.0
+            }
+        }
+        dict set results "pins 4 1 enable_rise energy" $high
+        dict set results "pins 4 0 enable_rise energy" $low
+        list [when_powers $results GATE] [when_powers $results GATE_N]
+    } -result [list $expected {- 0.00 0.00}]
+}
+
+test data-when "D's energy with the latch closed is booked by the stored bit" -body {
+    set results $stub
+    foreach key [concat [dict keys $results "pins 4 * energy"] [dict keys $results "leakage *"]] {
+        if {![string match "* stored" $key]} {
+            dict set results $key 0.0
+        }
+    }
+    dict set results "pins 4 0 data_rise energy" -5e-16
+    dict set results "pins 4 1 data_fall energy" 6e-16
+    when_powers $results D
+} -result {Q_N -0.90 0.00 !Q_N 0.00 1.08}
 
 test stub-leakage-mean "the cell's leakage is the mean of unequal states" -body {
     set results $stub
@@ -234,9 +331,6 @@ test stub-lost-state "a leakage state whose operating point lost its value stops
 
 # The search is run in ngspice with a stub trial, one that always passes
 # and one that always fails. Both must stop.
-proc stub_trial {verdict offset} {
-    return [list "tran 1e-11 1e-10" "let trial_pass = $verdict" "destroy all"]
-}
 
 foreach {name verdict expected} {
     all-pass 1 "failing end passes"
@@ -244,10 +338,10 @@ foreach {name verdict expected} {
 } {
     test stub-deck-$name "a search whose trials all [expr {$verdict ? "pass" : "fail"}] stops" -body {
         set lines {}
-        foreach vector {pass_end fail_end middle pass_ok fail_ok trial_pass} {
+        foreach vector {pass_end fail_end middle pass_ok fail_ok bracket trial_pass} {
             lappend lines "let $vector = 0"
         }
-        lappend lines {*}[deck::search "setup 1 1 rise" 8 [list stub_trial $verdict] 1e-9 -1e-9]
+        lappend lines {*}[deck::search "setup 1 1 rise" [list stub_trial $verdict] 1e-9 -1e-9]
         set folder [file join $scratch stub_$name]
         file mkdir $folder
         set channel [open [file join $folder deck.sp] w]
@@ -264,7 +358,6 @@ foreach {name verdict expected} {
 # (4, 4) with its own sources and measures. Both edges must agree with
 # the committed tt Liberty within 3%, and the two edges must differ by
 # more than that, so that a factor of two or a swapped edge shows.
-source [file join $root tools liberty.tcl]
 
 test second-simulation "D to Q_N at (4, 4) agrees with an independent deck" -body {
     set channel [open [file join $root tests cases sumac_lf__latch_1_delay.sp]]

@@ -33,7 +33,7 @@ test gate-plan-loads "the load index ends at 80 fF and holds the 34 fF of a word
 } -result {0.0800000 0.0343350}
 
 test gate-states "every legal state of CLK, GATE and the stored enable has its condition" -body {
-    lmap {state level value stored when} [gate::states $gate_plan] {list $state $when}
+    lmap {state settings stored when} [gate::states $gate_plan] {list $state $when}
 } -result {{open_0 !CLK&!GATE&!GCLK} {open_1 !CLK&GATE&!GCLK} {closed_0_0 CLK&!GATE&!GCLK} {closed_0_1 CLK&GATE&!GCLK} {closed_1_0 CLK&!GATE&GCLK} {closed_1_1 CLK&GATE&GCLK}}
 
 # ---------------- The cell group from a stub set of results ----------------
@@ -52,6 +52,7 @@ proc gate_stub {plan} {
             "* lowest"                {set value 1.8}
             "*pass_end_passes"        {set value 1}
             "*fail_end_passes"        {set value 0}
+            "* bracket"               {set value 1e-12}
             "leakage open_1 stored"   -
             "leakage closed_1_* stored" {set value 1.0}
             "leakage * stored"        {set value 0.0}
@@ -127,7 +128,9 @@ foreach {name rise fall} {
     } -result 0.2
 }
 
-test gate-energy-share "an edge's energy less the rising load's CV2 and the pin's own is shared by both outputs" -body {
+# The clock pin's energy is booked only while GATE is low, so an enabled
+# edge's energy less the rising load's CV2 is all the outputs'.
+test gate-energy-share "an enabled edge's energy less the rising load's CV2 is shared by both outputs" -body {
     set results $gate_results
     foreach key [dict keys $results "leakage *"] {
         if {![string match "* stored" $key]} {
@@ -140,7 +143,32 @@ test gate-energy-share "an edge's energy less the rising load's CV2 and the pin'
     set out   [liberty::table [lindex [liberty::children [liberty::pin $cell GCLK] internal_power] 0] rise_power]
     set out_n [liberty::table [lindex [liberty::children [liberty::pin $cell GCLK_N] internal_power] 0] fall_power]
     list [liberty::point $out 4 4] [liberty::point $out_n 4 4]
-} -result {0.0347541 0.0347541}
+} -result {0.0437541 0.0437541}
+
+test gate-clock-when "CLK's energy is the disabled gate's, booked while GATE is low" -body {
+    set results $gate_results
+    dict set results "pins 4 clock_rise energy" 1e-14
+    set power [liberty::children [liberty::pin [gate_cell $results] CLK] internal_power]
+    list [llength $power] [liberty::attribute [lindex $power 0] when] \
+         [format %.4f [liberty::point [liberty::table [lindex $power 0] rise_power] 4]]
+} -result {1 !GATE 0.0180}
+
+foreach {name open closed expected} {
+    open-larger   2e-14 1e-14 {!CLK 0.0360 CLK 0.0180}
+    closed-larger 1e-14 2e-14 {!CLK 0.0180 CLK 0.0360}
+} {
+    test gate-enable-when-$name "GATE's energy is the open latch's while CLK is low and the closed one's while it is high" -body {
+        set results $gate_results
+        dict set results "pins 4 open_rise energy" $open
+        dict set results "pins 4 closed_rise energy" $closed
+        set found {}
+        foreach power [liberty::children [liberty::pin [gate_cell $results] GATE] internal_power] {
+            lappend found [liberty::attribute $power when] \
+                [format %.4f [liberty::point [liberty::table $power rise_power] 4]]
+        }
+        set found
+    } -result $expected
+}
 
 test gate-disabled-cycle "a disabled cycle is the supply's energy of both edges and the CLK driver's charge" -body {
     set results $gate_results
@@ -171,8 +199,8 @@ foreach {name key value expected} {
 }
 
 test gate-still-direct "the band is judged on a share of vdd on each side" -body {
-    list [gate::still k 0.0999 0 stub] [gate::still k 0.9001 1 stub] \
-         [catch {gate::still k 0.1001 0 stub}] [catch {gate::still k 0.8999 1 stub}]
+    list [deck::still k 0.0999 0 0.1 why stub] [deck::still k 0.9001 1 0.1 why stub] \
+         [catch {deck::still k 0.1001 0 0.1 why stub}] [catch {deck::still k 0.8999 1 0.1 why stub}]
 } -result {{} {} 1 1}
 
 foreach {name key value expected} {
