@@ -139,7 +139,8 @@ namespace eval pool {
 proc pool::start {job} {
     variable running
     lassign $job cell corner folder
-    set command [list sh -c "cd '$folder' && exec env OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1"]
+    # sh stays as the parent, so the pipe ends when ngspice does
+    set command [list sh -c "cd '$folder' && env OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1"]
     set channel [open "|$command" r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list pool::finish $channel $job [clock milliseconds]]
