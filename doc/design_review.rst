@@ -163,3 +163,57 @@ in ``signoff/pending`` until its part exists and a run shows it.
        drivers' supply energy, less the energy of the same drivers switching
        with no load, over the same cycles.
      - Not built yet. Row ``plan:case:input_driver_energy``.
+
+3. Findings on the first two cells' figures
+-------------------------------------------
+
+A measurement of the first two cells at commit 230c02a, made outside the
+project, found the four faults below in the Liberty and the schematics.
+The table gives each with its fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - Leakage came from operating points at ngspice's default gmin of
+       1e-12 S, about 3.4 times the physical figure, and left out the
+       current of the driven inputs.
+     - Each operating point runs at a gmin of 1e-15 S, set after the
+       ``reset`` that would restore the netlist's option, and counts the
+       power of both supplies and every driven input.
+     - ``tests/char.test`` holds the order of reset, gmin and operating
+       point and the sum of every source. ``char/power_check.tcl`` compares
+       every state of both cells at tt and ss with its own deck.
+   * - 2
+     - The enable pair's energy came from the first cycle after the
+       operating point, which recharges the floating feedback node, had no
+       ``when`` and showed negative entries without a reason.
+     - Each input edge is measured after at least one whole cycle of its
+       pin, from VPWR and VPB. GATE's energy is given by the level of D,
+       D's by the stored bit, the word gate's GATE by the level of CLK, and
+       CLK's while GATE is low. The Liberty's header says where the pair's
+       energy is booked and why rise entries can be negative.
+     - ``tests/char.test`` and ``tests/gate.test`` check each ``when`` table
+       against its state in both orders. ``char/power_check.tcl`` compares
+       GATE's and CLK's cycle with its own deck, and ``tests/power.test``
+       shows a negative D entry against its deck.
+   * - 3
+     - The word gate's disable-side setup and hold lay within 0.6 to 2.7 ps
+       of the first glitch past 10% of the supply, while the search's last
+       bracket was about 13.5 ps wide.
+     - Every search halves its range until the bracket is 2 ps or less,
+       prints the bracket, and the Liberty writer refuses a wider one.
+     - ``tests/char.test`` counts the halvings of several ranges and
+       refuses a bracket of 2.02 ps.
+   * - 4
+     - The schematics named sky130_fd_pr__nfet_01v8 at 0.36 um, which has no
+       model bin, so ngspice could not simulate them. LVS did not catch it.
+     - The narrow nfets are sky130_fd_pr__special_nfet_01v8, as Magic
+       extracts them and as the kit's hd netlists name them.
+     - ``tests/schematic.test`` simulates each schematic at tt and compares
+       one delay with the extracted netlist.
