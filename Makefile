@@ -13,10 +13,10 @@ export PDK_ROOT PDK
 
 STAGE    := tclsh tools/stage.tcl
 LAYOUT   := layout/build.tcl $(wildcard layout/lib/*.tcl)
-CHAR     := $(wildcard char/*.tcl char/cells/*.tcl)
+CHAR     := $(filter-out char/power_check.tcl,$(wildcard char/*.tcl char/cells/*.tcl))
 LIBS     := $(CORNERS:%=$(BUILD)/lib/sumac_lf__%.lib)
 
-.PHONY: all views extract characterise lef lib tests signoff check clean
+.PHONY: all views extract characterise lef lib power tests signoff check clean
 
 # ---------------- Views ----------------
 
@@ -48,6 +48,11 @@ lib: characterise
 
 # ---------------- Checks ----------------
 
+# committed Liberty's leakage and input energy against decks of its own
+power: extract
+	tclsh char/power_check.tcl -corners "$(CORNERS)" -cells "$(CELLS)" -libs lib \
+	    -netlists $(BUILD)/extracted -work $(BUILD)/power
+
 tests: views characterise
 	$(STAGE) tests tclsh tests/all.tcl
 
@@ -57,6 +62,7 @@ signoff: views characterise block
 check:
 	$(STAGE) build $(MAKE) --no-print-directory views extract
 	$(STAGE) characterise $(MAKE) --no-print-directory characterise
+	$(STAGE) power $(MAKE) --no-print-directory power
 	$(STAGE) block $(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory tests

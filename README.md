@@ -18,12 +18,13 @@ The library holds the cells below. The cells still to come are listed in
 
 ## 2. Commands
 
-The two commands below are the whole interface.
+The three commands below are the whole interface.
 
 | Command      | Effect                                                                 |
 |--------------|------------------------------------------------------------------------|
 | `make`       | draws every cell, extracts and characterises it, and routes the block, all into `build/` |
-| `make check` | builds, runs `signoff run signoff/cells.toml` and the tcltest suites    |
+| `make power` | compares the leakage states and one input energy of each cell in `lib/` with ngspice decks of its own, in `build/power` |
+| `make check` | builds, runs the power check, `signoff run signoff/cells.toml` and the tcltest suites |
 
 `make lef` and `make lib` copy the LEF and Liberty just built over the
 committed files in `lef/` and `lib/`. `.ci/run` installs what CI needs and
