@@ -695,7 +695,7 @@ proc power::verdict {job} {
 # ---------------- Printing ----------------
 
 proc power::percent {share} {
-    format %+.2f%% [expr {$share * 100}]
+    format %+.3f%% [expr {$share * 100}]
 }
 
 # quantity: a figure in W or J printed in nW or fJ
