@@ -12,7 +12,7 @@
 # Liberty is written.
 
 set here [file dirname [file normalize [info script]]]
-foreach part {corners deck writer latch gate} {
+foreach part {corners deck writer latch gate pool} {
     source [file join $here $part.tcl]
 }
 
@@ -105,8 +105,6 @@ set queue {}
 dict for {cell plan} $plans {
     foreach corner $corners {
         set folder [file join $work $cell [dict get $corner name]]
-        file delete -force $folder
-        file mkdir $folder
         set scaled $plan
         dict set scaled vdd [dict get $corner vdd]
         set kind  [dict get $kinds [dict get $plan kind]]
@@ -118,67 +116,26 @@ dict for {cell plan} $plans {
         append text "\n.control\nset noaskquit\n"
         append text [join [[dict get $kind space]::control $scaled] "\n"]
         append text "\nquit\n.endc\n.end\n"
-        set channel [open [file join $folder deck.sp] w]
-        puts $channel $text
-        close $channel
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-        close $channel
+        pool::folder $folder $text
         lappend queue [list $cell $corner $folder]
     }
 }
 
-# ---------------- Pool ----------------
-
-namespace eval pool {
-    variable running 0
-    variable failures {}
-    variable times [dict create]
-}
-
-proc pool::start {job} {
-    variable running
-    lassign $job cell corner folder
-    # sh stays as the parent, so the pipe ends when ngspice does
-    set command [list sh -c "cd '$folder' && env OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1"]
-    set channel [open "|$command" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list pool::finish $channel $job [clock milliseconds]]
-    incr running
-}
-
-proc pool::finish {channel job started} {
-    variable running
-    variable failures
-    variable times
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    lassign $job cell corner folder
-    set context "$cell at [dict get $corner name], deck [file join $folder deck.sp]"
-    if {[catch {close $channel} message]} {
-        lappend failures "$context: ngspice failed: $message"
-    }
-    dict set times "$cell [dict get $corner name]" [expr {([clock milliseconds] - $started) / 1000.0}]
-    incr running -1
-    set ::pool::event 1
-}
+# ---------------- Runs ----------------
 
 set start [clock milliseconds]
-while {[llength $queue] || $pool::running} {
-    while {$pool::running < $jobs && [llength $queue]} {
-        pool::start [lindex $queue 0]
-        set queue [lrange $queue 1 end]
+set runs [pool::run [lmap job $queue {lindex $job 2}] $jobs]
+set failures {}
+foreach job $queue {
+    lassign $job cell corner folder
+    lassign [dict get $runs $folder] seconds message
+    puts "ngspice $cell [dict get $corner name]: [format %.1f $seconds] s"
+    if {$message ne ""} {
+        lappend failures "$cell at [dict get $corner name], deck [file join $folder deck.sp]: $message"
     }
-    vwait pool::event
 }
-dict for {job seconds} $pool::times {
-    puts "ngspice $job: [format %.1f $seconds] s"
-}
-if {[llength $pool::failures]} {
-    fail [join $pool::failures "\n"]
+if {[llength $failures]} {
+    fail [join $failures "\n"]
 }
 
 # ---------------- Liberty ----------------

@@ -358,7 +358,7 @@ proc deck::parse {log context} {
     set results [dict create]
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|failed!|timestep too small|aborted|singular matrix} $line]} {
+        if {[regexp -nocase {^\s*error|failed!|timestep too small|aborted|singular matrix|no convergence|iteration limit} $line]} {
             error "$context: ngspice reported '[string trim $line]' in $log"
         }
         if {![string match "@*" $line]} {

@@ -393,36 +393,18 @@ proc power::energy_deck {cell layout models netlist corner cycle slew} {
     join $lines "\n"
 }
 
-# write_deck: a run folder with the deck and one thread's .spiceinit
-proc power::write_deck {folder text} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $text
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-}
-
-# ---------------- Pool ----------------
+# ---------------- Runs ----------------
 
 # run: ngspice in each folder, at most count at a time; returns the
 # failures, one message each
 proc power::run {folders count} {
     jobs $count
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    variable running 0
-    variable failures {}
-    set queue $folders
-    while {[llength $queue] || $running} {
-        while {$running < $count && [llength $queue]} {
-            start [lindex $queue 0]
-            set queue [lrange $queue 1 end]
+    set failures {}
+    dict for {folder run} [pool::run $folders $count] {
+        lassign $run seconds message
+        if {$message ne ""} {
+            lappend failures "deck [file join $folder deck.sp]: $message"
         }
-        vwait ::power::event
     }
     return $failures
 }
@@ -435,68 +417,7 @@ proc power::jobs {count} {
     }
 }
 
-proc power::start {folder} {
-    variable running
-    set command [list sh -c "cd '$folder' && exec env OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1"]
-    set channel [open "|$command" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list ::power::finish $channel $folder]
-    incr running
-}
-
-proc power::finish {channel folder} {
-    variable running
-    variable failures
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failures "deck [file join $folder deck.sp]: ngspice failed: $message"
-    }
-    incr running -1
-    set ::power::event 1
-}
-
 # ---------------- Output ----------------
-
-# parse: the '@' lines of a deck's output, refusing a missing file, an
-# ngspice error, a convergence failure and an unparsed or repeated line
-proc power::parse {path context} {
-    if {![file exists $path]} {
-        error "$context: no deck output $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set results [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|timestep too small|singular matrix|no convergence|iteration limit|aborted|failed!} $line]} {
-            error "$context: ngspice reported '[string trim $line]' in $path"
-        }
-        if {![string match "@*" $line]} {
-            continue
-        }
-        if {![regexp {^@ (.*\S) = (\S+)\s*$} $line -> key value] || ![regexp $number $value]} {
-            error "$context: unparsed line '$line' in $path"
-        }
-        if {[dict exists $results $key]} {
-            error "$context: '$key' printed twice in $path"
-        }
-        dict set results $key [expr {double($value)}]
-    }
-    return $results
-}
-
-# value: one printed figure, which must be there
-proc power::value {results key context} {
-    if {![dict exists $results $key]} {
-        error "$context: no measurement '$key'"
-    }
-    dict get $results $key
-}
 
 # level: a node's level as a share of vdd, which must be within limit
 # of its rail
@@ -596,9 +517,9 @@ proc power::job {cell description netlist models corner folder states cycle slew
     set layout [netlist $cell $description $netlist]
     lappend states [list [dict get $cycle low] [dict get $cycle stored]] \
                    [list [dict get $cycle high] [dict get $cycle stored]]
-    write_deck [file join $folder leakage] \
+    pool::folder [file join $folder leakage] \
         [leakage_deck $cell $description $layout $models $netlist $corner $states]
-    write_deck [file join $folder energy] \
+    pool::folder [file join $folder energy] \
         [energy_deck $cell $layout $models $netlist $corner $cycle $slew]
     dict create cell $cell corner $corner folder $folder states $states cycle $cycle slew $slew
 }
@@ -623,13 +544,13 @@ proc power::leakages {job} {
     variable settled
     set folder  [file join [dict get $job folder] leakage]
     set context "[dict get $job cell] at [dict get [dict get $job corner] name], deck [file join $folder deck.sp]"
-    set results [parse [file join $folder run.log] $context]
+    set results [deck::parse [file join $folder run.log] $context]
     set powers {}
     set k 0
     foreach state [dict get $job states] {
         incr k
-        level "stored $k" [value $results "stored $k" $context] 1.0 [lindex $state 1] $settled $context
-        lappend powers [value $results "leakage $k" $context]
+        level "stored $k" [deck::result $results "stored $k" $context] 1.0 [lindex $state 1] $settled $context
+        lappend powers [deck::result $results "leakage $k" $context]
     }
     return $powers
 }
@@ -643,17 +564,17 @@ proc power::energies {job powers} {
     set vdd     [dict get $corner vdd]
     set folder  [file join [dict get $job folder] energy]
     set context "[dict get $job cell] at [dict get $corner name], deck [file join $folder deck.sp]"
-    set results [parse [file join $folder run.log] $context]
+    set results [deck::parse [file join $folder run.log] $context]
     dict for {output level} [dict get $job cycle outputs] {
         foreach extreme {lowest highest} {
             set key "$extreme $output"
-            level $key [value $results $key $context] $vdd $level $band $context
+            level $key [deck::result $results $key $context] $vdd $level $band $context
         }
     }
     set leakage [expr {([lindex $powers end-1] + [lindex $powers end]) / 2}]
     set energies [dict create]
     foreach {window from to} [dict get [timing [dict get $job slew]] windows] {
-        dict set energies $window [expr {[value $results "charge $window" $context] * $vdd - $leakage * ($to - $from)}]
+        dict set energies $window [expr {[deck::result $results "charge $window" $context] * $vdd - $leakage * ($to - $from)}]
     }
     return $energies
 }
@@ -807,7 +728,9 @@ proc power::main {argv} {
 # ---------------- Entry ----------------
 
 set power::here [file dirname [file normalize [info script]]]
-source [file join $power::here corners.tcl]
+foreach part {corners deck pool} {
+    source [file join $power::here $part.tcl]
+}
 source [file join [file dirname $power::here] tools liberty.tcl]
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -67,24 +67,24 @@ test power-worst-none "no states to pick from fails" -body {
 # ---------------- Deck output ----------------
 
 test power-parse-good "printed figures are read as numbers" -body {
-    power::parse [power_file good.log "Note: noise\n@ leakage 1 = 4.12967E-12\n@ stored 1 = 1\n"] stub
+    deck::parse [power_file good.log "Note: noise\n@ leakage 1 = 4.12967E-12\n@ stored 1 = 1\n"] stub
 } -result {{leakage 1} 4.12967e-12 {stored 1} 1.0}
 
 test power-parse-missing "a missing deck output fails and is named" -body {
-    power::parse [file join $power_scratch absent.log] stub
-} -returnCodes error -match glob -result "stub: no deck output *absent.log"
+    deck::parse [file join $power_scratch absent.log] stub
+} -returnCodes error -match glob -result "stub: no ngspice log *absent.log"
 
 test power-parse-garbled "a garbled value fails" -body {
-    power::parse [power_file garbled.log "@ charge cycle = 1.2.3E-16\n"] stub
+    deck::parse [power_file garbled.log "@ charge cycle = 1.2.3E-16\n"] stub
 } -returnCodes error -match glob -result "stub: unparsed line '@ charge cycle = 1.2.3E-16'*"
 
 test power-parse-empty "a vector that was never made prints nothing and fails" -body {
-    power::parse [power_file empty.log "@ charge rise = \n"] stub
+    deck::parse [power_file empty.log "@ charge rise = \n"] stub
 } -returnCodes error -match glob -result "stub: unparsed line '@ charge rise = '*"
 
 test power-parse-twice "a figure printed twice fails" -body {
-    power::parse [power_file twice.log "@ leakage 1 = 1e-12\n@ leakage 1 = 2e-12\n"] stub
-} -returnCodes error -match glob -result "stub: 'leakage 1' printed twice*"
+    deck::parse [power_file twice.log "@ leakage 1 = 1e-12\n@ leakage 1 = 2e-12\n"] stub
+} -returnCodes error -match glob -result "stub: key 'leakage 1' printed twice*"
 
 foreach {name line} {
     timestep    "doAnalyses: TRAN:  Timestep too small; time = 2.5e-08, timestep = 1.25e-21: trouble with node \"xdut.s\""
@@ -93,12 +93,12 @@ foreach {name line} {
     aborted     "tran simulation(s) aborted"
 } {
     test power-parse-$name "a deck whose log reports '$name' fails and quotes it" -body {
-        power::parse [power_file $name.log "@ leakage 1 = 1e-12\n$line\n@ stored 1 = 1\n"] stub
+        deck::parse [power_file $name.log "@ leakage 1 = 1e-12\n$line\n@ stored 1 = 1\n"] stub
     } -returnCodes error -match glob -result "stub: ngspice reported '*' in *$name.log"
 }
 
 test power-value-missing "a measurement that was not printed fails and is named" -body {
-    power::value {{charge cycle} 1e-16} {charge rise} stub
+    deck::result {{charge cycle} 1e-16} {charge rise} stub
 } -returnCodes error -result "stub: no measurement 'charge rise'"
 
 test power-level-lost "a stored value off its rail fails" -body {
@@ -251,12 +251,12 @@ test power-negative-rise "VPWR and VPB take charge back as D rises, and give it 
         error [join $failures "\n"]
     }
     set energies [power::energies $job [power::leakages $job]]
-    set results [power::parse [file join $folder energy run.log] negative]
+    set results [deck::parse [file join $folder energy run.log] negative]
     set rise [dict get $energies rise]
     list stored [dict get $cycle stored] \
         liberty_negative [expr {[dict get $internal rise] < 0}] \
-        charge_rise_negative [expr {[power::value $results "charge rise" negative] < 0}] \
-        charge_fall_positive [expr {[power::value $results "charge fall" negative] > 0}] \
+        charge_rise_negative [expr {[deck::result $results "charge rise" negative] < 0}] \
+        charge_fall_positive [expr {[deck::result $results "charge fall" negative] > 0}] \
         within [dict get [power::compare [dict get $internal rise] $rise $power::floor] inside]
 } -result {stored 0 liberty_negative 1 charge_rise_negative 1 charge_fall_positive 1 within 1}
 
