@@ -3,18 +3,21 @@
 # ----------------------------------------------------------------------
 
 CELLS    := sumac_lf__latch_1 sumac_lf__wordgate_4
+KIT      := sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
 CORNERS  := tt_025C_1v80 ss_100C_1v60
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 RUN      ?= sources at commit $(shell git rev-parse --short HEAD 2>/dev/null || echo none), \
-            $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1), $(shell date -u +%Y-%m-%d)
+            $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1), \
+            models libs.tech/combined/sky130.lib.spice, $(shell date -u +%Y-%m-%d)
 export PDK_ROOT PDK
 
 STAGE    := tclsh tools/stage.tcl
 LAYOUT   := layout/build.tcl $(wildcard layout/lib/*.tcl)
 CHAR     := $(filter-out char/power_check.tcl,$(wildcard char/*.tcl char/cells/*.tcl))
 LIBS     := $(CORNERS:%=$(BUILD)/lib/sumac_lf__%.lib)
+KIT_LIBS := $(CORNERS:%=$(BUILD)/lib/counterparts/sumac_lf_counterparts__%.lib)
 
 .PHONY: all views extract characterise lef lib power tests signoff check clean
 
@@ -27,17 +30,26 @@ views: $(CELLS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: layout/cells/%.tcl $(LAYOUT)
 	tclsh layout/build.tcl $(BUILD) $*
 
-# netlists that the characteriser and signoff simulate
-extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
+# netlists that the characteriser and signoff simulate, the kit
+# counterparts' from the kit's layouts
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT:%=$(BUILD)/extracted/%.spice)
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%.spice
 	signoff extract signoff/cells.toml $*
 
-characterise: $(LIBS)
+$(BUILD)/extracted/sky130_fd_sc_hd__%.spice:
+	signoff extract signoff/cells.toml sky130_fd_sc_hd__$*
+
+characterise: $(LIBS) $(KIT_LIBS)
 
 $(LIBS) &: $(CELLS:%=$(BUILD)/extracted/%.spice) $(CHAR) $(CELLS:%=lef/%.lef)
 	tclsh char/char.tcl -corners "$(CORNERS)" -cells "$(CELLS)" -netlists $(BUILD)/extracted \
 	    -work $(BUILD)/char -out $(BUILD)/lib -run "$(RUN)"
+
+# the kit counterparts on the same decks, after the cells
+$(KIT_LIBS) &: $(LIBS) $(KIT:%=$(BUILD)/extracted/%.spice)
+	tclsh char/char.tcl -corners "$(CORNERS)" -cells "$(CELLS)" -netlists $(BUILD)/extracted \
+	    -work $(BUILD)/char/counterparts -out $(BUILD)/lib/counterparts -run "$(RUN)" -counterparts 1
 
 # committed views, remade from the build
 lef: views
@@ -45,6 +57,8 @@ lef: views
 
 lib: characterise
 	cp $(LIBS) lib/
+	mkdir -p lib/counterparts
+	cp $(KIT_LIBS) lib/counterparts/
 
 # ---------------- Checks ----------------
 

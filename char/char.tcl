@@ -4,17 +4,21 @@
 #
 # Usage: tclsh char/char.tcl -corners "C ..." -cells "CELL ..."
 #            -netlists FOLDER -work FOLDER -out FOLDER [-jobs N] [-run TEXT]
+#            [-counterparts 1]
 #
 # Each cell and corner is one ngspice process that loads the models once
 # and sweeps every table of the cell in its control loop. A pool runs the
 # processes, one a core, each in its own run folder with one thread. Any
 # failure stops the run with the cell, corner and deck named, and no
-# Liberty is written.
+# Liberty is written. With -counterparts 1 the run characterises each
+# cell's kit counterpart instead, at the middle grid point of the cell's
+# tables, and compares one delay of each with the kit's Liberty.
 
 set here [file dirname [file normalize [info script]]]
-foreach part {corners deck writer latch gate pool} {
+foreach part {corners deck writer latch gate pool counterpart} {
     source [file join $here $part.tcl]
 }
+source [file join [file dirname $here] tools liberty.tcl]
 
 # kinds: namespace of the experiments, and the plan keys that name the
 # driven inputs, the complement and true pin of each pair, and outputs
@@ -23,9 +27,16 @@ set kinds {
     clock_gate {space gate  inputs {clock enable} complements {}                outputs {output output_n}}
 }
 
-# pins: the pin names of a plan under a list of its keys
-proc pins {plan keys} {
-    lmap key $keys {dict get $plan $key}
+# pins: the pin names of a plan under a list of its keys, leaving out
+# a key the plan lacks; a pair is left out whole
+proc pins {plan keys {pairs 0}} {
+    set names {}
+    foreach {key other} [expr {$pairs ? $keys : [join [lmap key $keys {list $key {}}]]}] {
+        if {[dict exists $plan $key]} {
+            lappend names [dict get $plan $key] {*}[expr {$pairs ? [list [dict get $plan $other]] : {}}]
+        }
+    }
+    return $names
 }
 
 proc fail {message} {
@@ -35,12 +46,12 @@ proc fail {message} {
 
 # ---------------- Arguments ----------------
 
-set options [dict create -jobs "" -run "not named"]
+set options [dict create -jobs "" -run "not named" -counterparts 0]
 if {[llength $argv] % 2} {
-    fail "usage: tclsh char/char.tcl -corners LIST -cells LIST -netlists DIR -work DIR -out DIR \[-jobs N\] \[-run TEXT\]"
+    fail "usage: tclsh char/char.tcl -corners LIST -cells LIST -netlists DIR -work DIR -out DIR \[-jobs N\] \[-run TEXT\] \[-counterparts 1\]"
 }
 foreach {key value} $argv {
-    if {$key ni {-corners -cells -netlists -work -out -jobs -run}} {
+    if {$key ni {-corners -cells -netlists -work -out -jobs -run -counterparts}} {
         fail "unknown option $key"
     }
     dict set options $key $value
@@ -56,6 +67,10 @@ if {$jobs eq ""} {
 }
 if {![string is integer -strict $jobs] || $jobs < 1} {
     fail "-jobs '$jobs' is not a positive whole number"
+}
+set counterparts [dict get $options -counterparts]
+if {$counterparts ni {0 1}} {
+    fail "-counterparts '$counterparts' is not 0 or 1"
 }
 if {[auto_execok ngspice] eq ""} {
     fail "ngspice is not on PATH"
@@ -80,22 +95,32 @@ foreach cell [dict get $options -cells] {
     if {![file exists $plan_file]} {
         fail "$cell: no characterisation plan $plan_file"
     }
-    set netlist [file normalize [file join [dict get $options -netlists] $cell.spice]]
-    if {![file exists $netlist]} {
-        fail "$cell: no extracted netlist $netlist (run signoff extract)"
-    }
-    set lef [file join $root lef $cell.lef]
-    if {![file exists $lef] || [catch {exec grep -m1 {^\s*SIZE} $lef} size_line] ||
-        ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $size_line -> width height]} {
-        fail "$cell: no SIZE in $lef"
-    }
     set plan [source $plan_file]
     if {![dict exists $kinds [dict get $plan kind]]} {
         fail "$cell: kind '[dict get $plan kind]' has no experiments yet"
     }
+    set name $cell
+    if {$counterparts} {
+        if {[catch {
+            lassign [counterpart::plan $cell $plan] name plan
+            lassign [counterpart::size $name] width height
+        } message]} {
+            fail "$cell: $message"
+        }
+    } else {
+        set lef [file join $root lef $cell.lef]
+        if {![file exists $lef] || [catch {exec grep -m1 {^\s*SIZE} $lef} size_line] ||
+            ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $size_line -> width height]} {
+            fail "$cell: no SIZE in $lef"
+        }
+    }
+    set netlist [file normalize [file join [dict get $options -netlists] $name.spice]]
+    if {![file exists $netlist]} {
+        fail "$name: no extracted netlist $netlist (run signoff extract)"
+    }
     dict set plan netlist $netlist
     dict set plan area [expr {$width * $height}]
-    dict set plans $cell $plan
+    dict set plans $name $plan
 }
 
 # ---------------- Decks ----------------
@@ -111,7 +136,7 @@ dict for {cell plan} $plans {
         set title "$cell at [dict get $corner name], written by char/char.tcl"
         set text [deck::header $title $models [dict get $plan netlist] $corner $cell \
             [dict get $plan ports] [pins $plan [dict get $kind inputs]] \
-            [pins $plan [dict get $kind complements]] [pins $plan [dict get $kind outputs]] \
+            [pins $plan [dict get $kind complements] 1] [pins $plan [dict get $kind outputs]] \
             [dict get $plan state_node]]
         append text "\n.control\nset noaskquit\n"
         append text [join [[dict get $kind space]::control $scaled] "\n"]
@@ -167,10 +192,65 @@ foreach corner $corners {
 foreach line $cycles {
     puts $line
 }
+if {$counterparts} {
+    set prefix sumac_lf_counterparts
+    set title  "Kit counterparts on the sumac_lf decks"
+    set note {
+        "Remake it with 'make lib'."
+        ""
+        "Each kit cell is characterised by the decks of the sumac_lf cell"
+        "that names it as its counterpart, on the same models, at the middle"
+        "grid point of that cell's tables only. Its figures are defined as"
+        "those of sumac_lf__tt_025C_1v80.lib."
+    }
+} else {
+    set prefix sumac_lf
+    set title  "Liberty of the sumac_lf row cells"
+    set note {
+        "Remake it with 'make lib'."
+        ""
+        "Leakage is the power of every source, the supplies and the driven"
+        "inputs, at operating points with gmin at 1e-15 S. Internal energy"
+        "comes from VPWR and VPB, each input edge measured after at least"
+        "one whole cycle of its pin. A rising input returns charge to the"
+        "supplies through its gate capacitance, so some rise entries are"
+        "negative and rise plus fall is the cost of one cycle. The energy of"
+        "the complementary pair GATE and GATE_N is booked on GATE, by the"
+        "level of D, and GATE_N's tables are zero. The word gate's CLK"
+        "energy is booked while GATE is low, and an enabled edge's internal"
+        "energy lies in the tables of GCLK and GCLK_N."
+    }
+}
 foreach {name groups} $libraries {
     set corner [corner::parse $name]
-    set library "sumac_lf__$name"
-    writer::write [file join $out $library.lib] $library $corner char/char.tcl [dict get $options -run] $groups
+    set library "${prefix}__$name"
+    writer::write [file join $out $library.lib] $library $corner char/char.tcl [dict get $options -run] \
+        $title $note $groups
     puts "wrote [file join $out $library.lib]"
+}
+
+# ---------------- Counterparts against the kit's Liberty ----------------
+
+if {$counterparts} {
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set ours [liberty::read [file join $out ${prefix}__$name.lib]]
+        set kits [dict create]
+        dict for {cell plan} $plans {
+            lassign [counterpart::library $cell] library folder
+            if {![dict exists $kits $library]} {
+                set path [file join $folder lib ${library}__$name.lib]
+                if {![file isfile $path]} {
+                    fail "$cell: the kit has no Liberty $path"
+                }
+                dict set kits $library [liberty::read $path]
+            }
+            if {[catch {
+                puts [join [counterpart::check $cell $plan $ours [dict get $kits $library] "$cell at $name"] "\n"]
+            } message]} {
+                fail $message
+            }
+        }
+    }
 }
 puts "characterisation took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"

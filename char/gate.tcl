@@ -25,16 +25,16 @@ namespace eval gate {
 # ---------------- Names ----------------
 
 # names: the caller's variables for the cell's pins, output nodes and
-# supply
+# supply; output_n and out_n are empty for a cell with one output
 proc gate::names {cell} {
-    foreach key {vdd clock enable output output_n} {
+    foreach key {vdd clock enable output} {
         upvar 1 $key value
         set value [dict get $cell $key]
     }
-    foreach {variable key} {out output out_n output_n} {
-        upvar 1 $variable node
-        set node [string tolower [dict get $cell $key]]
-    }
+    upvar 1 output_n output_n out out out_n out_n
+    set output_n [expr {[dict exists $cell output_n] ? [dict get $cell output_n] : ""}]
+    set out      [string tolower [dict get $cell output]]
+    set out_n    [string tolower $output_n]
 }
 
 # window: time from a ramp start until the outputs have settled
@@ -65,7 +65,9 @@ proc gate::clock {cell i j slew load} {
     foreach {edge at} [list rise $t1 fall $t2] {
         set other [expr {$edge eq "rise" ? "fall" : "rise"}]
         lappend lines {*}[deck::edge "$key $edge $output" ${edge}_out $out $edge $at $ramp $span $vdd]
-        lappend lines {*}[deck::edge "$key $edge $output_n" ${edge}_out_n $out_n $other $at $ramp $span $vdd]
+        if {$out_n ne ""} {
+            lappend lines {*}[deck::edge "$key $edge $output_n" ${edge}_out_n $out_n $other $at $ramp $span $vdd]
+        }
         lappend lines {*}[deck::supply ${edge}_supply $at [expr {$at + $span}]]
         lappend lines [deck::report "$key $edge energy" ${edge}_supply]
         lappend lines {*}[deck::charge ${edge}_clock V$clock $at [expr {$at + $span}]]
@@ -96,9 +98,11 @@ proc gate::pins {cell i slew load} {
     lappend lines {*}[deck::run $at(15) $step]
 
     lappend lines "meas tran still_out max v($out) from=0 to=[deck::number $at(15)]"
-    lappend lines "meas tran still_out_n min v($out_n) from=0 to=[deck::number $at(15)]"
     lappend lines [deck::report "$key $output highest" still_out]
-    lappend lines [deck::report "$key $output_n lowest" still_out_n]
+    if {$out_n ne ""} {
+        lappend lines "meas tran still_out_n min v($out_n) from=0 to=[deck::number $at(15)]"
+        lappend lines [deck::report "$key $output_n lowest" still_out_n]
+    }
     foreach {event k pin} [list clock_rise 4 $clock clock_fall 5 $clock open_rise 8 $enable \
                                 open_fall 9 $enable closed_rise 13 $enable closed_fall 14 $enable] {
         lappend lines {*}[deck::supply ${event}_supply $at($k) [expr {$at($k) + $quiet}]]
@@ -177,22 +181,28 @@ proc gate::trial {cell kind direction clock_ramp data_ramp load offset} {
     set half [deck::number [expr {$vdd / 2}]]
     if {$enabled} {
         lappend lines "let check_out = closing + $pushout * out_delay"
-        lappend lines "let check_out_n = closing + $pushout * out_n_delay"
         lappend lines "meas tran trial_out find v($out) at=\$&check_out"
-        lappend lines "meas tran trial_out_n find v($out_n) at=\$&check_out_n"
         lappend lines "meas tran trial_min min v($out) from=\$&judge to=\$&stop"
-        lappend lines "meas tran trial_max max v($out_n) from=\$&judge to=\$&stop"
-        lappend lines "let trial_pass = (trial_out ge $half) & (trial_out_n le $half) & (trial_min ge $high) & (trial_max le $low)"
+        lappend lines "let trial_pass = (trial_out ge $half) & (trial_min ge $high)"
+        if {$out_n ne ""} {
+            lappend lines "let check_out_n = closing + $pushout * out_n_delay"
+            lappend lines "meas tran trial_out_n find v($out_n) at=\$&check_out_n"
+            lappend lines "meas tran trial_max max v($out_n) from=\$&judge to=\$&stop"
+            lappend lines "let trial_pass = trial_pass & (trial_out_n le $half) & (trial_max le $low)"
+        }
     } else {
         lappend lines "meas tran trial_max max v($out) from=$from to=\$&stop"
-        lappend lines "meas tran trial_min min v($out_n) from=$from to=\$&stop"
-        lappend lines "let trial_pass = (trial_max le $low) & (trial_min ge $high)"
+        lappend lines "let trial_pass = (trial_max le $low)"
+        if {$out_n ne ""} {
+            lappend lines "meas tran trial_min min v($out_n) from=$from to=\$&stop"
+            lappend lines "let trial_pass = trial_pass & (trial_min ge $high)"
+        }
     }
     lappend lines [deck::release]
     return $lines
 }
 
-# reference: relaxed delays of both outputs after a rising clock edge
+# reference: relaxed delays of the outputs after a rising clock edge
 # with GATE settled high, kept in out_delay, out_n_delay and the
 # larger of the two, clock_delay
 proc gate::reference {cell key clock_ramp load} {
@@ -206,12 +216,16 @@ proc gate::reference {cell key clock_ramp load} {
     lappend lines {*}[deck::run $stop $step]
     set middle [deck::number [expr {$start + $clock_ramp / 2}]]
     lappend lines [deck::crossing out_cross $out 0.5 rise $start $vdd]
-    lappend lines [deck::crossing out_n_cross $out_n 0.5 fall $start $vdd]
     lappend lines "let out_delay = out_cross - $middle"
-    lappend lines "let out_n_delay = out_n_cross - $middle"
-    lappend lines "let clock_delay = (out_delay ge out_n_delay) * out_delay + (out_delay lt out_n_delay) * out_n_delay"
     lappend lines [deck::report "$key $output delay" out_delay]
-    lappend lines [deck::report "$key $output_n delay" out_n_delay]
+    if {$out_n ne ""} {
+        lappend lines [deck::crossing out_n_cross $out_n 0.5 fall $start $vdd]
+        lappend lines "let out_n_delay = out_n_cross - $middle"
+        lappend lines "let clock_delay = (out_delay ge out_n_delay) * out_delay + (out_delay lt out_n_delay) * out_n_delay"
+        lappend lines [deck::report "$key $output_n delay" out_n_delay]
+    } else {
+        lappend lines "let clock_delay = out_delay"
+    }
     lappend lines [deck::release]
     return $lines
 }
@@ -308,27 +322,33 @@ proc gate::control {cell} {
 # liberty: the cell group of one corner from the printed results
 proc gate::liberty {name cell corner results area context} {
     variable band
+    dict set cell vdd [dict get $corner vdd]
+    names $cell
     set vdd      [dict get $corner vdd]
     set slews    [dict get $cell slews]
     set loads    [dict get $cell loads]
-    set clock    [dict get $cell clock]
-    set enable   [dict get $cell enable]
-    set output   [dict get $cell output]
-    set output_n [dict get $cell output_n]
     set get      [list deck::result $results]
+
+    # each output with its table prefix and its edge on a rising CLK
+    set outputs [list $output out rise]
+    if {$output_n ne ""} {
+        lappend outputs $output_n out_n fall
+    }
 
     # leakage of each legal state, in nW
     lassign [deck::leakage_figures $results [states $cell] $context] leakage mean_leakage
 
-    # Energies in pJ, less leakage. An enabled clock edge switches both
-    # outputs, and the supply charges the load of the one that rises.
-    # What is left after that load is the whole internal energy of the
-    # enabled edge, shared equally between the two outputs' tables, so
-    # CLK's own energy is booked only while GATE is low.
+    # Energies in pJ, less leakage. An enabled clock edge switches every
+    # output, and the supply charges the load of each one that rises.
+    # What is left after those loads is the whole internal energy of the
+    # enabled edge, shared equally between the outputs' tables, so CLK's
+    # own energy is booked only while GATE is low.
     set energy [list deck::energy $results]
-    foreach table_name {out_rise_delay out_rise_slew out_fall_delay out_fall_slew
-                        out_n_rise_delay out_n_rise_slew out_n_fall_delay out_n_fall_slew
-                        rise_energy fall_energy} {
+    set table_names {rise_energy fall_energy}
+    foreach {pin_ prefix on_rise} $outputs {
+        lappend table_names ${prefix}_rise_delay ${prefix}_rise_slew ${prefix}_fall_delay ${prefix}_fall_slew
+    }
+    foreach table_name $table_names {
         set table($table_name) {}
     }
     foreach pin_name {clock_rise clock_fall open_rise open_fall closed_rise closed_fall} {
@@ -340,9 +360,10 @@ proc gate::liberty {name cell corner results area context} {
         set ramp  [expr {$slew * 1e-9 / 0.6}]
         set quiet [expr {$mean_leakage * 1e-9 * [window $ramp 0] * 1e12}]
         set p     "pins $i"
-        foreach {pin_ extreme rail} [list $output highest 0 $output_n lowest 1] {
+        foreach {pin_ prefix on_rise} $outputs {
+            set extreme [expr {$on_rise eq "rise" ? "highest" : "lowest"}]
             deck::still "$p $pin_ $extreme" [expr {[{*}$get "$p $pin_ $extreme" $context] / $vdd}] \
-                $rail $band "while the gate is disabled" $context
+                [expr {$on_rise ne "rise"}] $band "while the gate is disabled" $context
         }
         foreach pin_name [array names pin] {
             lappend pin($pin_name) [expr {[{*}$energy "$p $pin_name energy" $vdd $context] - $quiet}]
@@ -353,17 +374,23 @@ proc gate::liberty {name cell corner results area context} {
             set point  "clock $i $j"
             set leak   [expr {$mean_leakage * 1e-9 * [window $ramp [expr {$load * 1e-12}]] * 1e12}]
             set charge [expr {$load * $vdd * $vdd}]
-            foreach {key rail} [list "$point rise $output rise end" 1 "$point rise $output_n fall end" 0 \
-                                     "$point fall $output fall end" 0 "$point fall $output_n rise end" 1] {
-                deck::settled $key [expr {[{*}$get $key $context] / $vdd}] $rail $context
-            }
-            foreach {prefix pin_ direction edge} [list out $output rise rise out $output fall fall \
-                                                      out_n $output_n fall rise out_n $output_n rise fall] {
-                lappend row(${prefix}_${direction}_delay) [expr {[{*}$get "$point $edge $pin_ $direction delay" $context] * 1e9}]
-                lappend row(${prefix}_${direction}_slew)  [expr {[{*}$get "$point $edge $pin_ $direction slew" $context] * 1e9}]
+            set rising {rise 0 fall 0}
+            foreach {pin_ prefix on_rise} $outputs {
+                foreach edge {rise fall} {
+                    set direction [expr {$edge eq "rise" ? $on_rise : ($on_rise eq "rise" ? "fall" : "rise")}]
+                    set key "$point $edge $pin_ $direction"
+                    deck::settled "$key end" [expr {[{*}$get "$key end" $context] / $vdd}] \
+                        [expr {$direction eq "rise"}] $context
+                    lappend row(${prefix}_${direction}_delay) [expr {[{*}$get "$key delay" $context] * 1e9}]
+                    lappend row(${prefix}_${direction}_slew)  [expr {[{*}$get "$key slew" $context] * 1e9}]
+                    if {$direction eq "rise"} {
+                        dict incr rising $edge
+                    }
+                }
             }
             foreach edge {rise fall} {
-                lappend row(${edge}_energy) [expr {([{*}$energy "$point $edge energy" $vdd $context] - $leak - $charge) / 2}]
+                lappend row(${edge}_energy) [expr {([{*}$energy "$point $edge energy" $vdd $context] - $leak \
+                    - [dict get $rising $edge] * $charge) / ([llength $outputs] / 3)}]
             }
         }
         foreach table_name [array names table] {
@@ -400,7 +427,7 @@ proc gate::liberty {name cell corner results area context} {
     set pin_lines [list "clock_gate_clock_pin : \"true\";" \
         {*}[writer::input_pin $c(clock_rise) $c(clock_fall) true $slews $powers]]
     set timing [list "related_pin : \"$clock\";" "timing_type : \"min_pulse_width\";"]
-    lappend timing {*}[writer::table fall_constraint pulse_3 $cslews $pulse]
+    lappend timing {*}[writer::table fall_constraint pulse $cslews $pulse]
     lappend pin_lines {*}[writer::group "timing ()" $timing]
     lappend body {*}[writer::group "pin (\"$clock\")" $pin_lines]
 
@@ -412,29 +439,32 @@ proc gate::liberty {name cell corner results area context} {
         {*}[writer::input_pin $c(enable_rise) $c(enable_fall) false $slews $powers]]
     foreach {kind type} {setup setup_rising hold hold_rising} {
         set timing [list "related_pin : \"$clock\";" "timing_type : \"$type\";"]
-        lappend timing {*}[writer::table rise_constraint constraint_3x3 $cslews $constraint($kind,rise) $cslews]
-        lappend timing {*}[writer::table fall_constraint constraint_3x3 $cslews $constraint($kind,fall) $cslews]
+        lappend timing {*}[writer::table rise_constraint constraint $cslews $constraint($kind,rise) $cslews]
+        lappend timing {*}[writer::table fall_constraint constraint $cslews $constraint($kind,fall) $cslews]
         lappend pin_lines {*}[writer::group "timing ()" $timing]
     }
     lappend body {*}[writer::group "pin (\"$enable\")" $pin_lines]
 
     # outputs, each with its arc from the clock and its share of energy
-    foreach {pin_ prefix function sense rise_energy fall_energy} [list \
-            $output   out   "$clock&IQ"    positive_unate rise_energy fall_energy \
-            $output_n out_n "!($clock&IQ)" negative_unate fall_energy rise_energy] {
+    foreach {pin_ prefix on_rise} $outputs {
+        if {$on_rise eq "rise"} {
+            lassign [list "$clock&IQ" positive_unate rise_energy fall_energy] function sense rise_energy fall_energy
+        } else {
+            lassign [list "!($clock&IQ)" negative_unate fall_energy rise_energy] function sense rise_energy fall_energy
+        }
         set out_lines [list "clock_gate_out_pin : \"true\";" "direction : \"output\";" \
             "state_function : \"$function\";" \
             "max_capacitance : [writer::number [lindex $loads end]];" \
             "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
         set power [list "related_pin : \"$clock\";"]
-        lappend power {*}[writer::table rise_power power_output_7x7 $slews $table($rise_energy) $loads]
-        lappend power {*}[writer::table fall_power power_output_7x7 $slews $table($fall_energy) $loads]
+        lappend power {*}[writer::table rise_power power_output $slews $table($rise_energy) $loads]
+        lappend power {*}[writer::table fall_power power_output $slews $table($fall_energy) $loads]
         lappend out_lines {*}[writer::group "internal_power ()" $power]
         set timing [list "related_pin : \"$clock\";" "timing_sense : \"$sense\";" "timing_type : \"combinational\";"]
-        lappend timing {*}[writer::table cell_rise delay_7x7 $slews $table(${prefix}_rise_delay) $loads]
-        lappend timing {*}[writer::table rise_transition delay_7x7 $slews $table(${prefix}_rise_slew) $loads]
-        lappend timing {*}[writer::table cell_fall delay_7x7 $slews $table(${prefix}_fall_delay) $loads]
-        lappend timing {*}[writer::table fall_transition delay_7x7 $slews $table(${prefix}_fall_slew) $loads]
+        lappend timing {*}[writer::table cell_rise delay $slews $table(${prefix}_rise_delay) $loads]
+        lappend timing {*}[writer::table rise_transition delay $slews $table(${prefix}_rise_slew) $loads]
+        lappend timing {*}[writer::table cell_fall delay $slews $table(${prefix}_fall_delay) $loads]
+        lappend timing {*}[writer::table fall_transition delay $slews $table(${prefix}_fall_slew) $loads]
         lappend out_lines {*}[writer::group "timing ()" $timing]
         lappend body {*}[writer::group "pin (\"$pin_\")" $out_lines]
     }

@@ -2,10 +2,10 @@
 # latch.tcl  Experiments and Liberty groups of a level latch
 # ----------------------------------------------------------------------
 #
-# A latch with data pin D, enable GATE and its complement GATE_N, open
-# while GATE is high, and one output that is the data or its inverse.
-# The pair always switches together, so one experiment serves the arcs
-# of both enable pins.
+# A latch with a data pin, an enable open while high and, if the plan
+# names one (enable_n), its complement, and one output that is the data
+# or its inverse (inverting). A pair always switches together, so one
+# experiment serves the arcs of both enable pins.
 
 namespace eval latch {
     variable start      2e-10
@@ -24,8 +24,18 @@ proc latch::names {cell} {
         upvar 1 $variable value
         set value [dict get $cell $key]
     }
-    upvar 1 out out
+    upvar 1 out out enables enables
     set out [string tolower [dict get $cell output]]
+    set enables [enables $cell]
+}
+
+# enables: the enable pin and its complement, where the cell has one
+proc latch::enables {cell} {
+    set pins [list [dict get $cell enable]]
+    if {[dict exists $cell enable_n]} {
+        lappend pins [dict get $cell enable_n]
+    }
+    return $pins
 }
 
 # ---------------- Timing of one grid point ----------------
@@ -115,8 +125,7 @@ proc latch::pins {cell i slew load stored} {
     lappend lines "meas tran still_lowest min v($out) from=0 to=[deck::number $at(11)]"
     lappend lines [deck::report "$key output highest" still_highest]
     lappend lines [deck::report "$key output lowest" still_lowest]
-    foreach {event k pins} [list enable_fall 4 [list $enable [dict get $cell enable_n]] \
-                                 enable_rise 5 [list $enable [dict get $cell enable_n]] \
+    foreach {event k pins} [list enable_fall 4 $enables enable_rise 5 $enables \
                                  data_$away 9 [list $data] data_$back 10 [list $data]] {
         lappend lines {*}[deck::supply ${event}_supply $at($k) [expr {$at($k) + $quiet}]]
         lappend lines [deck::report "$key $event energy" ${event}_supply]
@@ -283,11 +292,8 @@ proc latch::constraints {cell} {
 # each legal state; a closed state is named by its stored value, then
 # data
 proc latch::states {cell} {
-    set data     [dict get $cell data]
-    set enable   [dict get $cell enable]
-    set enable_n [dict get $cell enable_n]
-    set output   [dict get $cell output]
-    set falls    [dict get $cell inverting]
+    names $cell
+    set output [dict get $cell output]
     set states {}
     foreach {state open value stored} {
         open_0     1 0 0
@@ -297,8 +303,10 @@ proc latch::states {cell} {
         closed_0_0 0 0 0
         closed_0_1 0 1 0
     } {
-        set when [list [expr {$value ? "" : "!"}]$data [expr {$open ? "" : "!"}]$enable \
-                       [expr {$open ? "!" : ""}]$enable_n]
+        set when [list [expr {$value ? "" : "!"}]$data [expr {$open ? "" : "!"}]$enable]
+        foreach pin [lrange $enables 1 end] {
+            lappend when [expr {$open ? "!" : ""}]$pin
+        }
         if {!$open} {
             lappend when [expr {$stored != $falls ? "" : "!"}]$output
         }
@@ -312,8 +320,7 @@ proc latch::states {cell} {
 # the stack nodes of the feedback inverter settle over microseconds.
 proc latch::leakage {cell} {
     names $cell
-    return [deck::leakage [states $cell] [list $data $enable [dict get $cell enable_n]] $vdd \
-        [dict get $cell state_node]]
+    return [deck::leakage [states $cell] [list $data {*}$enables] $vdd [dict get $cell state_node]]
 }
 
 # ---------------- The whole control loop ----------------
@@ -345,15 +352,20 @@ proc latch::control {cell} {
 # liberty: the cell group of one corner from the printed results
 proc latch::liberty {name cell corner results area context} {
     variable band
+    dict set cell vdd [dict get $corner vdd]
+    names $cell
     set vdd      [dict get $corner vdd]
     set slews    [dict get $cell slews]
     set loads    [dict get $cell loads]
-    set data     [dict get $cell data]
-    set enable   [dict get $cell enable]
-    set enable_n [dict get $cell enable_n]
     set output   [dict get $cell output]
-    set falls    [dict get $cell inverting]
+    set enable_n [lindex $enables 1]
     set get      [list deck::result $results]
+
+    # output edge of each measured input edge
+    set first    [expr {$falls ? "fall" : "rise"}]
+    set second   [expr {$falls ? "rise" : "fall"}]
+    set open_low $second
+    set open_high $first
 
     # leakage of each legal state, in nW
     lassign [deck::leakage_figures $results [states $cell] $context] leakage mean_leakage
@@ -378,7 +390,10 @@ proc latch::liberty {name cell corner results area context} {
         }
     }
 
-    # grid tables; arc energies in pJ, less leakage, load and pin shares
+    # Grid tables. Each arc's energy in pJ is less leakage, the load's
+    # CV2 where the output rises, and the energy of its input pin in the
+    # state that the edge left: data rises from a stored 0 and falls
+    # from a stored 1, and the latch opens with data at either level.
     foreach name_ {data_fall_delay data_fall_slew data_rise_delay data_rise_slew
                    enable_rise_delay enable_rise_slew enable_fall_delay enable_fall_slew
                    data_fall_energy data_rise_energy enable_rise_energy enable_fall_energy} {
@@ -394,32 +409,19 @@ proc latch::liberty {name cell corner results area context} {
             incr j
             set leak   [expr {$mean_leakage * 1e-9 * [window $ramp [expr {$load * 1e-12}]] * 1e12}]
             set charge [expr {$load * $vdd * $vdd}]
-            set d "data $i $j"
-            set e "enable $i $j"
-
-            # settled by the end of each window
-            foreach {key rail} [list "$d first fall end" 0 "$d second rise end" 1 \
-                                     "$e open_low rise end" 1 "$e open_high fall end" 0] {
-                deck::settled $key [expr {[{*}$get $key $context] / $vdd}] $rail $context
+            foreach {prefix point edge direction pin_energy} [list \
+                    data   "data $i $j"   first     $first     [lindex $pin(data_rise,0) $k] \
+                    data   "data $i $j"   second    $second    [lindex $pin(data_fall,1) $k] \
+                    enable "enable $i $j" open_low  $open_low  [lindex $pin(enable_rise,0) $k] \
+                    enable "enable $i $j" open_high $open_high [lindex $pin(enable_rise,1) $k]] {
+                set key "$point $edge $direction"
+                deck::settled "$key end" [expr {[{*}$get "$key end" $context] / $vdd}] \
+                    [expr {$direction eq "rise"}] $context
+                lappend row(${prefix}_${direction}_delay) [expr {[{*}$get "$key delay" $context] * 1e9}]
+                lappend row(${prefix}_${direction}_slew)  [expr {[{*}$get "$key slew" $context] * 1e9}]
+                lappend row(${prefix}_${direction}_energy) [expr {[{*}$energy "$key energy" $vdd $context] \
+                    - $leak - ($direction eq "rise" ? $charge : 0) - $pin_energy}]
             }
-            lappend row(data_fall_delay)   [expr {[{*}$get "$d first fall delay" $context] * 1e9}]
-            lappend row(data_fall_slew)    [expr {[{*}$get "$d first fall slew" $context] * 1e9}]
-            lappend row(data_rise_delay)   [expr {[{*}$get "$d second rise delay" $context] * 1e9}]
-            lappend row(data_rise_slew)    [expr {[{*}$get "$d second rise slew" $context] * 1e9}]
-            lappend row(enable_rise_delay) [expr {[{*}$get "$e open_low rise delay" $context] * 1e9}]
-            lappend row(enable_rise_slew)  [expr {[{*}$get "$e open_low rise slew" $context] * 1e9}]
-            lappend row(enable_fall_delay) [expr {[{*}$get "$e open_high fall delay" $context] * 1e9}]
-            lappend row(enable_fall_slew)  [expr {[{*}$get "$e open_high fall slew" $context] * 1e9}]
-
-            # each arc less the energy of its input pin in the state it left
-            lappend row(data_fall_energy)   [expr {[{*}$energy "$d first fall energy" $vdd $context] - $leak \
-                                                   - [lindex $pin(data_rise,0) $k]}]
-            lappend row(data_rise_energy)   [expr {[{*}$energy "$d second rise energy" $vdd $context] - $leak \
-                                                   - $charge - [lindex $pin(data_fall,1) $k]}]
-            lappend row(enable_rise_energy) [expr {[{*}$energy "$e open_low rise energy" $vdd $context] - $leak \
-                                                   - $charge - [lindex $pin(enable_rise,0) $k]}]
-            lappend row(enable_fall_energy) [expr {[{*}$energy "$e open_high fall energy" $vdd $context] - $leak \
-                                                   - [lindex $pin(enable_rise,1) $k]}]
         }
         foreach name_ [array names table] {
             lappend table($name_) $row($name_)
@@ -430,16 +432,20 @@ proc latch::liberty {name cell corner results area context} {
     # capacitances at the middle slew and lightest load, worst state
     set middle [expr {([llength $slews] + 1) / 2}]
     set cap [list deck::capacitance $results]
-    set c(data_rise)     [{*}$cap "data $middle 1 first input_charge" $vdd $context]
-    set c(data_fall)     [{*}$cap "data $middle 1 second input_charge" $vdd $context]
-    foreach name_ {enable_rise enable_fall enable_n_rise enable_n_fall} {
-        set c($name_) 0.0
+    set c(data_rise) [{*}$cap "data $middle 1 first input_charge" $vdd $context]
+    set c(data_fall) [{*}$cap "data $middle 1 second input_charge" $vdd $context]
+    foreach pin_ $enables {
+        set c($pin_,rise) 0.0
+        set c($pin_,fall) 0.0
     }
     foreach stored {0 1} {
         set p "pins $middle $stored"
-        foreach {name_ key} [list data_rise "data_rise $data" data_fall "data_fall $data" \
-                                  enable_rise "enable_rise $enable" enable_fall "enable_fall $enable" \
-                                  enable_n_fall "enable_rise $enable_n" enable_n_rise "enable_fall $enable_n"] {
+        set measured [list data_rise "data_rise $data" data_fall "data_fall $data" \
+                           $enable,rise "enable_rise $enable" $enable,fall "enable_fall $enable"]
+        if {$enable_n ne ""} {
+            lappend measured $enable_n,fall "enable_rise $enable_n" $enable_n,rise "enable_fall $enable_n"
+        }
+        foreach {name_ key} $measured {
             set c($name_) [expr {max($c($name_), [{*}$cap "$p $key charge" $vdd $context])}]
         }
     }
@@ -452,8 +458,8 @@ proc latch::liberty {name cell corner results area context} {
     # ---------------- Cell group ----------------
 
     set body [writer::leakage $area $leakage $mean_leakage]
-    lappend body {*}[writer::group "latch (\"IQ\", \"IQ_N\")" \
-        [list "data_in : \"$data\";" "enable : \"$enable&!$enable_n\";"]]
+    set opens [expr {$enable_n eq "" ? $enable : "$enable&!$enable_n"}]
+    lappend body {*}[writer::group "latch (\"IQ\", \"IQ_N\")" [list "data_in : \"$data\";" "enable : \"$opens\";"]]
     lappend body {*}[writer::pg_pins]
 
     # data pin, its energy with the latch closed, by the stored value
@@ -463,51 +469,58 @@ proc latch::liberty {name cell corner results area context} {
         lappend powers [list [dict get $stored_when $stored] $pin(data_rise,$stored) $pin(data_fall,$stored)]
     }
     set pin_lines [writer::input_pin $c(data_rise) $c(data_fall) false $slews $powers]
-    foreach {related setup_type hold_type} [list $enable setup_falling hold_falling $enable_n setup_rising hold_rising] {
+    set closing [list $enable setup_falling hold_falling]
+    if {$enable_n ne ""} {
+        lappend closing $enable_n setup_rising hold_rising
+    }
+    foreach {related setup_type hold_type} $closing {
         foreach {kind type} [list setup $setup_type hold $hold_type] {
             set timing [list "related_pin : \"$related\";" "timing_type : \"$type\";"]
-            lappend timing {*}[writer::table rise_constraint constraint_3x3 $cslews $constraint($kind,rise) $cslews]
-            lappend timing {*}[writer::table fall_constraint constraint_3x3 $cslews $constraint($kind,fall) $cslews]
+            lappend timing {*}[writer::table rise_constraint constraint $cslews $constraint($kind,rise) $cslews]
+            lappend timing {*}[writer::table fall_constraint constraint $cslews $constraint($kind,fall) $cslews]
             lappend pin_lines {*}[writer::group "timing ()" $timing]
         }
     }
     lappend body {*}[writer::group "pin (\"$data\")" $pin_lines]
 
-    # enable pair, the energy of the switching pair booked on the true
+    # enable pins, the energy of a switching pair booked on the true
     # pin by the data level, the complement's tables zero
     set zeros [lrepeat [llength $slews] 0.0]
-    set true_powers [list [list "$data" $pin(enable_rise,1) $pin(enable_fall,1)] \
-                          [list "!$data" $pin(enable_rise,0) $pin(enable_fall,0)]]
-    foreach {related rise fall powers pulse_group} [list \
-            $enable   $c(enable_rise)   $c(enable_fall)   $true_powers                 rise_constraint \
-            $enable_n $c(enable_n_rise) $c(enable_n_fall) [list [list "" $zeros $zeros]] fall_constraint] {
-        set pin_lines [writer::input_pin $rise $fall true $slews $powers]
+    set enable_pins [list $enable [list [list "$data" $pin(enable_rise,1) $pin(enable_fall,1)] \
+                                        [list "!$data" $pin(enable_rise,0) $pin(enable_fall,0)]] rise_constraint]
+    if {$enable_n ne ""} {
+        lappend enable_pins $enable_n [list [list "" $zeros $zeros]] fall_constraint
+    }
+    foreach {related powers pulse_group} $enable_pins {
+        set pin_lines [writer::input_pin $c($related,rise) $c($related,fall) true $slews $powers]
         set timing [list "related_pin : \"$related\";" "timing_type : \"min_pulse_width\";"]
-        lappend timing {*}[writer::table $pulse_group pulse_3 $cslews $pulse]
+        lappend timing {*}[writer::table $pulse_group pulse $cslews $pulse]
         lappend pin_lines {*}[writer::group "timing ()" $timing]
         lappend body {*}[writer::group "pin (\"$related\")" $pin_lines]
     }
 
     # output, with its arcs and their energies
     set index_2 $loads
-    set out_lines [list "direction : \"output\";" "function : \"IQ_N\";" \
+    set out_lines [list "direction : \"output\";" "function : \"[expr {$falls ? "IQ_N" : "IQ"}]\";" \
         "max_capacitance : [writer::number [lindex $loads end]];" \
         "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
-    foreach {related rise_energy fall_energy} [list $data data_rise_energy data_fall_energy \
-                                                    $enable enable_rise_energy enable_fall_energy] {
+    foreach {related prefix} [list $data data $enable enable] {
         set power [list "related_pin : \"$related\";"]
-        lappend power {*}[writer::table rise_power power_output_7x7 $slews $table($rise_energy) $index_2]
-        lappend power {*}[writer::table fall_power power_output_7x7 $slews $table($fall_energy) $index_2]
+        lappend power {*}[writer::table rise_power power_output $slews $table(${prefix}_rise_energy) $index_2]
+        lappend power {*}[writer::table fall_power power_output $slews $table(${prefix}_fall_energy) $index_2]
         lappend out_lines {*}[writer::group "internal_power ()" $power]
     }
-    foreach {related sense type prefix} [list $data negative_unate combinational data \
-                                              $enable non_unate rising_edge enable \
-                                              $enable_n non_unate falling_edge enable] {
+    set arcs [list $data [expr {$falls ? "negative_unate" : "positive_unate"}] combinational data \
+                   $enable non_unate rising_edge enable]
+    if {$enable_n ne ""} {
+        lappend arcs $enable_n non_unate falling_edge enable
+    }
+    foreach {related sense type prefix} $arcs {
         set timing [list "related_pin : \"$related\";" "timing_sense : \"$sense\";" "timing_type : \"$type\";"]
-        lappend timing {*}[writer::table cell_rise delay_7x7 $slews $table(${prefix}_rise_delay) $index_2]
-        lappend timing {*}[writer::table rise_transition delay_7x7 $slews $table(${prefix}_rise_slew) $index_2]
-        lappend timing {*}[writer::table cell_fall delay_7x7 $slews $table(${prefix}_fall_delay) $index_2]
-        lappend timing {*}[writer::table fall_transition delay_7x7 $slews $table(${prefix}_fall_slew) $index_2]
+        lappend timing {*}[writer::table cell_rise delay $slews $table(${prefix}_rise_delay) $index_2]
+        lappend timing {*}[writer::table rise_transition delay $slews $table(${prefix}_rise_slew) $index_2]
+        lappend timing {*}[writer::table cell_fall delay $slews $table(${prefix}_fall_delay) $index_2]
+        lappend timing {*}[writer::table fall_transition delay $slews $table(${prefix}_fall_slew) $index_2]
         lappend out_lines {*}[writer::group "timing ()" $timing]
     }
     lappend body {*}[writer::group "pin (\"$output\")" $out_lines]

@@ -1,43 +1,78 @@
 # ----------------------------------------------------------------------
-# datasheet.tcl  Writes a cell's one-page datasheet beside its kit counterpart
+# datasheet.tcl  Writes a cell's one-page datasheet beside its counterpart
 # ----------------------------------------------------------------------
 #
-# Usage: tclsh doc/datasheet.tcl --run TEXT [OPTION VALUE ...] CELL
+# Usage: tclsh doc/datasheet.tcl [OPTION VALUE ...] CELL
 #
-#   --run TEXT     label of the characterisation run, printed under the tables
-#   --tt, --ss     the project's Liberty, lib/sumac_lf__CORNER.lib
-#   --lef          the committed LEF, lef/CELL.lef
-#   --gds          the built layout, build/gds/CELL.gds
-#   --out          the folder of CELL.rst and CELL.png, doc/cells
-#   --kit-tt, --kit-ss, --kit-lef
-#                  the kit's Liberty and LEF, found under PDK_ROOT and PDK
+#   --tt, --ss          the project's Liberty, lib/sumac_lf__CORNER.lib
+#   --same-tt, --same-ss
+#                       the kit counterpart on the project's decks,
+#                       lib/counterparts/sumac_lf_counterparts__CORNER.lib
+#   --kit-tt, --kit-ss  the kit's Liberty, found under PDK_ROOT and PDK
+#   --plan              the cell's characterisation plan, char/cells/CELL.tcl
+#   --lef, --gds        the committed LEF and the built layout
+#   --out               the folder of CELL.rst and CELL.png, doc/cells
 #
-# Every figure of a table is read at the middle grid point of the
-# project's table. The kit's figure is its own table read at the same
-# point, linear between its grid points, so that the two compare.
+# The plan names the cell's kind and its kit counterpart with the
+# counterpart's pin of each role, so that every figure of the page is
+# read from the same table of all three Liberty files. Each figure is
+# the value at the middle grid point of the project's table; the
+# counterpart was characterised at that point only, and the kit's
+# table is read there, linear between its grid points.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools liberty.tcl]
+source [file join $root doc page.tcl]
 
 proc fail {message} {
     puts stderr "datasheet.tcl: $message"
     exit 1
 }
 
-# ---------------- Counterparts ----------------
+# ---------------- Cells ----------------
 
-# For each cell, the kit cell it is compared with, a short summary and
-# the kit pin of each signal pin, none where the kit has no such pin.
-set counterparts {
-    sumac_lf__latch_1 {
-        kit     sky130_fd_sc_hd__dlxtp_1
-        summary "The cell is the storage latch bit of the register file. It is open while GATE is high and GATE_N low, and Q_N gives the stored bit inverted."
-        pins    {D D GATE GATE GATE_N none Q_N Q}
+# the sentence that opens each cell's page
+set summaries {
+    sumac_lf__latch_1    "The cell is the storage latch bit of the register file. It is open while GATE is high and GATE_N low, and Q_N gives the stored bit inverted."
+    sumac_lf__wordgate_4 "The cell is the word clock gate of the register file. A latch open while CLK is low holds GATE, GCLK is CLK gated by it, and GCLK_N is its inverse."
+}
+
+# Rows of each kind: label, unit, figure. A figure names pins by their
+# role in the plan: delay RELATED OUTPUT TYPE TABLE, constraint DATA
+# CLOCK TYPE TABLE, pulse PIN TABLE, capacitance PIN, energy PIN WHEN
+# (rise plus fall, the condition in roles), and leakage.
+set rows {
+    latch {
+        "{data} to {output} rise"       ps  {delay data output combinational cell_rise}
+        "{data} to {output} fall"       ps  {delay data output combinational cell_fall}
+        "{enable} to {output} rise"     ps  {delay enable output rising_edge cell_rise}
+        "{enable} to {output} fall"     ps  {delay enable output rising_edge cell_fall}
+        "Setup of {data} rise"          ps  {constraint data enable setup_falling rise_constraint}
+        "Setup of {data} fall"          ps  {constraint data enable setup_falling fall_constraint}
+        "Hold of {data} rise"           ps  {constraint data enable hold_falling rise_constraint}
+        "Hold of {data} fall"           ps  {constraint data enable hold_falling fall_constraint}
+        "{enable} high pulse"           ps  {pulse enable rise_constraint}
+        "{data} capacitance"            fF  {capacitance data}
+        "{enable} capacitance"          fF  {capacitance enable}
+        "{enable} cycle, {data} high"   fJ  {energy enable data}
+        "{enable} cycle, {data} low"    fJ  {energy enable !data}
+        "Cell leakage"                  pW  {leakage}
     }
-    sumac_lf__wordgate_4 {
-        kit     sky130_fd_sc_hd__dlclkp_4
-        summary "The cell is the word clock gate of the register file. A latch open while CLK is low holds GATE, GCLK is CLK gated by the held value and GCLK_N is its inverse, and neither output pulses while CLK is high."
-        pins    {CLK CLK GATE GATE GCLK GCLK GCLK_N none}
+    clock_gate {
+        "{clock} to {output} rise"      ps  {delay clock output combinational cell_rise}
+        "{clock} to {output} fall"      ps  {delay clock output combinational cell_fall}
+        "{clock} to {output_n} rise"    ps  {delay clock output_n combinational cell_rise}
+        "{clock} to {output_n} fall"    ps  {delay clock output_n combinational cell_fall}
+        "Setup of {enable} rise"        ps  {constraint enable clock setup_rising rise_constraint}
+        "Setup of {enable} fall"        ps  {constraint enable clock setup_rising fall_constraint}
+        "Hold of {enable} rise"         ps  {constraint enable clock hold_rising rise_constraint}
+        "Hold of {enable} fall"         ps  {constraint enable clock hold_rising fall_constraint}
+        "{clock} low pulse"             ps  {pulse clock fall_constraint}
+        "{clock} capacitance"           fF  {capacitance clock}
+        "{enable} capacitance"          fF  {capacitance enable}
+        "{clock} cycle, {enable} low"   fJ  {energy clock !enable}
+        "{enable} cycle, {clock} low"   fJ  {energy enable !clock}
+        "Cell leakage"                  pW  {leakage}
     }
 }
 
@@ -50,6 +85,7 @@ set largest_picture 61440            ;# bytes, 60 KB
 
 proc arguments {argv} {
     global root corners kit_name env
+    set usage "usage: tclsh doc/datasheet.tcl \[OPTION VALUE ...\] CELL"
     set options [dict create]
     set cell ""
     set rest $argv
@@ -64,29 +100,29 @@ proc arguments {argv} {
         } elseif {$cell eq ""} {
             set cell $word
         } else {
-            fail "usage: tclsh doc/datasheet.tcl --run TEXT \[OPTION VALUE ...\] CELL"
+            fail $usage
         }
     }
     if {$cell eq ""} {
-        fail "usage: tclsh doc/datasheet.tcl --run TEXT \[OPTION VALUE ...\] CELL"
+        fail $usage
     }
-    set known {run tt ss lef gds out kit-tt kit-ss kit-lef}
     foreach key [dict keys $options] {
-        if {$key ni $known} {
+        if {$key ni {tt ss same-tt same-ss kit-tt kit-ss plan lef gds out}} {
             fail "unknown option --$key"
         }
     }
-    if {![dict exists $options run] || ![regexp {^[^\n`]*\S[^\n`]*$} [dict get $options run]]} {
-        fail "--run TEXT, a one-line label of the characterisation run without backquotes, is required"
-    }
     foreach {corner name} $corners {
-        if {![dict exists $options $corner]} {
-            dict set options $corner [file join $root lib sumac_lf__$name.lib]
+        foreach {key default} [list $corner [file join $root lib sumac_lf__$name.lib] \
+                                    same-$corner [file join $root lib counterparts sumac_lf_counterparts__$name.lib]] {
+            if {![dict exists $options $key]} {
+                dict set options $key $default
+            }
         }
     }
-    foreach {key default} [list lef [file join $root lef $cell.lef] \
-                                gds [file join $root build gds $cell.gds] \
-                                out [file join $root doc cells]] {
+    foreach {key default} [list plan [file join $root char cells $cell.tcl] \
+                                lef  [file join $root lef $cell.lef] \
+                                gds  [file join $root build gds $cell.gds] \
+                                out  [file join $root doc cells]] {
         if {![dict exists $options $key]} {
             dict set options $key $default
         }
@@ -106,16 +142,16 @@ proc arguments {argv} {
             dict set options kit-$corner [file join $base lib ${kit_name}__$name.lib]
         }
     }
-    if {![dict exists $options kit-lef]} {
-        dict set options kit-lef [file join $base lef $kit_name.lef]
-    }
-    dict set options tlef [file join $base techlef ${kit_name}__nom.tlef]
-    dict set options lyp  [file join $env(PDK_ROOT) $kit libs.tech klayout tech $kit.lyp]
-    dict set options cell $cell
+    dict set options kit-lef  [file join $base lef $kit_name.lef]
+    dict set options tlef     [file join $base techlef ${kit_name}__nom.tlef]
+    dict set options lyp      [file join $env(PDK_ROOT) $kit libs.tech klayout tech $kit.lyp]
+    dict set options nodeinfo [file join $env(PDK_ROOT) $kit .config nodeinfo.json]
+    dict set options kit      $kit
+    dict set options cell     $cell
     return $options
 }
 
-# ---------------- LEF ----------------
+# ---------------- Files ----------------
 
 proc slurp {file} {
     if {![file isfile $file]} {
@@ -162,141 +198,180 @@ proc site_width {file site} {
     return $width
 }
 
-# ---------------- Arcs ----------------
-
-# arc_key: what names an arc in each corner, when condition included
-proc arc_key {timing} {
-    list [liberty::attribute $timing related_pin ""] \
-         [liberty::attribute $timing timing_type combinational] \
-         [liberty::attribute $timing when ""]
+# run_of: the run that a Liberty file's header names
+proc run_of {file} {
+    if {![regexp -line {^\s*\*?\s*run: (.*\S)\s*$} [slurp $file] -> run]} {
+        error "$file names no run in its header"
+    }
+    return $run
 }
 
-# same_arc: the timing group of another corner with the same key
-proc same_arc {cell pin timing} {
-    set key [arc_key $timing]
-    set found {}
-    foreach candidate [liberty::children [liberty::pin $cell $pin] timing] {
-        if {[arc_key $candidate] eq $key} {
-            lappend found $candidate
-        }
+# kit_commit: the kit library's commit from the kit's node record
+proc kit_commit {file library} {
+    if {![regexp "\"$library\"\\s*:\\s*\"(\[0-9a-f\]{7,40})\"" [slurp $file] -> commit]} {
+        error "$file gives no commit of $library"
     }
-    if {[llength $found] != 1} {
-        lassign $key related type when
-        set condition [expr {$when eq "" ? "" : " when $when"}]
-        error "[liberty::where $cell] has [llength $found] $type arcs of $pin from $related$condition, not one"
-    }
-    return [lindex $found 0]
-}
-
-# kit_arc: the kit's timing group for the pins mapped, or none
-proc kit_arc {kit pins pin related type} {
-    set kit_pin [dict get $pins $pin]
-    set kit_related [expr {[dict exists $pins $related] ? [dict get $pins $related] : "none"}]
-    if {$kit_pin eq "none" || $kit_related eq "none"} {
-        return ""
-    }
-    set found [liberty::timings [liberty::pin $kit $kit_pin] $kit_related $type]
-    if {[llength $found] > 1} {
-        error "[liberty::where $kit] has [llength $found] $type arcs from $kit_related to $kit_pin, not one"
-    }
-    return [lindex $found 0]
-}
-
-# kit_power: the kit's internal_power group for the pins mapped, or none
-proc kit_power {kit pins pin related} {
-    set kit_pin [dict get $pins $pin]
-    set kit_related none
-    if {$related eq ""} {
-        set kit_related ""
-    } elseif {[dict exists $pins $related]} {
-        set kit_related [dict get $pins $related]
-    }
-    if {$kit_pin eq "none" || $kit_related eq "none"} {
-        return ""
-    }
-    set found {}
-    foreach group [liberty::children [liberty::pin $kit $kit_pin] internal_power] {
-        if {[liberty::attribute $group related_pin ""] eq $kit_related} {
-            lappend found $group
-        }
-    }
-    if {[llength $found] > 1} {
-        error "[liberty::where $kit] has [llength $found] internal_power groups of $kit_pin from '$kit_related', not one"
-    }
-    return [lindex $found 0]
-}
-
-# same_power: the internal_power group of another corner with the same key
-proc same_power {cell pin group} {
-    set key [list [liberty::attribute $group related_pin ""] [liberty::attribute $group when ""]]
-    set found {}
-    foreach candidate [liberty::children [liberty::pin $cell $pin] internal_power] {
-        if {[list [liberty::attribute $candidate related_pin ""] [liberty::attribute $candidate when ""]] eq $key} {
-            lappend found $candidate
-        }
-    }
-    if {[llength $found] != 1} {
-        lassign $key related when
-        set condition [expr {$when eq "" ? "" : " when $when"}]
-        error "[liberty::where $cell] has [llength $found] internal_power groups of $pin from '$related'$condition, not one"
-    }
-    return [lindex $found 0]
+    return [string range $commit 0 6]
 }
 
 # ---------------- Figures ----------------
 
-# figure: our table's middle value and point, and the kit's value there,
-# each scaled; the kit's is none where it has no such table
-proc figure {ours kit kind scale} {
-    set centre [liberty::centre [liberty::table $ours $kind]]
-    set x [dict get $centre x]
-    set y [dict get $centre y]
-    set value [expr {[dict get $centre value] * $scale}]
-    set other none
-    if {$kit ne "" && [llength [liberty::children $kit $kind]] > 0} {
-        set other [expr {[liberty::interpolate [liberty::table $kit $kind] $x $y] * $scale}]
+# pins_of: role to pin for our cell and for its counterpart
+proc pins_of {plan} {
+    set ours [dict create]
+    set theirs [dict create]
+    foreach role {data enable enable_n output output_n clock} {
+        if {[dict exists $plan $role]} {
+            dict set ours $role [dict get $plan $role]
+        }
+        if {[dict exists $plan counterpart $role]} {
+            dict set theirs $role [dict get $plan counterpart $role]
+        }
     }
-    return [list $value $other $x $y]
+    list $ours $theirs
 }
 
-proc show {value digits} {
+# only: the one group of a list, or an error naming what was sought
+proc only {groups where what} {
+    if {[llength $groups] != 1} {
+        error "$where has [llength $groups] $what, not one"
+    }
+    lindex $groups 0
+}
+
+# table_of: the table group that a figure reads from one cell, or none
+# where the cell lacks a pin of the figure
+proc table_of {cell pins figure} {
+    set args [lassign $figure kind]
+    switch -- $kind {
+        delay - constraint {
+            lassign $args first second type table
+            if {![dict exists $pins $first] || ![dict exists $pins $second]} {
+                return none
+            }
+            if {$kind eq "delay"} {
+                set pin [liberty::pin $cell [dict get $pins $second]]
+                set related [dict get $pins $first]
+            } else {
+                set pin [liberty::pin $cell [dict get $pins $first]]
+                set related [dict get $pins $second]
+            }
+            set timing [only [liberty::timings $pin $related $type] [liberty::where $pin] "$type arcs from $related"]
+            return [liberty::table $timing $table]
+        }
+        pulse {
+            lassign $args role table
+            if {![dict exists $pins $role]} {
+                return none
+            }
+            set pin [liberty::pin $cell [dict get $pins $role]]
+            set timings [liberty::timings $pin [dict get $pins $role] min_pulse_width]
+            if {[llength $timings] == 0 || [llength [liberty::children [lindex $timings 0] $table]] == 0} {
+                return none
+            }
+            return [liberty::table [only $timings [liberty::where $pin] "min_pulse_width arcs"] $table]
+        }
+    }
+    error "figure kind '$kind' has no table"
+}
+
+# energy_groups: an input's internal_power group for a condition in
+# roles; a cell whose groups have no condition gives its only one
+proc energy_group {cell pins role when} {
+    set pin [liberty::pin $cell [dict get $pins $role]]
+    set groups [liberty::children $pin internal_power]
+    set conditional [lmap group $groups {
+        expr {[liberty::attribute $group when ""] eq "" ? [continue] : $group}
+    }]
+    if {[llength $conditional] == 0} {
+        return [only $groups [liberty::where $pin] "internal_power groups"]
+    }
+    set other [string trimleft $when !]
+    if {![dict exists $pins $other]} {
+        error "$when names no pin of [liberty::where $cell]"
+    }
+    set wanted [expr {[string match !* $when] ? "!" : ""}][dict get $pins $other]
+    set found [lmap group $conditional {
+        expr {[liberty::attribute $group when] eq $wanted ? $group : [continue]}
+    }]
+    return [only $found [liberty::where $pin] "internal_power groups when '$wanted'"]
+}
+
+# value: one figure of one cell, in the unit's scale, at the point x y
+# of our table, or none; a table of one point must lie at x y
+proc value {cell pins figure scale x y} {
+    set kind [lindex $figure 0]
+    switch -- $kind {
+        capacitance {
+            set role [lindex $figure 1]
+            if {![dict exists $pins $role]} {
+                return none
+            }
+            return [expr {[liberty::attribute [liberty::pin $cell [dict get $pins $role]] capacitance] * $scale}]
+        }
+        leakage {
+            return [expr {[liberty::attribute $cell cell_leakage_power] * $scale}]
+        }
+        energy {
+            lassign $figure - role when
+            if {![dict exists $pins $role]} {
+                return none
+            }
+            set group [energy_group $cell $pins $role $when]
+            set total 0.0
+            foreach table {rise_power fall_power} {
+                set total [expr {$total + [read_at [liberty::table $group $table] $x ""]}]
+            }
+            return [expr {$total * $scale}]
+        }
+    }
+    set table [table_of $cell $pins $figure]
+    if {$table eq "none"} {
+        return none
+    }
+    expr {[read_at $table $x $y] * $scale}
+}
+
+# read_at: a table at x (and y), refusing a one-point table elsewhere
+proc read_at {table x y} {
+    set index_1 [dict get $table index_1]
+    set index_2 [dict get $table index_2]
+    if {[llength $index_1] == 1 && abs([lindex $index_1 0] - $x) > 1e-9 ||
+        [llength $index_2] == 1 && abs([lindex $index_2 0] - $y) > 1e-9} {
+        error "[dict get $table where]: its one point lies at $index_1 $index_2, not at $x $y"
+    }
+    if {[llength $index_2] == 0} {
+        return [liberty::interpolate $table $x]
+    }
+    liberty::interpolate $table $x $y
+}
+
+# point: the middle grid point of our figure's table, as x and y
+proc point {cell pins figure} {
+    switch -- [lindex $figure 0] {
+        capacitance - leakage {
+            return {{} {}}
+        }
+        energy {
+            lassign $figure - role when
+            set centre [liberty::centre [liberty::table [energy_group $cell $pins $role $when] rise_power]]
+        }
+        default {
+            set centre [liberty::centre [table_of $cell $pins $figure]]
+        }
+    }
+    list [dict get $centre x] [dict get $centre y]
+}
+
+# show: a figure with the decimals of its unit
+proc show {value unit} {
     if {$value eq "none"} {
         return none
     }
-    format %.${digits}f $value
+    format %.[dict get {ps 1 fF 2 fJ 2 pW 1} $unit]f $value
 }
 
-# point: a grid point's slew and load for the table, one or both corners
-proc point {points scales digits} {
-    set shown {}
-    foreach axis {0 1} scale $scales digit $digits {
-        set texts {}
-        foreach corner {tt ss} {
-            set value [lindex [dict get $points $corner] $axis]
-            lappend texts [expr {$value eq "" ? "" : [format %.${digit}f [expr {$value * $scale}]]}]
-        }
-        if {[lindex $texts 0] eq [lindex $texts 1]} {
-            lappend shown [lindex $texts 0]
-        } else {
-            lappend shown "[lindex $texts 0] (tt), [lindex $texts 1] (ss)"
-        }
-    }
-    return $shown
-}
-
-# row: the label cells, the point cells and the four figures of one row
-proc row {labels ours others kind scale digits point_scales point_digits} {
-    set figures {}
-    set points [dict create]
-    foreach corner {tt ss} {
-        lassign [figure [dict get $ours $corner] [dict get $others $corner] $kind $scale] value other x y
-        lappend figures [show $value $digits] [show $other $digits]
-        dict set points $corner [list $x $y]
-    }
-    return [concat $labels [point $points $point_scales $point_digits] $figures]
-}
-
-# ---------------- Tables ----------------
+# ---------------- Text ----------------
 
 # table: an rst simple table of a header row and rows
 proc table {header rows} {
@@ -328,236 +403,21 @@ proc section {number title} {
     return "$text\n[string repeat - [string length $text]]"
 }
 
-# ---------------- Main ----------------
-
-set options [arguments $argv]
-set cell    [dict get $options cell]
-if {![dict exists $counterparts $cell]} {
-    fail "$cell has no counterpart in the table of doc/datasheet.tcl"
-}
-set pairing [dict get $counterparts $cell]
-set pins    [dict get $pairing pins]
-set kit     [dict get $pairing kit]
-set run     [string trim [dict get $options run]]
-
-if {[catch {
-    # Liberty of both corners, ours first so that a fault shows early
-    foreach corner {tt ss} {
-        set own($corner)  [liberty::read [dict get $options $corner]]
-        set ours($corner) [liberty::cell $own($corner) $cell]
-    }
-    set macro [macro [dict get $options lef] $cell]
-    if {![file isfile [dict get $options gds]]} {
-        error "[dict get $options gds]: no such file, run make first"
-    }
-    foreach corner {tt ss} {
-        set library($corner) [liberty::read [dict get $options kit-$corner]]
-        set theirs($corner) [liberty::cell $library($corner) $kit]
-    }
-    set kit_macro [macro [dict get $options kit-lef] $kit]
-    set site [site_width [dict get $options tlef] [dict get $macro site]]
-
-    # Units, ours and the kit's alike
-    foreach quantity {time capacitance leakage voltage} {
-        foreach which [list $own(ss) $library(tt) $library(ss)] {
-            if {[liberty::unit $which $quantity] != [liberty::unit $own(tt) $quantity]} {
-                error "[liberty::where $which] has another $quantity unit than [dict get $options tt]"
-            }
-        }
-    }
-    set ps [expr {[liberty::unit $own(tt) time] * 1e12}]
-    set fF [expr {[liberty::unit $own(tt) capacitance] * 1e15}]
-    set pW [expr {[liberty::unit $own(tt) leakage] * 1e12}]
-    set fJ [expr {$fF * [liberty::unit $own(tt) voltage] ** 2}]
-
-    # Signal pins in Liberty order
-    set signals {}
-    foreach pin [liberty::children $ours(tt) pin] {
-        set name [liberty::name $pin]
-        if {![dict exists $pins $name]} {
-            error "$name of $cell has no kit pin in the table of doc/datasheet.tcl"
-        }
-        if {![dict exists [dict get $macro pins] $name]} {
-            error "[dict get $options lef] has no pin $name"
-        }
-        lappend signals $name
-    }
-
-    # Timing arcs
-    set delays {}
-    set constraints {}
-    set widths {}
-    foreach name $signals {
-        set pin [liberty::pin $ours(tt) $name]
-        foreach timing [liberty::children $pin timing] {
-            lassign [arc_key $timing] related type when
-            set pair [dict create tt $timing ss [same_arc $ours(ss) $name $timing]]
-            set kits [dict create]
-            foreach corner {tt ss} {
-                dict set kits $corner [kit_arc $theirs($corner) $pins $name $related $type]
-            }
-            set condition [expr {$when eq "" ? "" : " when $when"}]
-            switch -glob -- $type {
-                combinational - rising_edge - falling_edge - three_state_* {
-                    set arc [dict get {
-                        combinational       "%s to %s"
-                        rising_edge         "%s rising to %s"
-                        falling_edge        "%s falling to %s"
-                        three_state_enable  "%s enabling %s"
-                        three_state_disable "%s disabling %s"
-                    } $type]
-                    foreach {kind edge} {cell_rise rise cell_fall fall} {
-                        lappend delays [row [list "[format $arc $related $name]$condition" $edge] \
-                            $pair $kits $kind $ps 1 [list $ps $fF] {1 2}]
-                    }
-                }
-                setup_* - hold_* {
-                    lassign [split $type _] check edge
-                    foreach {kind data} {rise_constraint rise fall_constraint fall} {
-                        lappend constraints [row [list "[string totitle $check] of $name to $related $edge$condition" "$name $data"] \
-                            $pair $kits $kind $ps 1 [list $ps $ps] {1 1}]
-                    }
-                }
-                min_pulse_width {
-                    foreach {kind level} {rise_constraint high fall_constraint low} {
-                        if {[llength [liberty::children $timing $kind]] > 0} {
-                            lappend widths [lreplace [row [list "$name $level$condition"] \
-                                $pair $kits $kind $ps 1 [list $ps 1] {1 0}] 2 2]
-                        }
-                    }
-                }
-                default {
-                    error "[liberty::where $timing]: timing_type $type is not shown by the datasheet"
-                }
-            }
-        }
-        foreach attribute {min_pulse_width_high min_pulse_width_low} {
-            if {[liberty::attribute $pin $attribute ""] ne ""} {
-                error "[liberty::where $pin]: $attribute is not shown by the datasheet, only min_pulse_width arcs"
-            }
-        }
-    }
-
-    # Capacitance, energy and leakage
-    set capacitances {}
-    set energies {}
-    foreach name $signals {
-        set pin [liberty::pin $ours(tt) $name]
-        if {[liberty::attribute $pin direction] eq "input"} {
-            set figures {}
-            foreach corner {tt ss} {
-                lappend figures [show [expr {[liberty::attribute [liberty::pin $ours($corner) $name] capacitance] * $fF}] 2]
-                set kit_pin [dict get $pins $name]
-                lappend figures [expr {$kit_pin eq "none" ? "none" :
-                    [show [expr {[liberty::attribute [liberty::pin $theirs($corner) $kit_pin] capacitance] * $fF}] 2]}]
-            }
-            lappend capacitances [concat [list $name] $figures]
-        }
-        foreach group [liberty::children $pin internal_power] {
-            set related [liberty::attribute $group related_pin ""]
-            set when [liberty::attribute $group when ""]
-            set pair [dict create tt $group ss [same_power $ours(ss) $name $group]]
-            set kits [dict create tt [kit_power $theirs(tt) $pins $name $related] \
-                                  ss [kit_power $theirs(ss) $pins $name $related]]
-            set label [expr {$related eq "" ? $name : "$name from $related"}]
-            if {$when ne ""} {
-                append label " when $when"
-            }
-            foreach {kind edge} {rise_power rise fall_power fall} {
-                lappend energies [row [list $label $edge] $pair $kits $kind $fJ 2 [list $ps $fF] {1 2}]
-            }
-        }
-    }
-    set leakages {}
-    foreach {label rule} {"Cell leakage" cell "Greatest state" greatest} {
-        set figures {}
-        foreach corner {tt ss} {
-            foreach which [list $ours($corner) $theirs($corner)] {
-                if {$rule eq "cell"} {
-                    set value [liberty::attribute $which cell_leakage_power]
-                } else {
-                    set states [lmap group [liberty::children $which leakage_power] {liberty::attribute $group value}]
-                    if {[llength $states] == 0} {
-                        error "[liberty::where $which] has no leakage_power states"
-                    }
-                    set value [tcl::mathfunc::max {*}$states]
-                }
-                lappend figures [show [expr {$value * $pW}] 1]
-            }
-        }
-        lappend leakages [concat [list $label] $figures]
-    }
-
-    # Size
-    set width_sites [expr {[dict get $macro width] / $site}]
-    set kit_sites   [expr {[dict get $kit_macro width] / $site}]
-    foreach sites [list $width_sites $kit_sites] {
-        if {abs($sites - round($sites)) > 1e-6} {
-            error "a width of $sites sites is not a whole number"
-        }
-    }
-    set sizes [list \
-        [list "Width (sites)" [expr {round($width_sites)}] [expr {round($kit_sites)}]] \
-        [list "Width (um)" [format %.2f [dict get $macro width]] [format %.2f [dict get $kit_macro width]]] \
-        [list "Height (um)" [format %.2f [dict get $macro height]] [format %.2f [dict get $kit_macro height]]] \
-        [list "Area in Liberty (um2)" [format %.4f [liberty::attribute $ours(tt) area]] \
-            [format %.4f [liberty::attribute $theirs(tt) area]]]]
-
-    # Pin table, signal pins then supplies
-    set kit_pins [dict get $kit_macro pins]
-    set pin_rows {}
-    set supplies {}
-    foreach name [dict keys [dict get $macro pins]] {
-        if {$name ni $signals} {
-            lappend supplies $name
-        }
-    }
-    foreach name [concat $signals $supplies] {
-        lassign [dict get $macro pins $name] direction use
-        if {[dict exists $pins $name]} {
-            set kit_pin [dict get $pins $name]
+# wrap: a paragraph broken into lines of at most the page's width
+proc wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [split [regsub -all {\s+} [string trim $text] " "] " "] {
+        if {$line ne "" && [string length "$line $word"] > $page::widest} {
+            lappend lines $line
+            set line $word
         } else {
-            set kit_pin [expr {[dict exists $kit_pins $name] ? $name : "none"}]
-        }
-        set function ""
-        if {$name in $signals} {
-            set function [liberty::attribute [liberty::pin $ours(tt) $name] function ""]
-        }
-        lappend pin_rows [list $name $direction $use $function $kit_pin]
-    }
-
-    # Storage sentence
-    set storage {}
-    foreach kind {latch ff} {
-        foreach group [liberty::children $ours(tt) $kind] {
-            set parts {}
-            foreach {key value} [dict get $group attributes] {
-                lappend parts "$key $value"
-            }
-            lappend storage "The Liberty states a $kind ([join [dict get $group arguments] ", "]) with [join $parts " and "]."
+            set line [expr {$line eq "" ? $word : "$line $word"}]
         }
     }
-
-    # Picture
-    set out [file normalize [dict get $options out]]
-    file mkdir $out
-    set png [file join $out $cell.png]
-    if {[auto_execok klayout] eq ""} {
-        error "klayout is not on PATH"
-    }
-    exec klayout -zz -r [file join $root $picture] -rd gds=[dict get $options gds] -rd cell=$cell \
-        -rd lyp=[dict get $options lyp] -rd out=$png.new 2>@1
-    set bytes [file size $png.new]
-    if {$bytes > $largest_picture} {
-        file delete $png.new
-        error "the picture of $cell is $bytes bytes, over $largest_picture"
-    }
-    file rename -force $png.new $png
-} message]} {
-    fail $message
+    lappend lines $line
+    join $lines "\n"
 }
-
-# ---------------- Page ----------------
 
 proc shown_path {path} {
     global root
@@ -568,87 +428,190 @@ proc shown_path {path} {
     return [file tail $path]
 }
 
-set figures_header {tt "kit tt" ss "kit ss"}
-set under "The sumac_lf figures are from the run ``$run``."
+# ---------------- Main ----------------
+
+set options [arguments $argv]
+set cell    [dict get $options cell]
+
+if {[catch {
+    if {![dict exists $summaries $cell]} {
+        error "$cell has no summary in doc/datasheet.tcl"
+    }
+    set plan [source [dict get $options plan]]
+    if {![dict exists $plan counterpart cell]} {
+        error "the plan [dict get $options plan] names no counterpart"
+    }
+    set kit [dict get $plan counterpart cell]
+    set kind [dict get $plan kind]
+    if {![dict exists $rows $kind]} {
+        error "kind '$kind' has no rows in doc/datasheet.tcl"
+    }
+    lassign [pins_of $plan] own_pins kit_pins
+
+    # Liberty of both corners, ours first so that a fault shows early
+    foreach corner {tt ss} {
+        foreach {which option name} [list ours $corner $cell same same-$corner $kit theirs kit-$corner $kit] {
+            set library($which,$corner) [liberty::read [dict get $options $option]]
+            set group($which,$corner) [liberty::cell $library($which,$corner) $name]
+        }
+    }
+    foreach quantity {time capacitance leakage voltage} {
+        foreach key [array names library] {
+            if {[liberty::unit $library($key) $quantity] != [liberty::unit $library(ours,tt) $quantity]} {
+                error "[liberty::where $library($key)] has another $quantity unit than [dict get $options tt]"
+            }
+        }
+    }
+    set scales [dict create \
+        ps [expr {[liberty::unit $library(ours,tt) time] * 1e12}] \
+        fF [expr {[liberty::unit $library(ours,tt) capacitance] * 1e15}] \
+        pW [expr {[liberty::unit $library(ours,tt) leakage] * 1e12}] \
+        fJ [expr {[liberty::unit $library(ours,tt) capacitance] * 1e15 * [liberty::unit $library(ours,tt) voltage] ** 2}]]
+
+    # Figures at tt and ss: ours, the counterpart on our decks, the kit
+    set figure_rows {}
+    foreach {label unit figure} [dict get $rows $kind] {
+        set scale [dict get $scales $unit]
+        set name [string map [concat {*}[lmap {role pin} $own_pins {list "{$role}" $pin}]] $label]
+        if {[string match "*\{*" $name]} {
+            continue
+        }
+        set cells [list $name $unit]
+        foreach corner {tt ss} {
+            lassign [point $group(ours,$corner) $own_pins $figure] x y
+            if {$corner eq "tt" && ![info exists points([lindex $figure 0])]} {
+                set points([lindex $figure 0]) [list $x $y]
+            }
+            lappend cells [show [value $group(ours,$corner) $own_pins $figure $scale $x $y] $unit]
+            foreach which {same theirs} {
+                lappend cells [show [value $group($which,$corner) $kit_pins $figure $scale $x $y] $unit]
+            }
+        }
+        lappend figure_rows $cells
+    }
+
+    # the middle points that the text gives
+    foreach kind_ {delay constraint} {
+        if {![info exists points($kind_)]} {
+            error "the page of kind '$kind' shows no $kind_"
+        }
+    }
+    set slew [format %.1f [expr {[lindex $points(delay) 0] * [dict get $scales ps]}]]
+    set load [format %.2f [expr {[lindex $points(delay) 1] * [dict get $scales fF]}]]
+    set constraint_slew [format %.0f [expr {[lindex $points(constraint) 0] * [dict get $scales ps]}]]
+
+    # Pins and size
+    set macro [macro [dict get $options lef] $cell]
+    set kit_macro [macro [dict get $options kit-lef] $kit]
+    set site [site_width [dict get $options tlef] [dict get $macro site]]
+    set role_of [dict create]
+    dict for {role pin} $own_pins {
+        dict set role_of $pin $role
+    }
+    set pin_rows {}
+    foreach pin [liberty::children $group(ours,tt) pin] {
+        set name [liberty::name $pin]
+        if {![dict exists [dict get $macro pins] $name]} {
+            error "[dict get $options lef] has no pin $name"
+        }
+        lassign [dict get $macro pins $name] direction use
+        set kit_pin none
+        if {[dict exists $role_of $name] && [dict exists $kit_pins [dict get $role_of $name]]} {
+            set kit_pin [dict get $kit_pins [dict get $role_of $name]]
+        }
+        set function [liberty::attribute $pin function [liberty::attribute $pin state_function ""]]
+        lappend pin_rows [list $name $direction $use $function $kit_pin]
+    }
+    foreach which [list $macro $kit_macro] {
+        set sites [expr {[dict get $which width] / $site}]
+        if {abs($sites - round($sites)) > 1e-6} {
+            error "a width of $sites sites is not a whole number"
+        }
+    }
+    set sites     [expr {round([dict get $macro width] / $site)}]
+    set kit_sites [expr {round([dict get $kit_macro width] / $site)}]
+    set area      [format %.2f [expr {[dict get $macro width] * [dict get $macro height]}]]
+    set kit_area  [format %.2f [expr {[dict get $kit_macro width] * [dict get $kit_macro height]}]]
+
+    # Runs of the three columns
+    set own_run  [run_of [dict get $options tt]]
+    set same_run [run_of [dict get $options same-tt]]
+    foreach corner {ss} {
+        if {[run_of [dict get $options $corner]] ne $own_run} {
+            error "[dict get $options $corner] names another run than [dict get $options tt]"
+        }
+        if {[run_of [dict get $options same-$corner]] ne $same_run} {
+            error "[dict get $options same-$corner] names another run than [dict get $options same-tt]"
+        }
+    }
+    set kit_run "$kit_name at commit [kit_commit [dict get $options nodeinfo] $kit_name]"
+    if {$own_run eq $same_run} {
+        set runs "Both come from the run ``$own_run``."
+    } else {
+        set runs "The runs are ``$own_run`` and ``$same_run`` (same)."
+    }
+
+    # Picture
+    set out [file normalize [dict get $options out]]
+    if {![file isfile [dict get $options gds]]} {
+        error "[dict get $options gds]: no such file, run make first"
+    }
+    if {[auto_execok klayout] eq ""} {
+        error "klayout is not on PATH"
+    }
+    file mkdir $out
+    set png [file join $out $cell.png]
+    exec klayout -zz -r [file join $root $picture] -rd gds=[dict get $options gds] -rd cell=$cell \
+        -rd lyp=[dict get $options lyp] -rd out=$png.new 2>@1
+    set bytes [file size $png.new]
+    if {$bytes > $largest_picture} {
+        file delete $png.new
+        error "the picture of $cell is $bytes bytes, over $largest_picture"
+    }
+} message]} {
+    fail $message
+}
+
+# ---------------- Page ----------------
+
 set rule ".. [string repeat - 70]"
 set page [list \
     $rule \
     ".. $cell.rst  Datasheet of $cell" \
     $rule \
-    ".. Generated by doc/datasheet.tcl from [shown_path [dict get $options tt]]," \
-    ".. [shown_path [dict get $options ss]], [shown_path [dict get $options lef]] and the built" \
+    ".. Generated by doc/datasheet.tcl from [shown_path [dict get $options tt]], its ss twin," \
+    ".. the counterparts' Liberty in lib/counterparts, the kit's Liberty, the LEF and the built" \
     ".. layout, with the picture drawn by $picture. Remake it with" \
-    ".. 'tclsh doc/datasheet.tcl --run TEXT $cell'. Do not edit it." \
+    ".. 'tclsh doc/datasheet.tcl $cell'. Do not edit it." \
     "" \
     $cell \
     [string repeat = [string length $cell]] \
     "" \
-    [section 1 Function] \
-    "" \
-    "[dict get $pairing summary] [join $storage " "] Its figures stand beside those of $kit from the kit's tt and ss Liberty." \
-    "" \
-    [section 2 Pins] \
-    "" \
-    "The cell has the pins below, as the LEF gives them." \
-    "" \
-    [table {Pin Direction Use Function "Kit pin"} $pin_rows] \
-    "" \
-    [section 3 Size] \
-    "" \
-    "The cell stands in one row of the unithd site, $site um wide." \
-    "" \
-    [table [list Figure $cell $kit] $sizes] \
-    "" \
-    [section 4 Timing] \
-    "" \
-    "Each figure is its table's value at the middle grid point, whose input slew and output load are given in the row. The kit's figure is its table read at the same point, linear between its grid points. Delays are in ps." \
-    "" \
-    [table [concat {Arc Edge "Slew (ps)" "Load (fF)"} $figures_header] $delays] \
-    "" \
-    $under \
-    "" \
-    "Setup and hold are in ps at the middle grid point of the clock slew and the data slew." \
-    "" \
-    [table [concat {Check Data "Clock slew (ps)" "Data slew (ps)"} $figures_header] $constraints] \
-    "" \
-    $under \
-    "" \
-    "The least pulse widths are in ps at the middle grid point of the pin's slew." \
-    "" \
-    [table [concat {Pulse "Slew (ps)"} $figures_header] $widths] \
-    "" \
-    $under \
-    "" \
-    [section 5 Power] \
-    "" \
-    "The input capacitances are in fF." \
-    "" \
-    [table [concat Pin $figures_header] $capacitances] \
-    "" \
-    $under \
-    "" \
-    "The internal energy of each transition is in fJ at the middle grid point of its table." \
-    "" \
-    [table [concat {Transition Edge "Slew (ps)" "Load (fF)"} $figures_header] $energies] \
-    "" \
-    $under \
-    "" \
-    "Leakage is in pW, for the cell as Liberty states it and for its greatest state." \
-    "" \
-    [table [concat Figure $figures_header] $leakages] \
-    "" \
-    $under \
-    "" \
-    [section 6 Layout] \
-    "" \
-    "The picture shows the layers from well to met1, drawn from the built layout by $picture with KLayout." \
+    [section 1 "Function and size"] \
+    [wrap "[dict get $summaries $cell] It is $sites sites wide ($area um2) against $kit_sites\
+        ($kit_area um2) for $kit. Its signal pins are below, its supplies VPWR, VGND, VPB and VNB."] \
     "" \
     ".. image:: $cell.png" \
-    ""]
+    "" \
+    [table {Pin Direction Use Function Counterpart} $pin_rows] \
+    "" \
+    [section 2 Figures] \
+    [wrap "Each figure is at its table's middle point ($slew ps, $load fF, and $constraint_slew ps for\
+        constraints), beside $kit on the same decks (same) and in the kit's Liberty (kit).\
+        $runs The kit's Liberty is $kit_run, whose simulator, models and date the kit does not\
+        give."] \
+    "" \
+    [table {Figure Unit tt "tt same" "tt kit" ss "ss same" "ss kit"} $figure_rows]]
 
+set text [join $page "\n"]
+if {[catch {page::check $text "the datasheet of $cell"} message]} {
+    file delete $png.new
+    fail $message
+}
 set rst [file join $out $cell.rst]
 set channel [open $rst.new w]
-puts -nonewline $channel [join $page "\n"]
+puts $channel $text
 close $channel
+file rename -force $png.new $png
 file rename -force $rst.new $rst
 puts "wrote $rst and $png"

@@ -169,7 +169,7 @@ test liberty-number "a Liberty value that is not a number fails" -body {
 } -returnCodes error -result "Liberty value 'nan' is not a number"
 
 test liberty-table-shape "a table whose rows do not fit its index fails" -body {
-    writer::table cell_rise delay_7x7 {1 2} {{1 2} {3}} {1 2}
+    writer::table cell_rise delay {1 2} {{1 2} {3}} {1 2}
 } -returnCodes error -match glob -result "*a row of 1 values for 2 index points"
 
 # ---------------- Leakage operating points ----------------

@@ -6,6 +6,8 @@
  * from a negative one, so that point 4 4 of a delay table reads 1.R440.
  * Capacitances are 0.1 fF larger, and the greater of two leakage states
  * is the first.
+ *
+ * run: case run 7
  */
 library ("sumac_lf__ss_100C_1v60") {
     technology("cmos");
@@ -160,6 +162,7 @@ library ("sumac_lf__ss_100C_1v60") {
             fall_capacitance : 0.0021;
             rise_capacitance : 0.0023;
             internal_power () {
+                when : "D";
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000, 0.1224740, 1.5000000");
                     values("1.0101, 1.0102, 1.0103");
@@ -167,6 +170,17 @@ library ("sumac_lf__ss_100C_1v60") {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000, 0.1224740, 1.5000000");
                     values("1.0091, 1.0092, 1.0093");
+                }
+            }
+            internal_power () {
+                when : "!D";
+                fall_power ("power_inputs_1") {
+                    index_1("0.0100000, 0.1224740, 1.5000000");
+                    values("1.0141, 1.0142, 1.0143");
+                }
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000, 0.1224740, 1.5000000");
+                    values("1.0151, 1.0152, 1.0153");
                 }
             }
             timing () {

@@ -7,6 +7,8 @@
  * In a 3 by 3 table it is 0.0Rij, and in a one-dimensional table the
  * last digit is the point. The greater of two leakage states is the
  * second.
+ *
+ * run: case run 7
  */
 library ("sumac_lf__tt_025C_1v80") {
     technology("cmos");
@@ -161,6 +163,7 @@ library ("sumac_lf__tt_025C_1v80") {
             fall_capacitance : 0.0020;
             rise_capacitance : 0.0022;
             internal_power () {
+                when : "D";
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000, 0.1224740, 1.5000000");
                     values("0.0101, 0.0102, 0.0103");
@@ -168,6 +171,17 @@ library ("sumac_lf__tt_025C_1v80") {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000, 0.1224740, 1.5000000");
                     values("0.0091, 0.0092, 0.0093");
+                }
+            }
+            internal_power () {
+                when : "!D";
+                fall_power ("power_inputs_1") {
+                    index_1("0.0140000, 0.1224740, 1.5000000");
+                    values("0.0141, 0.0142, 0.0143");
+                }
+                rise_power ("power_inputs_1") {
+                    index_1("0.0140000, 0.1224740, 1.5000000");
+                    values("0.0151, 0.0152, 0.0153");
                 }
             }
             timing () {

@@ -22,20 +22,24 @@ The three commands below are the whole interface.
 
 | Command      | Effect                                                                 |
 |--------------|------------------------------------------------------------------------|
-| `make`       | draws every cell, extracts and characterises it, and routes the block, all into `build/` |
+| `make`       | draws every cell, extracts and characterises it and its kit counterpart, and routes the block, all into `build/` |
 | `make power` | compares the leakage states and one input energy of each cell in `lib/` with ngspice decks of its own, in `build/power` |
 | `make check` | builds, runs the power check, `signoff run signoff/cells.toml` and the tcltest suites |
 
 `make lef` and `make lib` copy the LEF and Liberty just built over the
-committed files in `lef/` and `lib/`. `.ci/run` installs what CI needs and
-calls `make check`, whose stages print their wall times.
+committed files in `lef/`, `lib/` and `lib/counterparts/`. The last holds
+each cell's kit counterpart, characterised by the cell's own decks at the
+middle point of its tables, and the same run compares one of its delays
+with the kit's Liberty. `.ci/run` installs what CI needs and calls
+`make check`, whose stages print their wall times.
 
 Two generators write views from the committed Liberty. The first rewrites
-the specify block of a cell model, and the second writes a cell's datasheet
-`doc/cells/CELL.rst` with a picture of its layout.
+the specify block of a cell model, and the second writes a cell's one-page
+datasheet `doc/cells/CELL.rst` with a picture of its layout, beside its
+counterpart on the same decks and in the kit's Liberty.
 
     tclsh cells/specify.tcl lib/sumac_lf__tt_025C_1v80.lib cells/CELL.v
-    tclsh doc/datasheet.tcl --run TEXT CELL
+    tclsh doc/datasheet.tcl CELL
 
 ## 3. Tools
 
@@ -66,11 +70,11 @@ The folders follow the flow from source to sign-off.
 | `layout/lib/`   | the row-cell procedures, the Magic entry and a GDS reader  |
 | `layout/cells/` | one Magic Tcl script per cell                              |
 | `cells/`        | schematics, Verilog models and the specify generator       |
-| `char/`         | the characteriser and one plan per cell                    |
-| `lib/`          | committed Liberty at tt and ss, written by the characteriser |
+| `char/`         | the characteriser, its plan of each cell and its counterpart, and the power check |
+| `lib/`          | committed Liberty at tt and ss, written by the characteriser, with the counterparts' in `lib/counterparts/` |
 | `block/`        | the routed block's netlist generator, SDC and flow set-up  |
 | `lef/`          | committed LEF, written by Magic                            |
 | `signoff/`      | sign-off configuration, locked limits and the pending list |
 | `tests/`        | tcltest suites and their cases                             |
-| `doc/`          | tiling tracks, the design review table and the datasheets  |
+| `doc/`          | tiling tracks, the design review table, the datasheets and their generator |
 | `tools/`        | the Liberty reader and the CI stage timer                  |
