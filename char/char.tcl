@@ -235,18 +235,15 @@ if {$counterparts} {
     foreach corner $corners {
         set name [dict get $corner name]
         set ours [liberty::read [file join $out ${prefix}__$name.lib]]
-        set kits [dict create]
         dict for {cell plan} $plans {
             lassign [counterpart::library $cell] library folder
-            if {![dict exists $kits $library]} {
-                set path [file join $folder lib ${library}__$name.lib]
-                if {![file isfile $path]} {
-                    fail "$cell: the kit has no Liberty $path"
-                }
-                dict set kits $library [liberty::read $path]
+            set path [file join $folder lib ${library}__$name.lib]
+            if {![file isfile $path]} {
+                fail "$cell: the kit has no Liberty $path"
             }
             if {[catch {
-                puts [join [counterpart::check $cell $plan $ours [dict get $kits $library] "$cell at $name"] "\n"]
+                set kit [liberty::read_cells $path [list $cell]]
+                puts [join [counterpart::check $cell $plan $ours $kit "$cell at $name"] "\n"]
             } message]} {
                 fail $message
             }

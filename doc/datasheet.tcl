@@ -451,7 +451,11 @@ if {[catch {
     # Liberty of both corners, ours first so that a fault shows early
     foreach corner {tt ss} {
         foreach {which option name} [list ours $corner $cell same same-$corner $kit theirs kit-$corner $kit] {
-            set library($which,$corner) [liberty::read [dict get $options $option]]
+            if {$which eq "theirs"} {
+                set library($which,$corner) [liberty::read_cells [dict get $options $option] [list $name]]
+            } else {
+                set library($which,$corner) [liberty::read [dict get $options $option]]
+            }
             set group($which,$corner) [liberty::cell $library($which,$corner) $name]
         }
     }

@@ -52,6 +52,24 @@ test kit-arcs "Q of dlxtp_1 has one arc from D and one rising edge from GATE" -b
          [llength [liberty::timings $q GATE combinational]]
 } -result {1 1 0}
 
+# ---------------- One cell of the kit's Liberty ----------------
+
+test read-cells-same "one cell read alone equals the same cell read with the whole library" -body {
+    set alone [liberty::read_cells $kit_file {sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4}]
+    set cells [liberty::children $alone cell]
+    set table [liberty::table [lindex [liberty::timings [liberty::pin [lindex $cells 0] Q] GATE rising_edge] 0] cell_rise]
+    list [lmap cell $cells {liberty::name $cell}] [liberty::point $table 4 4] \
+         [near [liberty::unit $alone time] 1e-9] [near [liberty::attribute [lindex $cells 1] area] 21.2704]
+} -result {{sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4} 0.3710149 1 1}
+
+test read-cells-nokit "a cell the library lacks fails, naming it" -body {
+    liberty::read_cells $kit_file nokit__latch_1
+} -returnCodes error -match glob -result "liberty: *sky130_fd_sc_hd__tt_025C_1v80.lib: no cell 'nokit__latch_1'"
+
+test read-cells-unclosed "a cell group that does not close fails" -body {
+    liberty::read_cells [file join $cases liberty_open_cell.lib] open
+} -returnCodes error -match glob -result "liberty: *liberty_open_cell.lib: the group of cell 'open' does not close"
+
 test kit-delay "GATE to Q cell_rise at point 4 4 is 0.3710149 ns at 0.122474 ns and 0.0089506 pF" -body {
     set table [liberty::table [lindex [liberty::timings [liberty::pin $latch Q] GATE rising_edge] 0] cell_rise]
     set centre [liberty::centre $table]

@@ -36,6 +36,47 @@ proc liberty::read {file} {
     return [parse $text $file]
 }
 
+# read_cells: a library with only the named cells, for a large library
+# such as the kit's. The text before the first cell group is kept, and
+# each named cell's group is cut out by its braces. Line numbers in
+# messages then count within that shortened text.
+proc liberty::read_cells {file names} {
+    if {![file isfile $file]} {
+        error "liberty: $file: no such file"
+    }
+    set channel [open $file]
+    set text [::read $channel]
+    close $channel
+    if {![regexp -indices {\n\s*cell\s*\(} $text first]} {
+        error "liberty: $file: no cell group"
+    }
+    set kept [string range $text 0 [lindex $first 0]]
+    foreach name $names {
+        if {![regexp -indices "\n\\s*cell\\s*\\(\\s*\"?[string map {. \\.} $name]\"?\\s*\\)\\s*\\\{" $text found]} {
+            error "liberty: $file: no cell '$name'"
+        }
+        set depth 0
+        set end -1
+        for {set k [lindex $found 1]} {$k < [string length $text]} {incr k} {
+            switch -- [string index $text $k] {
+                "\{" {incr depth}
+                "\}" {
+                    incr depth -1
+                    if {$depth == 0} {
+                        set end $k
+                        break
+                    }
+                }
+            }
+        }
+        if {$end < 0} {
+            error "liberty: $file: the group of cell '$name' does not close"
+        }
+        append kept [string range $text [lindex $found 0] $end] "\n"
+    }
+    return [parse "$kept\}\n" $file]
+}
+
 proc liberty::fail {file line message} {
     return -code error -errorcode {LIBERTY} "liberty: $file:$line: $message"
 }
