@@ -28,12 +28,24 @@ set kinds {
 }
 
 # pins: the pin names of a plan under a list of its keys, leaving out
-# a key the plan lacks; a pair is left out whole
-proc pins {plan keys {pairs 0}} {
+# a key that the plan lacks
+proc pins {plan keys} {
     set names {}
-    foreach {key other} [expr {$pairs ? $keys : [join [lmap key $keys {list $key {}}]]}] {
+    foreach key $keys {
         if {[dict exists $plan $key]} {
-            lappend names [dict get $plan $key] {*}[expr {$pairs ? [list [dict get $plan $other]] : {}}]
+            lappend names [dict get $plan $key]
+        }
+    }
+    return $names
+}
+
+# pairs: the complement and true pin of each pair whose complement the
+# plan names
+proc pairs {plan keys} {
+    set names {}
+    foreach {complement true} $keys {
+        if {[dict exists $plan $complement]} {
+            lappend names [dict get $plan $complement] [dict get $plan $true]
         }
     }
     return $names
@@ -136,7 +148,7 @@ dict for {cell plan} $plans {
         set title "$cell at [dict get $corner name], written by char/char.tcl"
         set text [deck::header $title $models [dict get $plan netlist] $corner $cell \
             [dict get $plan ports] [pins $plan [dict get $kind inputs]] \
-            [pins $plan [dict get $kind complements] 1] [pins $plan [dict get $kind outputs]] \
+            [pairs $plan [dict get $kind complements]] [pins $plan [dict get $kind outputs]] \
             [dict get $plan state_node]]
         append text "\n.control\nset noaskquit\n"
         append text [join [[dict get $kind space]::control $scaled] "\n"]
