@@ -334,6 +334,7 @@ proc gate::liberty {name cell corner results area context} {
     if {$output_n ne ""} {
         lappend outputs $output_n out_n fall
     }
+    set output_count [expr {[llength $outputs] / 3}]
 
     # leakage of each legal state, in nW
     lassign [deck::leakage_figures $results [states $cell] $context] leakage mean_leakage
@@ -390,7 +391,7 @@ proc gate::liberty {name cell corner results area context} {
             }
             foreach edge {rise fall} {
                 lappend row(${edge}_energy) [expr {([{*}$energy "$point $edge energy" $vdd $context] - $leak \
-                    - [dict get $rising $edge] * $charge) / ([llength $outputs] / 3)}]
+                    - [dict get $rising $edge] * $charge) / $output_count}]
             }
         }
         foreach table_name [array names table] {

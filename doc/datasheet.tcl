@@ -275,7 +275,7 @@ proc table_of {cell pins figure} {
     error "figure kind '$kind' has no table"
 }
 
-# energy_groups: an input's internal_power group for a condition in
+# energy_group: an input's internal_power group for a condition in
 # roles; a cell whose groups have no condition gives its only one
 proc energy_group {cell pins role when} {
     set pin [liberty::pin $cell [dict get $pins $role]]
