@@ -144,3 +144,80 @@ The read select, the write driver and the word gate follow the rules below.
   centred on its track's y.
 - The bitlines are vertical met2 over their pins, and no array cell draws
   met2.
+
+6. Read select pins
+-------------------
+
+The read select stands to the right of its bit's latch. The pins of
+sumac_lf__readsel_1 are on li1 at the positions below, measured from the
+cell's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 20 34
+
+   * - Pin
+     - li1 shape (um)
+     - Track
+     - Strap
+   * - A
+     - x 0.215 to 0.385, y 0.995 to 1.325
+     - T3
+     - mcon at x 0.30, the latch's Q_N jumper from the left
+   * - S
+     - x 0.895 to 1.185, y 0.765 to 0.935, and its contact pad at
+       x 0.895 to 1.065 up to y 1.145
+     - T2
+     - mcon at x 1.10
+   * - S_N
+     - x 0.725 to 1.055, y 2.125 to 2.465
+     - T6
+     - mcon at x 0.89
+   * - Z
+     - x 0.555 to 1.185, y 0.425 to 0.595, with a column at x 0.555
+       to 0.725 up to a second lane at y 1.465 to 1.795
+     - T1
+     - mcon, met1 pad and via1 at x 0.64 to the read bitline
+
+The read select draws no met1 of its own besides the rails, so its inner
+met1 range is empty and the Q_N jumper may cross the cell as far as A.
+S is strapped at x 1.10 and Z at x 0.64, which keeps the mcon pad on T2
+and the via pad on T1 more than 0.14 um of met1 apart, and their mcons
+more than 0.19 um apart.
+
+7. Write driver pins
+--------------------
+
+The write drivers stand in the two bottom rows, each under a pair of
+columns, where no word line runs. GCLK_W runs on T2 across the row and
+each bit's WD and write bitline come down on met2. The pins of
+sumac_lf__writedrv_2 are on li1 at the positions below, measured from
+the cell's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 20 34
+
+   * - Pin
+     - li1 shape (um)
+     - Track
+     - Strap
+   * - D
+     - x 1.275 to 1.445, y 0.425 to 1.095
+     - T1
+     - mcon, met1 pad and via1 at x 1.36 from the WD line
+   * - CLK
+     - x 0.535 to 0.705, y 0.765 to 0.935, part of the CLK net
+     - T2
+     - mcon at x 0.62 from the GCLK_W line
+   * - Q_N
+     - x 8.285 to 8.455, y 0.265 to 2.440
+     - T1
+     - mcon, met1 pad and via1 at x 8.37 to the write bitline
+
+The driver's own met1 does not keep to T3. CLKB runs on T3 from x 0.115
+to 5.14 and jogs up to the slave latch's close pad, which takes x 5.00
+to 5.575 up to y 1.855. CLK runs on T6 from x 0.875 to 6.255 and on T3
+from x 5.285 to 6.255. The two latch cores each hold their open pair on
+T3, so the second clock phase needs a second track. T1 and T2 are free
+over the whole cell, and T4 and T5 are free outside the jog.

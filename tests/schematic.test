@@ -92,6 +92,8 @@ proc schematic::compare {schematic extracted} {
 foreach {cell path} {
     sumac_lf__latch_1    "D to Q_N"
     sumac_lf__wordgate_4 "CLK to GCLK"
+    sumac_lf__readsel_1  "A to Z"
+    sumac_lf__writedrv_2 "CLK to Q_N"
 } {
     test schematic-delay-$cell "$cell $path, extracted within 0.9 to 2 times the schematic's" -body {
         set log [schematic::simulate $cell [file join $root cells $cell.spice] \

@@ -151,6 +151,21 @@ proc sumac::begin {name sites} {
     label_port VNB  pwell  $rail_mcon_x [expr {-$rail_li1}] [expr {$rail_mcon_x + $cut}] $rail_li1 inout ground
 }
 
+# npc_band: a full-width nitride poly cut hint from y1 to y2
+#
+# Magic grows the cut 0.1 um around each poly contact, and one that
+# ends short of a side lies closer than 0.27 um to the full-width cut
+# band of a kit cell beside it. A band across the cell merges with the
+# neighbour's instead.
+proc sumac::npc_band {y1 y2} {
+    variable cell
+    if {$cell eq ""} {
+        error "npc_band called before begin"
+    }
+    set bbox [property FIXED_BBOX]
+    property MASKHINTS_NPC "0 [internal $y1] [lindex $bbox 2] [internal $y2]"
+}
+
 # ---------------- Pins ----------------
 
 proc sumac::label_port {name layer x1 y1 x2 y2 direction use {shape ""}} {

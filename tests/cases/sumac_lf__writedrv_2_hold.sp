@@ -1,0 +1,74 @@
+* ----------------------------------------------------------------------
+* sumac_lf__writedrv_2_hold.sp  Hold of D at CLK by bisection
+* ----------------------------------------------------------------------
+*
+* An edge at 1 ns stores NEW, D returns to OLD at 4 ns, and the edge at
+* 6 ns must capture OLD while D goes back to NEW DELTA after it, both
+* times at their 50% points. CLK and D have a 0.1224745 ns 20%-80%
+* slew (a full ramp of 0.2041242 ns) and Q_N carries 20 fF. Q_N is
+* judged at 10.4 ns, 4.4 ns after the edge and before CLK falls. Both
+* ends of the search run first and must disagree, then ten halvings of
+* the 1.2 ns range leave 1.2 ps. The hold is the least DELTA at which
+* Q_N shows OLD. Fill in MODELS, NETLIST, CORNER, TEMP, VDD, OLD, NEW
+* and KEPT (Q_N when OLD is captured) before running ngspice -b.
+
+.lib "MODELS" CORNER
+.include "NETLIST"
+.temp TEMP
+
+.param delta = 0
+.param ramp  = 0.2041242n
+.param edge  = 6n
+
+VPWR  VPWR   0 VDD
+VPB   VPB    0 VDD
+VGND  VGND   0 0
+VNB   VNB    0 0
+VCLK  CLK    0 PWL(0 0 1n 0 {1n+ramp} VDD 3n VDD {3n+ramp} 0 {edge-ramp/2} 0
++                  {edge+ramp/2} VDD 11n VDD)
+VD    D      0 PWL(0 NEW 4n NEW {4n+ramp} OLD {edge+delta-ramp/2} OLD
++                  {edge+delta+ramp/2} NEW)
+X1    D CLK VGND VNB VPB VPWR Q_N sumac_lf__writedrv_2
+CL    Q_N    0 20f
+
+.control
+set late  = 0.3e-9
+set early = -0.9e-9
+
+* ends of the search
+alterparam delta = $late
+reset
+tran 2p 10.5n
+meas tran q_late find v(q_n) at=10.4n
+set kept_late = "$&q_late"
+alterparam delta = $early
+reset
+tran 2p 10.5n
+meas tran q_early find v(q_n) at=10.4n
+let lost = abs(q_early - KEPT) gt (VDD / 2)
+let held = abs($kept_late - KEPT) lt (VDD / 2)
+if (lost and held)
+  echo "@ bracket = yes"
+else
+  echo "@ bracket = no"
+  quit
+end
+
+* halvings
+repeat 10
+  let middle = ($early + $late) / 2
+  set trial = "$&middle"
+  alterparam delta = $trial
+  reset
+  tran 2p 10.5n
+  meas tran q_trial find v(q_n) at=10.4n
+  if (abs(q_trial - KEPT) lt (VDD / 2))
+    set late = "$trial"
+  else
+    set early = "$trial"
+  end
+end
+echo "@ hold = $late"
+quit
+.endc
+.end
