@@ -15,7 +15,7 @@
 # tables, and compares one delay of each with the kit's Liberty.
 
 set here [file dirname [file normalize [info script]]]
-foreach part {corners deck writer latch gate pool counterpart} {
+foreach part {corners deck writer latch gate tristate flop pool counterpart} {
     source [file join $here $part.tcl]
 }
 source [file join [file dirname $here] tools liberty.tcl]
@@ -23,8 +23,10 @@ source [file join [file dirname $here] tools liberty.tcl]
 # kinds: namespace of the experiments, and the plan keys that name the
 # driven inputs, the complement and true pin of each pair, and outputs
 set kinds {
-    latch      {space latch inputs {data enable}  complements {enable_n enable} outputs {output}}
-    clock_gate {space gate  inputs {clock enable} complements {}                outputs {output output_n}}
+    latch       {space latch    inputs {data enable}  complements {enable_n enable} outputs {output}          held {}}
+    clock_gate  {space gate     inputs {clock enable} complements {}                outputs {output output_n} held {}}
+    three_state {space tristate inputs {data enable}  complements {enable_n enable} outputs {output}          held {output}}
+    flip_flop   {space flop     inputs {clock data}   complements {}                outputs {output}          held {}}
 }
 
 # pins: the pin names of a plan under a list of its keys, leaving out
@@ -49,6 +51,18 @@ proc pairs {plan keys} {
         }
     }
     return $names
+}
+
+# state_nodes: each storage node of a plan with 1 where it holds the
+# inverse of the stored bit
+proc state_nodes {plan} {
+    if {[dict exists $plan state_nodes]} {
+        return [dict get $plan state_nodes]
+    }
+    if {[dict exists $plan state_node]} {
+        return [list [dict get $plan state_node] 0]
+    }
+    return {}
 }
 
 proc fail {message} {
@@ -149,7 +163,8 @@ dict for {cell plan} $plans {
         set text [deck::header $title $models [dict get $plan netlist] $corner $cell \
             [dict get $plan ports] [pins $plan [dict get $kind inputs]] \
             [pairs $plan [dict get $kind complements]] [pins $plan [dict get $kind outputs]] \
-            [dict get $plan state_node]]
+            [state_nodes $plan] \
+            [string tolower [pins $plan [dict get $kind held]]]]
         append text "\n.control\nset noaskquit\n"
         append text [join [[dict get $kind space]::control $scaled] "\n"]
         append text "\nquit\n.endc\n.end\n"

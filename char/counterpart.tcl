@@ -11,13 +11,16 @@
 # One delay of each counterpart is compared with the kit's Liberty at
 # the same point. The kit's Liberty comes from the kit's own models and
 # method, so the two differ by the model sets as well as by any fault.
-# The bound of 25% allows for that difference (the kit's two ngspice
-# model files alone differ by 10 to 18% in delay) and still catches a
+# The bound of 35% allows for that difference and still catches a
 # factor of two, or a rise and fall swapped on a cell whose two edges
-# differ by more than the bound.
+# differ by more than the bound. The kit's two ngspice model files
+# alone differ by 10 to 18% in delay, and einvp_1's A to Z rise at tt
+# and 122.5 ps, 6.32 fF is 185 ps on the combined models and 173 ps on
+# libs.tech/ngspice in plain decks of the kit's own netlist, against
+# 142 ps in the kit's Liberty.
 
 namespace eval counterpart {
-    variable bound 0.25
+    variable bound 0.35
 }
 
 # ---------------- Plans ----------------
@@ -78,9 +81,13 @@ proc counterpart::plan {cell plan} {
         }
     }
     foreach key {slews loads constraint_slews} {
-        dict set result $key [middle [dict get $plan $key]]
+        if {[dict exists $plan $key]} {
+            dict set result $key [middle [dict get $plan $key]]
+        }
     }
-    dict set result constraint_load [dict get $plan constraint_load]
+    if {[dict exists $plan constraint_load]} {
+        dict set result constraint_load [dict get $plan constraint_load]
+    }
     return [list $name $result]
 }
 
@@ -91,6 +98,8 @@ proc counterpart::arc {plan} {
     switch -- [dict get $plan kind] {
         latch      {return [list [dict get $plan data] [dict get $plan output] combinational]}
         clock_gate {return [list [dict get $plan clock] [dict get $plan output] combinational]}
+        three_state {return [list [dict get $plan data] [dict get $plan output] combinational]}
+        flip_flop   {return [list [dict get $plan clock] [dict get $plan output] rising_edge]}
     }
     error "kind '[dict get $plan kind]' has no compared arc"
 }

@@ -21,6 +21,7 @@ namespace eval deck {
     variable resolution 2e-12
     variable gmin       1e-15
     variable supplies   {VPWR VPB}
+    variable holder     0.01
 }
 
 # ---------------- Netlist ----------------
@@ -46,9 +47,13 @@ proc deck::source {pin {from ""}} {
 }
 
 # header: models, netlist, supplies, sources, device and one load on
-# each output
-proc deck::header {title models netlist corner cell ports inputs complements outputs state_node} {
+# each output. A held output gets a holder, a conductance to the level
+# of the source 'hold' from holder_from to holder_to while holder_on is
+# 1, whose current Vholder carries. Each storage node, with 1 where it
+# holds the inverse of the stored bit, gets a nodeset.
+proc deck::header {title models netlist corner cell ports inputs complements outputs state_nodes {held ""}} {
     variable ramps
+    variable holder
     set vdd [dict get $corner vdd]
     set lines [list "* $title" \
         ".lib \"$models\" [dict get $corner process]" \
@@ -56,6 +61,10 @@ proc deck::header {title models netlist corner cell ports inputs complements out
         ".temp [dict get $corner temp]" \
         ".option nopage" \
         ".param vdd=$vdd cload=1e-15 stored=0"]
+    if {$held ne ""} {
+        lappend inputs hold
+        lappend lines ".param holder_on=0 holder_from=0 holder_to=0 holder_g=$holder"
+    }
     foreach pin $inputs {
         set params [list ${pin}_v=0 ${pin}_r=1e-10 ${pin}_pulse=0 \
             ${pin}_p1=[unused_time 1] ${pin}_p2=[unused_time 2]]
@@ -77,8 +86,24 @@ proc deck::header {title models netlist corner cell ports inputs complements out
     foreach pin $outputs {
         lappend lines "C$pin $pin 0 {cload}"
     }
-    lappend lines ".nodeset v(xdut.$state_node)={stored*vdd}"
+    if {$held ne ""} {
+        set window "(min(max((time-holder_from)/1e-11,0),1)-min(max((time-holder_to)/1e-11,0),1))"
+        lappend lines "Bholder $held holder_sense I = holder_on*holder_g*$window*(v($held)-v(hold))" \
+                      "Vholder holder_sense 0 0"
+    }
+    foreach {node inverted} $state_nodes {
+        lappend lines ".nodeset v(xdut.$node)={[expr {$inverted ? "(1-stored)" : "stored"}]*vdd}"
+    }
     return [join $lines "\n"]
+}
+
+# holder: alterparam lines that hold the output at a level from t1 to
+# t2; t2 at or before t1 leaves it free
+proc deck::holder {level t1 t2} {
+    set lines [list "alterparam holder_on = [expr {$t2 > $t1}]" "alterparam holder_from = [number $t1]" \
+                    "alterparam holder_to = [number $t2]"]
+    lappend lines {*}[waveform hold $level 1e-11 {}]
+    return $lines
 }
 
 # unused_time: ramp k's start when unused, far past every stop and
@@ -219,8 +244,9 @@ proc deck::report {key vector} {
 # leakage: operating points of legal states at the low gmin. Each state
 # is {name settings stored when}, settings a list of parameter and
 # value. The power is that delivered by every source, the supplies and
-# each driven input, and stored is the storage node as a share of vdd.
-proc deck::leakage {states inputs vdd state_node} {
+# each driven input, and stored is the first storage node's bit as a
+# share of vdd.
+proc deck::leakage {states inputs vdd state_nodes} {
     variable gmin
     variable supplies
     set terms {}
@@ -236,11 +262,18 @@ proc deck::leakage {states inputs vdd state_node} {
         foreach {parameter value} $settings {
             lappend lines "alterparam $parameter = $value"
         }
-        lappend lines "alterparam stored = $stored" reset "option gmin=[number $gmin]" op
+        if {$stored ne ""} {
+            lappend lines "alterparam stored = $stored"
+        }
+        lappend lines reset "option gmin=[number $gmin]" op
         lappend lines "let ${state}_power = -([join $terms { + }])"
-        lappend lines "let ${state}_stored = v(xdut.$state_node) / [number $vdd]"
         lappend lines [report "leakage $state" ${state}_power]
-        lappend lines [report "leakage $state stored" ${state}_stored]
+        if {[llength $state_nodes]} {
+            lassign $state_nodes node inverted
+            set share [expr {$inverted ? "(1 - v(xdut.$node) / [number $vdd])" : "v(xdut.$node) / [number $vdd]"}]
+            lappend lines "let ${state}_stored = $share"
+            lappend lines [report "leakage $state stored" ${state}_stored]
+        }
         lappend lines [release]
     }
     return $lines
@@ -253,7 +286,9 @@ proc deck::leakage_figures {results states context} {
     set figures {}
     set total 0.0
     foreach {state settings stored when} $states {
-        settled "leakage $state stored" [result $results "leakage $state stored" $context] $stored $context
+        if {$stored ne ""} {
+            settled "leakage $state stored" [result $results "leakage $state stored" $context] $stored $context
+        }
         set power [expr {[result $results "leakage $state" $context] * 1e9}]
         lappend figures $when $power
         set total [expr {$total + $power}]
@@ -306,8 +341,9 @@ proc deck::bracketed {results key context} {
 }
 
 # constraints: setup and hold tables of a square grid, as rows in ns, and
-# the pulse width of each clock slew, the larger of its two data edges
-proc deck::constraints {results size context} {
+# the pulse width of each clock slew, the larger of its two data edges,
+# for each name of a pulse search
+proc deck::constraints {results size context {pulses pulse}} {
     set tables [dict create]
     foreach kind {setup hold} {
         foreach direction {rise fall} {
@@ -322,12 +358,14 @@ proc deck::constraints {results size context} {
             dict set tables $kind,$direction $rows
         }
     }
-    set pulse {}
-    for {set i 1} {$i <= $size} {incr i} {
-        lappend pulse [expr {max([bracketed $results "pulse $i rise" $context],
-                                 [bracketed $results "pulse $i fall" $context])}]
+    foreach name $pulses {
+        set pulse {}
+        for {set i 1} {$i <= $size} {incr i} {
+            lappend pulse [expr {max([bracketed $results "$name $i rise" $context],
+                                     [bracketed $results "$name $i fall" $context])}]
+        }
+        dict set tables $name $pulse
     }
-    dict set tables pulse $pulse
     return $tables
 }
 

@@ -291,7 +291,7 @@ proc gate::states {cell} {
 # chosen by the nodeset on the storage node, as for the latch
 proc gate::leakage {cell} {
     names $cell
-    return [deck::leakage [states $cell] [list $clock $enable] $vdd [dict get $cell state_node]]
+    return [deck::leakage [states $cell] [list $clock $enable] $vdd [list [dict get $cell state_node] 0]]
 }
 
 # ---------------- The whole control loop ----------------

@@ -320,7 +320,7 @@ proc latch::states {cell} {
 # the stack nodes of the feedback inverter settle over microseconds.
 proc latch::leakage {cell} {
     names $cell
-    return [deck::leakage [states $cell] [list $data {*}$enables] $vdd [dict get $cell state_node]]
+    return [deck::leakage [states $cell] [list $data {*}$enables] $vdd [list [dict get $cell state_node] 0]]
 }
 
 # ---------------- The whole control loop ----------------

@@ -176,7 +176,7 @@ test liberty-table-shape "a table whose rows do not fit its index fails" -body {
 
 # reset restores the netlist's options, so gmin must follow every reset
 test leakage-gmin-after-reset "each operating point runs at gmin 1e-15, set after its reset" -body {
-    set lines [deck::leakage {one {D_v 1} 1 two {D_v 0} 0} {D GATE} 1.8 s]
+    set lines [deck::leakage {one {D_v 1} 1 {} two {D_v 0} 0 {}} {D GATE} 1.8 {s 0}]
     set found {}
     foreach index [lsearch -all -exact $lines reset] {
         lappend found [lrange $lines $index [expr {$index + 2}]]
@@ -185,7 +185,7 @@ test leakage-gmin-after-reset "each operating point runs at gmin 1e-15, set afte
 } -result {{reset {option gmin=1.000000e-15} op} {reset {option gmin=1.000000e-15} op}}
 
 test leakage-every-source "leakage counts both supplies and every driven input" -body {
-    set lines [deck::leakage {one {D_v 1} 1} {D GATE} 1.8 s]
+    set lines [deck::leakage {one {D_v 1} 1 {}} {D GATE} 1.8 {s 0}]
     lindex $lines [lsearch -glob $lines "let one_power *"]
 } -result {let one_power = -(1.800000e+00 * i(VVPWR) + 1.800000e+00 * i(VVPB) + v(D_drive) * i(VD) + v(GATE_drive) * i(VGATE))}
 

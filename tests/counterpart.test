@@ -51,12 +51,12 @@ test size-kit "the counterpart's size is the kit's LEF's" -body {
 # ---------------- The bound ----------------
 
 foreach {name ours kit expected} {
-    inside-above 1.249 1.0 1
-    past-above   1.251 1.0 0
-    inside-below 0.751 1.0 1
-    past-below   0.749 1.0 0
+    inside-above 1.349 1.0 1
+    past-above   1.351 1.0 0
+    inside-below 0.651 1.0 1
+    past-below   0.649 1.0 0
 } {
-    test compare-$name "a delay within 25% of the kit's passes, and one past it fails" -body {
+    test compare-$name "a delay within 35% of the kit's passes, and one past it fails" -body {
         lindex [counterpart::compare $ours $kit] 1
     } -result $expected
 }
@@ -106,11 +106,11 @@ test check-agrees "both edges within the bound give one line each" -body {
 
 test check-swapped "a rise and fall swapped on edges 34% apart fails" -body {
     counterpart::check sky130_fd_sc_hd__dlxtp_1 $kit_plan [ours_case 0.28 0.37] [kit_case 0.355 0.265] stub
-} -returnCodes error -match glob -result "stub: *cell_fall*0.3700 ns on the sumac_lf decks, 0.2650 ns in the kit's Liberty, +39.6%, beyond 25%"
+} -returnCodes error -match glob -result "stub: *cell_fall*0.3700 ns on the sumac_lf decks, 0.2650 ns in the kit's Liberty, +39.6%, beyond 35%"
 
 test check-double "a delay twice the kit's fails" -body {
     counterpart::check sky130_fd_sc_hd__dlxtp_1 $kit_plan [ours_case 0.71 0.28] [kit_case 0.355 0.265] stub
-} -returnCodes error -match glob -result "stub: *cell_rise*+100.0%, beyond 25%"
+} -returnCodes error -match glob -result "stub: *cell_rise*+100.0%, beyond 35%"
 
 test check-no-kit-arc "a kit Liberty without the arc fails" -body {
     set kit [liberty::parse {library (kit) { cell ("sky130_fd_sc_hd__dlxtp_1") { pin ("Q") { } } }}]

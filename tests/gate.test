@@ -285,7 +285,7 @@ close $channel
 proc gate_stub_deck {name cases} {
     set plan $::gate_plan
     set text [deck::header "stub cases $name" unused $::gate_stub_netlist $::gate_corner stub_gate \
-        [dict get $plan ports] {CLK GATE} {} {GCLK GCLK_N} EN]
+        [dict get $plan ports] {CLK GATE} {} {GCLK GCLK_N} {EN 0}]
     regsub -line {^\.lib .*$} $text "" text
     set lines {}
     foreach vector {out_delay out_n_delay clock_delay pass_end fail_end middle pass_ok fail_ok
