@@ -2,8 +2,9 @@
 # Makefile  Builds and checks the sumac_lf row-cell library
 # ----------------------------------------------------------------------
 
-CELLS    := sumac_lf__latch_1 sumac_lf__wordgate_4
-KIT      := sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
+CELLS    := sumac_lf__latch_1 sumac_lf__wordgate_4 sumac_lf__readsel_1 sumac_lf__writedrv_2
+KIT      := sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__dfxtp_2
+POWERED  := sumac_lf__latch_1 sumac_lf__wordgate_4
 CORNERS  := tt_025C_1v80 ss_100C_1v60
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
@@ -62,9 +63,10 @@ lib: characterise
 
 # ---------------- Checks ----------------
 
-# committed Liberty's leakage and input energy against decks of its own
+# committed Liberty's leakage and input energy against decks of its own,
+# for the cells that the check describes
 power: extract
-	tclsh char/power_check.tcl -corners "$(CORNERS)" -cells "$(CELLS)" -libs lib \
+	tclsh char/power_check.tcl -corners "$(CORNERS)" -cells "$(POWERED)" -libs lib \
 	    -netlists $(BUILD)/extracted -work $(BUILD)/power
 
 tests: views characterise

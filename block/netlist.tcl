@@ -5,7 +5,10 @@
 # Usage: tclsh block/netlist.tcl FOLDER ?BITS?
 # Writes FOLDER/sumac_lf_block.v, a register of BITS storage latches
 # (16 by default). A word clock gate for each 16 latches drives their
-# gate pair from the clock EN, gated by the write enable WE.
+# gate pair from the clock EN, gated by the write enable WE. A write
+# driver on each bit, clocked by a data gate from the same EN and WE,
+# drives the latch's write bitline from D. A read select on each latch
+# drives RD while RE is high and RE_N low.
 # The block is built as a list of ports, wires and instances, so later
 # cells add their own instances and may drive one net from several
 # three-state outputs. A failure writes no netlist.
@@ -67,8 +70,14 @@ set group 16
 
 port input  EN
 port input  WE
+port input  RE
+port input  RE_N
 port input  D   $bits
 port output Q_N $bits
+port output RD  $bits
+
+wire gclk_w
+instance sumac_lf__wordgate_4 data_gate [list CLK EN GATE WE GCLK gclk_w GCLK_N ""]
 
 for {set bit 0} {$bit < $bits} {incr bit} {
     set word [expr {$bit / $group}]
@@ -78,8 +87,12 @@ for {set bit 0} {$bit < $bits} {incr bit} {
         instance sumac_lf__wordgate_4 word_gate_$word \
             [list CLK EN GATE WE GCLK gclk_$word GCLK_N gclk_n_$word]
     }
+    wire bitline_$bit
+    instance sumac_lf__writedrv_2 write_$bit [list D "D\[$bit\]" CLK gclk_w Q_N bitline_$bit]
     instance sumac_lf__latch_1 latch_$bit \
-        [list D "D\[$bit\]" GATE gclk_$word GATE_N gclk_n_$word Q_N "Q_N\[$bit\]"]
+        [list D bitline_$bit GATE gclk_$word GATE_N gclk_n_$word Q_N "Q_N\[$bit\]"]
+    instance sumac_lf__readsel_1 read_$bit \
+        [list A "Q_N\[$bit\]" S RE S_N RE_N Z "RD\[$bit\]"]
 }
 
 # ---------------- Verilog ----------------

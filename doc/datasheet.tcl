@@ -35,6 +35,8 @@ proc fail {message} {
 set summaries {
     sumac_lf__latch_1    "The cell is the storage latch bit of the register file. It is open while GATE is high and GATE_N low, and Q_N gives the stored bit inverted."
     sumac_lf__wordgate_4 "The cell is the word clock gate of the register file. A latch open while CLK is low holds GATE, GCLK is CLK gated by it, and GCLK_N is its inverse."
+    sumac_lf__writedrv_2 "The cell is the write-data driver of the register file. A master-slave flip-flop behind a delay stage takes D at the rising edge of CLK, and Q_N drives the write bitline with its inverse."
+    sumac_lf__readsel_1  "The cell is the read select of the register file, a three-state inverter. Z is the inverse of A while S is high and S_N low, and floats while S is low and S_N high."
 }
 
 # Rows of each kind: label, unit, figure. A figure names pins by their
@@ -72,6 +74,34 @@ set rows {
         "{enable} capacitance"          fF  {capacitance enable}
         "{clock} cycle, {enable} low"   fJ  {energy clock !enable}
         "{enable} cycle, {clock} low"   fJ  {energy enable !clock}
+        "Cell leakage"                  pW  {leakage}
+    }
+    flip_flop {
+        "{clock} to {output} rise"      ps  {delay clock output rising_edge cell_rise}
+        "{clock} to {output} fall"      ps  {delay clock output rising_edge cell_fall}
+        "Setup of {data} rise"          ps  {constraint data clock setup_rising rise_constraint}
+        "Setup of {data} fall"          ps  {constraint data clock setup_rising fall_constraint}
+        "Hold of {data} rise"           ps  {constraint data clock hold_rising rise_constraint}
+        "Hold of {data} fall"           ps  {constraint data clock hold_rising fall_constraint}
+        "{clock} high pulse"            ps  {pulse clock rise_constraint}
+        "{clock} low pulse"             ps  {pulse clock fall_constraint}
+        "{data} capacitance"            fF  {capacitance data}
+        "{clock} capacitance"           fF  {capacitance clock}
+        "{clock} cycle, {data} high"    fJ  {energy clock data}
+        "{clock} cycle, {data} low"     fJ  {energy clock !data}
+        "Cell leakage"                  pW  {leakage}
+    }
+    three_state {
+        "{data} to {output} rise"       ps  {delay data output combinational cell_rise}
+        "{data} to {output} fall"       ps  {delay data output combinational cell_fall}
+        "{enable} enabling {output} rise" ps {delay enable output three_state_enable cell_rise}
+        "{enable} enabling {output} fall" ps {delay enable output three_state_enable cell_fall}
+        "{data} capacitance"            fF  {capacitance data}
+        "{enable} capacitance"          fF  {capacitance enable}
+        "{enable_n} capacitance"        fF  {capacitance enable_n}
+        "{output} capacitance, off"     fF  {capacitance output}
+        "{data} cycle, off"             fJ  {energy data {}}
+        "{enable} cycle"                fJ  {energy enable {}}
         "Cell leakage"                  pW  {leakage}
     }
 }
@@ -276,10 +306,17 @@ proc table_of {cell pins figure} {
 }
 
 # energy_group: an input's internal_power group for a condition in
-# roles; a cell whose groups have no condition gives its only one
+# roles, or none where the pin has no group; a cell whose groups have
+# no condition, or no condition asked, gives its only one
 proc energy_group {cell pins role when} {
     set pin [liberty::pin $cell [dict get $pins $role]]
     set groups [liberty::children $pin internal_power]
+    if {[llength $groups] == 0} {
+        return none
+    }
+    if {$when eq ""} {
+        return [only $groups [liberty::where $pin] "internal_power groups"]
+    }
     set conditional [lmap group $groups {
         expr {[liberty::attribute $group when ""] eq "" ? [continue] : $group}
     }]
@@ -318,6 +355,9 @@ proc value {cell pins figure scale x y} {
                 return none
             }
             set group [energy_group $cell $pins $role $when]
+            if {$group eq "none"} {
+                return none
+            }
             set total 0.0
             foreach table {rise_power fall_power} {
                 set total [expr {$total + [read_at [liberty::table $group $table] $x ""]}]
@@ -495,14 +535,15 @@ if {[catch {
     }
 
     # the middle points that the text gives
-    foreach kind_ {delay constraint} {
-        if {![info exists points($kind_)]} {
-            error "the page of kind '$kind' shows no $kind_"
-        }
+    if {![info exists points(delay)]} {
+        error "the page of kind '$kind' shows no delay"
     }
-    set slew [format %.1f [expr {[lindex $points(delay) 0] * [dict get $scales ps]}]]
-    set load [format %.2f [expr {[lindex $points(delay) 1] * [dict get $scales fF]}]]
-    set constraint_slew [format %.0f [expr {[lindex $points(constraint) 0] * [dict get $scales ps]}]]
+    set where "[format %.1f [expr {[lindex $points(delay) 0] * [dict get $scales ps]}]] ps,\
+        [format %.2f [expr {[lindex $points(delay) 1] * [dict get $scales fF]}]] fF"
+    if {[info exists points(constraint)]} {
+        append where ", and [format %.0f [expr {[lindex $points(constraint) 0] * [dict get $scales ps]}]] ps for\
+            constraints"
+    }
 
     # Pins and size
     set macro [macro [dict get $options lef] $cell]
@@ -600,8 +641,8 @@ set page [list \
     [table {Pin Direction Use Function Counterpart} $pin_rows] \
     "" \
     [section 2 Figures] \
-    [wrap "Each figure is at its table's middle point ($slew ps, $load fF, and $constraint_slew ps for\
-        constraints), beside $kit on the same decks (same) and in the kit's Liberty (kit).\
+    [wrap "Each figure is at its table's middle point ($where), beside $kit on the same decks\
+        (same) and in the kit's Liberty (kit).\
         $runs The kit's Liberty is $kit_run, whose simulator, models and date the kit does not\
         give."] \
     "" \

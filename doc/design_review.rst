@@ -28,10 +28,12 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
      - blocker
      - Four inversions, tabulated in section 5.1 of the architecture, with
        each Liberty function and Verilog model written from the transistors.
-     - ``signoff run signoff/cells.toml`` logic passes on sumac_lf__latch_1
-       (Q_N is not D) at tt and ss. The polarity test over four Liberty
-       functions comes with the read-select and write-driver issue, and
-       slice_readback with the slice issue.
+     - ``signoff run signoff/cells.toml`` logic passes on the latch, the
+       word gate, the read select and the write driver at tt and ss.
+       ``tests/polarity.test`` takes WD through the Liberty functions of the
+       write driver, the latch and the read select and an inverter in place
+       of the output buffer, and fails when any one function is inverted.
+       slice_readback comes with the slice issue.
    * - 2
      - The whole CI run took about 108 minutes on eight cores.
      - blocker
@@ -59,8 +61,13 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
      - major
      - Input delay in the write driver, a separate data gate, the hold table
        for every input and dummy loads on the slice.
-     - slice_readback at ss and ff and the macro Liberty's hold, in the slice
-       and full-macro issues.
+     - The data gate's CLK to GCLK into 45 fF and the write driver's own
+       hold, each from ngspice on its extracted netlist, give a WD hold of
+       0.136 ns at tt and 0.089 ns at ss
+       (``tests/cases/sumac_lf__wordgate_4_data.sp`` and
+       ``tests/cases/sumac_lf__writedrv_2_hold.sp``). slice_readback at ss
+       and ff and the macro Liberty's hold come with the slice and
+       full-macro issues.
    * - 5
      - Random single-bit data lets both planted faults escape for some seeds.
      - major
@@ -107,8 +114,9 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
      - major
      - Eight- and four-transistor bit cells, leakage budgeted from ngspice
        operating points, the row kept pending if it does not close.
-     - Per-cell operating points in the read-select issue and
-       macro_readback leakage_nw in the full-macro issue.
+     - ``doc/leakage.rst`` sums every state's operating point of the four
+       cells of the array, written by ``doc/leakage.tcl`` from the tt
+       Liberty. macro_readback leakage_nw comes with the full-macro issue.
 
 2. Cases of the second review
 -----------------------------

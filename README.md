@@ -15,6 +15,8 @@ The library holds the cells below. The cells still to come are listed in
 |-------------------|-------------------------------------------------------|---------|
 | sumac_lf__latch_1 | storage latch bit, open while GATE is high and GATE_N low, output Q_N inverted | 7 sites |
 | sumac_lf__wordgate_4 | word clock gate, enable latch open while CLK is low, outputs GCLK and GCLK_N | 14 sites |
+| sumac_lf__readsel_1 | read select, three-state inverter on while S is high and S_N low | 3 sites |
+| sumac_lf__writedrv_2 | write-data driver, flip-flop on the rising edge of CLK behind a delay stage, output Q_N inverted | 20 sites |
 
 ## 2. Commands
 
@@ -33,13 +35,16 @@ middle point of its tables, and the same run compares one of its delays
 with the kit's Liberty. `.ci/run` installs what CI needs and calls
 `make check`, whose stages print their wall times.
 
-Two generators write views from the committed Liberty. The first rewrites
-the specify block of a cell model, and the second writes a cell's one-page
-datasheet `doc/cells/CELL.rst` with a picture of its layout, beside its
-counterpart on the same decks and in the kit's Liberty.
+Three generators write views from the committed Liberty. The first
+rewrites the specify block of a cell model, the second writes a cell's
+one-page datasheet `doc/cells/CELL.rst` with a picture of its layout,
+beside its counterpart on the same decks and in the kit's Liberty, and the
+third writes `doc/leakage.rst`, the array's leakage summed from the cells'
+operating points.
 
     tclsh cells/specify.tcl lib/sumac_lf__tt_025C_1v80.lib cells/CELL.v
     tclsh doc/datasheet.tcl CELL
+    tclsh doc/leakage.tcl
 
 ## 3. Tools
 
