@@ -295,11 +295,16 @@ proc table_of {cell pins figure} {
                 return none
             }
             set pin [liberty::pin $cell [dict get $pins $role]]
-            set timings [liberty::timings $pin [dict get $pins $role] min_pulse_width]
-            if {[llength $timings] == 0 || [llength [liberty::children [lindex $timings 0] $table]] == 0} {
+            set timings {}
+            foreach timing [liberty::timings $pin [dict get $pins $role] min_pulse_width] {
+                if {[llength [liberty::children $timing $table]] > 0} {
+                    lappend timings $timing
+                }
+            }
+            if {[llength $timings] == 0} {
                 return none
             }
-            return [liberty::table [only $timings [liberty::where $pin] "min_pulse_width arcs"] $table]
+            return [liberty::table [only $timings [liberty::where $pin] "min_pulse_width arcs with a $table"] $table]
         }
     }
     error "figure kind '$kind' has no table"

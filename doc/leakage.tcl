@@ -143,6 +143,9 @@ The table gives each part's count, the mean of its resting states and its share 
     [table {Part Count "Each (pW)" "Part (nW)"} $sum_rows] "" \
     "The cells built leak [format %.2f [expr {$total / 1000}]] nW against the specification's\
 [format %.0f $limit] nW. The $missing are not built yet and are left out of the sum." "" \
+    "An off read select's Liberty states leave its output floating on its own leakage. In the\
+array the selected read select holds the shared bitline at a rail, where an off one leaks more,\
+and that held state has no operating point here yet, so the read selects' share is low." "" \
     "The figures come from the run ``$run``."]
 
 set channel [open $out.new w]
