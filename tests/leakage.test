@@ -45,7 +45,7 @@ set case {library (case) {
 
 test leakage-sum "each part counts its resting states, times its count" -body {
     set channel [open [file join $leakage_scratch case.lib] w]
-    puts $channel [string map {"/* run: case run 5 */" "\n * run: case run 5\n"} $case]
+    puts $channel [string map {"/* run: case run 5 */" "/*\n * run: case run 5\n */"} $case]
     close $channel
     set out [file join $leakage_scratch case.rst]
     lassign [leakage_run [file join $leakage_scratch case.lib] $out] status output
@@ -55,10 +55,10 @@ test leakage-sum "each part counts its resting states, times its count" -body {
 
 test leakage-no-resting-state "a cell with no state where it rests fails" -body {
     set channel [open [file join $leakage_scratch lacking.lib] w]
-    puts $channel [string map {"!CLK&GATE&!GCLK" "CLK&!GATE&!GCLK" "/* run: case run 5 */" "\n * run: case run 5\n"} $case]
+    puts $channel [string map {"!CLK&GATE&!GCLK" "CLK&!GATE&!GCLK" "/* run: case run 5 */" "/*\n * run: case run 5\n */"} $case]
     close $channel
     leakage_run [file join $leakage_scratch lacking.lib] [file join $leakage_scratch lacking.rst]
-} -result {1 {leakage.tcl: sumac_lf__wordgate_4 has no state matching !CLK*}}
+} -match glob -result {1 {leakage.tcl: sumac_lf__wordgate_4 has no state matching !CLK*}}
 
 test leakage-missing-cell "a Liberty without one of the cells fails naming it" -body {
     leakage_run [file join $root tests cases liberty_fragment.lib] [file join $leakage_scratch fragment.rst]

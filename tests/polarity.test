@@ -29,15 +29,18 @@ proc polarity::evaluate {function levels} {
     if {![regexp {^[A-Za-z0-9_!&|()]+$} $text]} {
         error "function '$function' holds a character this reader does not take"
     }
-    set expression [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $text {[level \0]}]
-    set expression [string map {& " && " | " || "} $expression]
-    proc level {name} [list apply {{levels name} {
-        if {![dict exists $levels $name]} {
-            error "function names '$name', which has no level"
+    set expression ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|()]} $text] {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {![dict exists $levels $token]} {
+                error "function names '$token', which has no level"
+            }
+            append expression [dict get $levels $token]
+        } else {
+            append expression [string map {& " && " | " || "} $token]
         }
-        dict get $levels $name
-    }} $levels]
-    expr {[subst $expression] ? 1 : 0}
+    }
+    expr "($expression) ? 1 : 0"
 }
 
 # stage: the output level of one cell's output pin for its input's
@@ -50,7 +53,8 @@ proc polarity::stage {library cell output input level} {
             set data [liberty::attribute $storage [expr {$kind eq "ff" ? "next_state" : "data_in"}]]
             set stored [evaluate $data $levels]
             lassign [dict get $storage arguments] state inverse
-            dict set levels $state $stored $inverse [expr {!$stored}]
+            dict set levels $state $stored
+            dict set levels $inverse [expr {!$stored}]
         }
     }
     evaluate [liberty::attribute [liberty::pin $group $output] function] $levels

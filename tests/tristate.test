@@ -183,14 +183,14 @@ test tristate-second-simulation "the disabling delay agrees with an independent 
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
     exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"
-    set simulated [dict get [deck::parse [file join $folder run.log] "disable deck"] disable_delay]
+    set disable_simulated [dict get [deck::parse [file join $folder run.log] "disable deck"] disable_delay]
 
     set library [liberty::read [file join $root lib sumac_lf__tt_025C_1v80.lib]]
     set z [liberty::pin [liberty::cell $library sumac_lf__readsel_1] Z]
     set timing [lindex [liberty::timings $z S three_state_disable] 0]
     set fall [liberty::point [liberty::table $timing cell_fall] 4 4]
     set rise [liberty::point [liberty::table $timing cell_rise] 4 4]
-    list [expr {abs($fall - $simulated * 1e9) < 0.002}] [expr {abs($rise - $fall) > 0.002}]
+    list [expr {abs($fall - $disable_simulated * 1e9) < 0.002}] [expr {abs($rise - $fall) > 0.002}]
 } -result {1 1}
 
 cleanupTests
