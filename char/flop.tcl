@@ -433,16 +433,10 @@ proc flop::liberty {name cell corner results area context} {
     set out_lines [list "direction : \"output\";" "function : \"[expr {$falls ? "IQ_N" : "IQ"}]\";" \
         "max_capacitance : [writer::number [lindex $loads end]];" \
         "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
-    set power [list "related_pin : \"$clock\";"]
-    lappend power {*}[writer::table rise_power power_output $slews $table(rise_energy) $loads]
-    lappend power {*}[writer::table fall_power power_output $slews $table(fall_energy) $loads]
-    lappend out_lines {*}[writer::group "internal_power ()" $power]
-    set timing [list "related_pin : \"$clock\";" "timing_sense : \"non_unate\";" "timing_type : \"rising_edge\";"]
-    lappend timing {*}[writer::table cell_rise delay $slews $table(rise_delay) $loads]
-    lappend timing {*}[writer::table rise_transition delay $slews $table(rise_slew) $loads]
-    lappend timing {*}[writer::table cell_fall delay $slews $table(fall_delay) $loads]
-    lappend timing {*}[writer::table fall_transition delay $slews $table(fall_slew) $loads]
-    lappend out_lines {*}[writer::group "timing ()" $timing]
+    lappend out_lines {*}[writer::output_power $clock $slews $loads $table(rise_energy) $table(fall_energy)]
+    lappend out_lines {*}[writer::arc $clock non_unate rising_edge $slews $loads \
+        [dict create rise_delay $table(rise_delay) rise_slew $table(rise_slew) \
+                     fall_delay $table(fall_delay) fall_slew $table(fall_slew)]]
     lappend body {*}[writer::group "pin (\"$output\")" $out_lines]
     return [writer::group "cell (\"$name\")" $body]
 }

@@ -457,16 +457,8 @@ proc gate::liberty {name cell corner results area context} {
             "state_function : \"$function\";" \
             "max_capacitance : [writer::number [lindex $loads end]];" \
             "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
-        set power [list "related_pin : \"$clock\";"]
-        lappend power {*}[writer::table rise_power power_output $slews $table($rise_energy) $loads]
-        lappend power {*}[writer::table fall_power power_output $slews $table($fall_energy) $loads]
-        lappend out_lines {*}[writer::group "internal_power ()" $power]
-        set timing [list "related_pin : \"$clock\";" "timing_sense : \"$sense\";" "timing_type : \"combinational\";"]
-        lappend timing {*}[writer::table cell_rise delay $slews $table(${prefix}_rise_delay) $loads]
-        lappend timing {*}[writer::table rise_transition delay $slews $table(${prefix}_rise_slew) $loads]
-        lappend timing {*}[writer::table cell_fall delay $slews $table(${prefix}_fall_delay) $loads]
-        lappend timing {*}[writer::table fall_transition delay $slews $table(${prefix}_fall_slew) $loads]
-        lappend out_lines {*}[writer::group "timing ()" $timing]
+        lappend out_lines {*}[writer::output_power $clock $slews $loads $table($rise_energy) $table($fall_energy)]
+        lappend out_lines {*}[writer::arc $clock $sense combinational $slews $loads [dict create rise_delay $table(${prefix}_rise_delay) rise_slew $table(${prefix}_rise_slew) fall_delay $table(${prefix}_fall_delay) fall_slew $table(${prefix}_fall_slew)]]
         lappend body {*}[writer::group "pin (\"$pin_\")" $out_lines]
     }
     return [writer::group "cell (\"$name\")" $body]

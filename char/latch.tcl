@@ -505,10 +505,8 @@ proc latch::liberty {name cell corner results area context} {
         "max_capacitance : [writer::number [lindex $loads end]];" \
         "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
     foreach {related prefix} [list $data data $enable enable] {
-        set power [list "related_pin : \"$related\";"]
-        lappend power {*}[writer::table rise_power power_output $slews $table(${prefix}_rise_energy) $index_2]
-        lappend power {*}[writer::table fall_power power_output $slews $table(${prefix}_fall_energy) $index_2]
-        lappend out_lines {*}[writer::group "internal_power ()" $power]
+        lappend out_lines {*}[writer::output_power $related $slews $index_2 \
+            $table(${prefix}_rise_energy) $table(${prefix}_fall_energy)]
     }
     set arcs [list $data [expr {$falls ? "negative_unate" : "positive_unate"}] combinational data \
                    $enable non_unate rising_edge enable]
@@ -516,12 +514,7 @@ proc latch::liberty {name cell corner results area context} {
         lappend arcs $enable_n non_unate falling_edge enable
     }
     foreach {related sense type prefix} $arcs {
-        set timing [list "related_pin : \"$related\";" "timing_sense : \"$sense\";" "timing_type : \"$type\";"]
-        lappend timing {*}[writer::table cell_rise delay $slews $table(${prefix}_rise_delay) $index_2]
-        lappend timing {*}[writer::table rise_transition delay $slews $table(${prefix}_rise_slew) $index_2]
-        lappend timing {*}[writer::table cell_fall delay $slews $table(${prefix}_fall_delay) $index_2]
-        lappend timing {*}[writer::table fall_transition delay $slews $table(${prefix}_fall_slew) $index_2]
-        lappend out_lines {*}[writer::group "timing ()" $timing]
+        lappend out_lines {*}[writer::arc $related $sense $type $slews $index_2 [dict create rise_delay $table(${prefix}_rise_delay) rise_slew $table(${prefix}_rise_slew) fall_delay $table(${prefix}_fall_delay) fall_slew $table(${prefix}_fall_slew)]]
     }
     lappend body {*}[writer::group "pin (\"$output\")" $out_lines]
     return [writer::group "cell (\"$name\")" $body]

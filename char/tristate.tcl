@@ -383,10 +383,8 @@ proc tristate::liberty {name cell corner results area context} {
         "max_capacitance : [writer::number [lindex $loads end]];" \
         "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
     foreach {related prefix} [list $data data $enable enable] {
-        set power [list "related_pin : \"$related\";"]
-        lappend power {*}[writer::table rise_power power_output $slews $table(${prefix}_rise_energy) $loads]
-        lappend power {*}[writer::table fall_power power_output $slews $table(${prefix}_fall_energy) $loads]
-        lappend out_lines {*}[writer::group "internal_power ()" $power]
+        lappend out_lines {*}[writer::output_power $related $slews $loads \
+            $table(${prefix}_rise_energy) $table(${prefix}_fall_energy)]
     }
     set arcs [list $data [expr {$falls ? "negative_unate" : "positive_unate"}] combinational data \
                    $enable positive_unate three_state_enable enable]
@@ -394,25 +392,14 @@ proc tristate::liberty {name cell corner results area context} {
         lappend arcs $enable_n negative_unate three_state_enable enable
     }
     foreach {related sense type prefix} $arcs {
-        set timing [list "related_pin : \"$related\";" "timing_sense : \"$sense\";" "timing_type : \"$type\";"]
-        lappend timing {*}[writer::table cell_rise delay $slews $table(${prefix}_rise_delay) $loads]
-        lappend timing {*}[writer::table rise_transition delay $slews $table(${prefix}_rise_slew) $loads]
-        lappend timing {*}[writer::table cell_fall delay $slews $table(${prefix}_fall_delay) $loads]
-        lappend timing {*}[writer::table fall_transition delay $slews $table(${prefix}_fall_slew) $loads]
-        lappend out_lines {*}[writer::group "timing ()" $timing]
+        lappend out_lines {*}[writer::arc $related $sense $type $slews $loads [dict create rise_delay $table(${prefix}_rise_delay) rise_slew $table(${prefix}_rise_slew) fall_delay $table(${prefix}_fall_delay) fall_slew $table(${prefix}_fall_slew)]]
     }
     set disables [list $enable negative_unate]
     if {$enable_n ne ""} {
         lappend disables $enable_n positive_unate
     }
     foreach {related sense} $disables {
-        set timing [list "related_pin : \"$related\";" "timing_sense : \"$sense\";" \
-            "timing_type : \"three_state_disable\";"]
-        lappend timing {*}[writer::table cell_rise delay $slews $table(disable_rise_delay) $loads]
-        lappend timing {*}[writer::table rise_transition delay $slews $table(disable_rise_slew) $loads]
-        lappend timing {*}[writer::table cell_fall delay $slews $table(disable_fall_delay) $loads]
-        lappend timing {*}[writer::table fall_transition delay $slews $table(disable_fall_slew) $loads]
-        lappend out_lines {*}[writer::group "timing ()" $timing]
+        lappend out_lines {*}[writer::arc $related $sense three_state_disable $slews $loads [dict create rise_delay $table(disable_rise_delay) rise_slew $table(disable_rise_slew) fall_delay $table(disable_fall_delay) fall_slew $table(disable_fall_slew)]]
     }
     lappend body {*}[writer::group "pin (\"$output\")" $out_lines]
     return [writer::group "cell (\"$name\")" $body]

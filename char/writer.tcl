@@ -240,6 +240,26 @@ proc writer::input_pin {rise fall clock slews powers} {
     return $lines
 }
 
+# output_power: an output's internal_power group from a related pin,
+# rise and fall tables over slews and loads
+proc writer::output_power {related slews loads rise fall} {
+    set power [list "related_pin : \"$related\";"]
+    lappend power {*}[table rise_power power_output $slews $rise $loads]
+    lappend power {*}[table fall_power power_output $slews $fall $loads]
+    group "internal_power ()" $power
+}
+
+# arc: a timing group from a related pin, its delay and transition
+# tables over slews and loads; tables is a dict of rise_delay,
+# rise_slew, fall_delay and fall_slew
+proc writer::arc {related sense type slews loads tables} {
+    set timing [list "related_pin : \"$related\";" "timing_sense : \"$sense\";" "timing_type : \"$type\";"]
+    foreach {group key} {cell_rise rise_delay rise_transition rise_slew cell_fall fall_delay fall_transition fall_slew} {
+        lappend timing {*}[table $group delay $slews [dict get $tables $key] $loads]
+    }
+    group "timing ()" $timing
+}
+
 # write: whole library text to a file
 proc writer::write {path name corner generator run title note cells} {
     set lines [header $name $corner $generator $run $title $note [templates $cells]]

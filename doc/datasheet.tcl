@@ -418,31 +418,6 @@ proc show {value unit} {
 
 # ---------------- Text ----------------
 
-# table: an rst simple table of a header row and rows
-proc table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines {}
-    foreach row [concat [list $header] $rows] {
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format %-*s $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-    }
-    return [join [concat [list $rule [lindex $lines 0] $rule] [lrange $lines 1 end] [list $rule]] "\n"]
-}
-
 proc section {number title} {
     set text "$number. $title"
     return "$text\n[string repeat - [string length $text]]"
@@ -643,7 +618,7 @@ set page [list \
     "" \
     ".. image:: $cell.png" \
     "" \
-    [table {Pin Direction Use Function Counterpart} $pin_rows] \
+    [page::table {Pin Direction Use Function Counterpart} $pin_rows] \
     "" \
     [section 2 Figures] \
     [wrap "Each figure is at its table's middle point ($where), beside $kit on the same decks\
@@ -651,7 +626,7 @@ set page [list \
         $runs The kit's Liberty is $kit_run, whose simulator, models and date the kit does not\
         give."] \
     "" \
-    [table {Figure Unit tt "tt same" "tt kit" ss "ss same" "ss kit"} $figure_rows]]
+    [page::table {Figure Unit tt "tt same" "tt kit" ss "ss same" "ss kit"} $figure_rows]]
 
 set text [join $page "\n"]
 if {[catch {page::check $text "the datasheet of $cell"} message]} {

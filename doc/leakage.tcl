@@ -13,6 +13,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools liberty.tcl]
+source [file join $root doc page.tcl]
 
 proc fail {message} {
     puts stderr "leakage.tcl: $message"
@@ -67,33 +68,6 @@ proc resting {states patterns cell} {
     expr {$total / $count}
 }
 
-# ---------------- Text ----------------
-
-proc table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] $rows] {
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format %-*s $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-        if {[llength $lines] == 2} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    join $lines "\n"
-}
-
 # ---------------- Main ----------------
 
 if {[catch {
@@ -135,12 +109,12 @@ set page [list $rule ".. leakage.rst  Leakage of the array from the tt Liberty" 
     "1. States of each cell" "----------------------" "" \
     "Each state's leakage is the power of every source at an ngspice operating point with gmin at\
 1e-15 S, at tt, 25 C and 1.80 V, as the Liberty gives it in pW." "" \
-    [table {Cell State pW} $state_rows] "" \
+    [page::table {Cell State pW} $state_rows] "" \
     "2. The array" "------------" "" \
     "The array of architecture section 5.7 rests between accesses with its latches closed, one\
 word's read selects on and the rest off, and its gates and write drivers with the clock low.\
 The table gives each part's count, the mean of its resting states and its share in nW." "" \
-    [table {Part Count "Each (pW)" "Part (nW)"} $sum_rows] "" \
+    [page::table {Part Count "Each (pW)" "Part (nW)"} $sum_rows] "" \
     "The cells built leak [format %.2f [expr {$total / 1000}]] nW against the specification's\
 [format %.0f $limit] nW. The $missing are not built yet and are left out of the sum." "" \
     "An off read select's Liberty states leave its output floating on its own leakage. In the\

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# page.tcl  Measures a datasheet against the one-page limit
+# page.tcl  Page limits and simple tables of the generated pages
 # ----------------------------------------------------------------------
 #
 # A datasheet fits one page when, after its generated-file banner, it
@@ -56,4 +56,29 @@ proc page::check {text name} {
         error "$name has a line of $longest characters, over the page's $widest"
     }
     return [list $count $longest]
+}
+
+# table: an rst simple table of a header row and rows
+proc page::table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines {}
+    foreach row [concat [list $header] $rows] {
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format %-*s $width $cell]
+        }
+        lappend lines [string trimright [join $cells "  "]]
+    }
+    return [join [concat [list $rule [lindex $lines 0] $rule] [lrange $lines 1 end] [list $rule]] "\n"]
 }
