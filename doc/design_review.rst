@@ -65,9 +65,12 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
        hold, each from ngspice on its extracted netlist, give a WD hold of
        0.136 ns at tt and 0.089 ns at ss
        (``tests/cases/sumac_lf__wordgate_4_data.sp`` and
-       ``tests/cases/sumac_lf__writedrv_2_hold.sp``). slice_readback at ss
-       and ff and the macro Liberty's hold come with the slice and
-       full-macro issues.
+       ``tests/cases/sumac_lf__writedrv_2_hold.sp``). The driver's CLK pin
+       is 6.54 fF, so 16 drivers load the data gate with about 105 fF, and
+       the same data-gate deck at that load gives a WD hold of about 0.36 ns
+       at tt and 0.40 ns at ss. The row ``plan:review:4`` stays open.
+       slice_readback at ss and ff and the macro Liberty's hold come with
+       the slice and full-macro issues.
    * - 5
      - Random single-bit data lets both planted faults escape for some seeds.
      - major
