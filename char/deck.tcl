@@ -134,6 +134,31 @@ proc deck::times {name start lengths} {
     }
 }
 
+# sweep: the experiments of a plan's grid. Each command of per_slew is
+# given the cell, the slew's number, the slew and the lightest load, and
+# each of per_point the cell, both numbers, the slew and the load, all
+# in seconds and farads.
+proc deck::sweep {cell per_slew per_point} {
+    set loads [dict get $cell loads]
+    set lines {}
+    set i 0
+    foreach slew [dict get $cell slews] {
+        incr i
+        set slew [expr {$slew * 1e-9}]
+        foreach command $per_slew {
+            lappend lines {*}[{*}$command $cell $i $slew [expr {[lindex $loads 0] * 1e-12}]]
+        }
+        set j 0
+        foreach load $loads {
+            incr j
+            foreach command $per_point {
+                lappend lines {*}[{*}$command $cell $i $j $slew [expr {$load * 1e-12}]]
+            }
+        }
+    }
+    return $lines
+}
+
 # scaled: the plan's constraint grid in seconds and farads
 proc deck::scaled {cell} {
     dict set cell constraint_slews [lmap slew [dict get $cell constraint_slews] {expr {$slew * 1e-9}}]
@@ -231,6 +256,23 @@ proc deck::supply {name t1 t2} {
         lappend terms ${name}_$source
     }
     lappend lines "let $name = [join $terms { + }]"
+    return $lines
+}
+
+# events: for each event, a name, its start and the pins that move,
+# the supplies' charge and each pin's charge over one window from the
+# start, printed as 'KEY EVENT energy' and 'KEY EVENT PIN charge'
+proc deck::events {key window events} {
+    set lines {}
+    foreach {event start pins} $events {
+        set end [expr {$start + $window}]
+        lappend lines {*}[supply ${event}_supply $start $end]
+        lappend lines [report "$key $event energy" ${event}_supply]
+        foreach pin $pins {
+            lappend lines {*}[charge ${event}_$pin V$pin $start $end]
+            lappend lines [report "$key $event $pin charge" ${event}_$pin]
+        }
+    }
     return $lines
 }
 

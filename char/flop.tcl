@@ -78,7 +78,7 @@ proc flop::clock {cell i j slew load} {
 # stored bit. With data equal to it the clock rises and falls three
 # times, the last cycle measured; data then moves away and back twice
 # with the clock low and twice with it high, each last cycle measured.
-proc flop::pins {cell i slew load stored} {
+proc flop::pins {stored cell i slew load} {
     variable start
     variable step
     names $cell
@@ -99,14 +99,9 @@ proc flop::pins {cell i slew load stored} {
     lappend lines "meas tran still_lowest min v($out) from=0 to=[deck::number $at(15)]"
     lappend lines [deck::report "$key output highest" still_highest]
     lappend lines [deck::report "$key output lowest" still_lowest]
-    foreach {event k pin} [list clock_rise 4 $clock clock_fall 5 $clock \
-                                low_$away 8 $data low_$back 9 $data \
-                                high_$away 13 $data high_$back 14 $data] {
-        lappend lines {*}[deck::supply ${event}_supply $at($k) [expr {$at($k) + $quiet}]]
-        lappend lines [deck::report "$key $event energy" ${event}_supply]
-        lappend lines {*}[deck::charge ${event}_input V$pin $at($k) [expr {$at($k) + $quiet}]]
-        lappend lines [deck::report "$key $event input_charge" ${event}_input]
-    }
+    lappend lines {*}[deck::events $key $quiet [list clock_rise $at(4) $clock clock_fall $at(5) $clock \
+                                           low_$away $at(8) $data low_$back $at(9) $data \
+                                           high_$away $at(13) $data high_$back $at(14) $data]]
     lappend lines [deck::release]
     return $lines
 }
@@ -286,19 +281,7 @@ proc flop::leakage {cell} {
 proc flop::control {cell} {
     set lines [deck::vectors {clock_delay pass_end fail_end middle pass_ok fail_ok bracket trial_pass
                               closing judge check stop clock_start data_start clock_stop}]
-    set loads [dict get $cell loads]
-    set i 0
-    foreach slew [dict get $cell slews] {
-        incr i
-        foreach stored {0 1} {
-            lappend lines {*}[pins $cell $i [expr {$slew * 1e-9}] [expr {[lindex $loads 0] * 1e-12}] $stored]
-        }
-        set j 0
-        foreach load $loads {
-            incr j
-            lappend lines {*}[clock $cell $i $j [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-        }
-    }
+    lappend lines {*}[deck::sweep $cell {{flop::pins 0} {flop::pins 1}} flop::clock]
     lappend lines {*}[constraints [deck::scaled $cell]]
     lappend lines {*}[leakage $cell]
     return $lines
@@ -378,9 +361,9 @@ proc flop::liberty {name cell corner results area context} {
         set c(clock_$edge) [{*}$cap "clock $middle 1 take_1 clock_charge" $vdd $context]
         set c(data_$edge) 0.0
         foreach stored {0 1} {
-            set c(clock_$edge) [expr {max($c(clock_$edge), [{*}$cap "pins $middle $stored clock_$edge input_charge" $vdd $context])}]
+            set c(clock_$edge) [expr {max($c(clock_$edge), [{*}$cap "pins $middle $stored clock_$edge $clock charge" $vdd $context])}]
             foreach phase {low high} {
-                set key "pins $middle $stored ${phase}_$edge input_charge"
+                set key "pins $middle $stored ${phase}_$edge $data charge"
                 set c(data_$edge) [expr {max($c(data_$edge), [{*}$cap $key $vdd $context])}]
             }
         }

@@ -103,13 +103,9 @@ proc gate::pins {cell i slew load} {
         lappend lines "meas tran still_out_n min v($out_n) from=0 to=[deck::number $at(15)]"
         lappend lines [deck::report "$key $output_n lowest" still_out_n]
     }
-    foreach {event k pin} [list clock_rise 4 $clock clock_fall 5 $clock open_rise 8 $enable \
-                                open_fall 9 $enable closed_rise 13 $enable closed_fall 14 $enable] {
-        lappend lines {*}[deck::supply ${event}_supply $at($k) [expr {$at($k) + $quiet}]]
-        lappend lines [deck::report "$key $event energy" ${event}_supply]
-        lappend lines {*}[deck::charge ${event}_input V$pin $at($k) [expr {$at($k) + $quiet}]]
-        lappend lines [deck::report "$key $event input_charge" ${event}_input]
-    }
+    lappend lines {*}[deck::events $key $quiet [list clock_rise $at(4) $clock clock_fall $at(5) $clock \
+                                           open_rise $at(8) $enable open_fall $at(9) $enable \
+                                           closed_rise $at(13) $enable closed_fall $at(14) $enable]]
     lappend lines [deck::release]
     return $lines
 }
@@ -300,18 +296,7 @@ proc gate::control {cell} {
     set lines [deck::vectors {out_delay out_n_delay clock_delay pass_end fail_end middle pass_ok fail_ok
                               bracket trial_pass closing judge stop check_out check_out_n clock_start
                               data_start clock_stop}]
-    set slews [dict get $cell slews]
-    set loads [dict get $cell loads]
-    set i 0
-    foreach slew $slews {
-        incr i
-        lappend lines {*}[pins $cell $i [expr {$slew * 1e-9}] [expr {[lindex $loads 0] * 1e-12}]]
-        set j 0
-        foreach load $loads {
-            incr j
-            lappend lines {*}[clock $cell $i $j [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-        }
-    }
+    lappend lines {*}[deck::sweep $cell gate::pins gate::clock]
     lappend lines {*}[constraints [deck::scaled $cell]]
     lappend lines {*}[leakage $cell]
     return $lines
@@ -404,10 +389,10 @@ proc gate::liberty {name cell corner results area context} {
     set middle [expr {([llength $slews] + 1) / 2}]
     set cap [list deck::capacitance $results]
     foreach edge {rise fall} {
-        set c(clock_$edge) [expr {max([{*}$cap "pins $middle clock_$edge input_charge" $vdd $context],
+        set c(clock_$edge) [expr {max([{*}$cap "pins $middle clock_$edge $clock charge" $vdd $context],
                                       [{*}$cap "clock $middle 1 $edge clock_charge" $vdd $context])}]
-        set c(enable_$edge) [expr {max([{*}$cap "pins $middle open_$edge input_charge" $vdd $context],
-                                       [{*}$cap "pins $middle closed_$edge input_charge" $vdd $context])}]
+        set c(enable_$edge) [expr {max([{*}$cap "pins $middle open_$edge $enable charge" $vdd $context],
+                                       [{*}$cap "pins $middle closed_$edge $enable charge" $vdd $context])}]
     }
 
     # constraints, whose searches must have bracketed their answers
@@ -472,7 +457,7 @@ proc gate::disabled_cycle {cell corner results context} {
     set middle [expr {([llength $slews] + 1) / 2}]
     set charge 0.0
     foreach key [list "pins $middle clock_rise energy" "pins $middle clock_fall energy" \
-                      "pins $middle clock_rise input_charge"] {
+                      "pins $middle clock_rise [dict get $cell clock] charge"] {
         set charge [expr {$charge + [deck::result $results $key $context]}]
     }
     return [list [lindex $slews [expr {$middle - 1}]] [expr {$charge * $vdd * 1e12}]]

@@ -107,7 +107,7 @@ proc latch::enable {cell i j slew load} {
 # stored value. With data equal to the stored value the latch closes
 # and opens three times, the last cycle measured, and then stays closed
 # while data moves away and back twice, the last cycle measured.
-proc latch::pins {cell i slew load stored} {
+proc latch::pins {stored cell i slew load} {
     variable start
     names $cell
     set ramp  [expr {$slew / 0.6}]
@@ -125,15 +125,8 @@ proc latch::pins {cell i slew load stored} {
     lappend lines "meas tran still_lowest min v($out) from=0 to=[deck::number $at(11)]"
     lappend lines [deck::report "$key output highest" still_highest]
     lappend lines [deck::report "$key output lowest" still_lowest]
-    foreach {event k pins} [list enable_fall 4 $enables enable_rise 5 $enables \
-                                 data_$away 9 [list $data] data_$back 10 [list $data]] {
-        lappend lines {*}[deck::supply ${event}_supply $at($k) [expr {$at($k) + $quiet}]]
-        lappend lines [deck::report "$key $event energy" ${event}_supply]
-        foreach pin $pins {
-            lappend lines {*}[deck::charge ${event}_$pin V$pin $at($k) [expr {$at($k) + $quiet}]]
-            lappend lines [deck::report "$key $event $pin charge" ${event}_$pin]
-        }
-    }
+    lappend lines {*}[deck::events $key $quiet [list enable_fall $at(4) $enables enable_rise $at(5) $enables \
+                                           data_$away $at(9) [list $data] data_$back $at(10) [list $data]]]
     lappend lines [deck::release]
     return $lines
 }
@@ -328,20 +321,7 @@ proc latch::leakage {cell} {
 proc latch::control {cell} {
     set lines [deck::vectors {clock_delay data_delay pass_end fail_end middle pass_ok fail_ok bracket
                               trial_pass judge check stop clock_start data_start clock_stop}]
-    set loads [dict get $cell loads]
-    set i 0
-    foreach slew [dict get $cell slews] {
-        incr i
-        foreach stored {0 1} {
-            lappend lines {*}[pins $cell $i [expr {$slew * 1e-9}] [expr {[lindex $loads 0] * 1e-12}] $stored]
-        }
-        set j 0
-        foreach load $loads {
-            incr j
-            lappend lines {*}[transparent $cell $i $j [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-            lappend lines {*}[enable $cell $i $j [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-        }
-    }
+    lappend lines {*}[deck::sweep $cell {{latch::pins 0} {latch::pins 1}} {latch::transparent latch::enable}]
     lappend lines {*}[constraints [deck::scaled $cell]]
     lappend lines {*}[leakage $cell]
     return $lines

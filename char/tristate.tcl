@@ -80,7 +80,7 @@ proc tristate::data {cell i j slew load} {
 
 # enable: for one data level, the output held at the other rail while
 # disabled, released, and enabled; one full enable cycle comes first
-proc tristate::enable {cell i j slew load level} {
+proc tristate::enable {level cell i j slew load} {
     variable start
     variable step
     names $cell
@@ -114,7 +114,7 @@ proc tristate::enable {cell i j slew load level} {
 # to 20% of it, as for a voltage. Neither depends on the load. The
 # supply side is measured, because the select devices couple the
 # enable's edge into the output itself.
-proc tristate::disable {cell i slew level} {
+proc tristate::disable {level cell i slew load} {
     variable start
     variable step
     names $cell
@@ -161,22 +161,15 @@ proc tristate::pins {cell i slew load} {
     lappend lines {*}[deck::waveform $data 0 $ramp [list $at(0) $at(1) $at(2) $at(3)]]
     lappend lines {*}[deck::waveform $enable 0 $ramp [list $at(4) $at(5) $at(6) $at(7)]]
     lappend lines {*}[deck::run $at(8) $step]
-    foreach {event k pins} [list data_rise 2 [list $data] data_fall 3 [list $data] \
-                                 enable_rise 6 $enables enable_fall 7 $enables] {
-        lappend lines {*}[deck::supply ${event}_supply $at($k) [expr {$at($k) + $quiet}]]
-        lappend lines [deck::report "$key $event energy" ${event}_supply]
-        foreach pin $pins {
-            lappend lines {*}[deck::charge ${event}_$pin V$pin $at($k) [expr {$at($k) + $quiet}]]
-            lappend lines [deck::report "$key $event $pin charge" ${event}_$pin]
-        }
-    }
+    lappend lines {*}[deck::events $key $quiet [list data_rise $at(2) [list $data] data_fall $at(3) [list $data] \
+                                           enable_rise $at(6) $enables enable_fall $at(7) $enables]]
     lappend lines [deck::release]
     return $lines
 }
 
 # output: the disabled output's capacitance, from the charge that the
 # holder gives the output while its level rises and falls
-proc tristate::output {cell i slew} {
+proc tristate::output {cell i slew load} {
     variable start
     variable step
     names $cell
@@ -228,24 +221,8 @@ proc tristate::leakage {cell} {
 
 proc tristate::control {cell} {
     set lines [deck::vectors {}]
-    set loads [dict get $cell loads]
-    set i 0
-    foreach slew [dict get $cell slews] {
-        incr i
-        lappend lines {*}[pins $cell $i [expr {$slew * 1e-9}] [expr {[lindex $loads 0] * 1e-12}]]
-        lappend lines {*}[output $cell $i [expr {$slew * 1e-9}]]
-        foreach level {0 1} {
-            lappend lines {*}[disable $cell $i [expr {$slew * 1e-9}] $level]
-        }
-        set j 0
-        foreach load $loads {
-            incr j
-            lappend lines {*}[data $cell $i $j [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-            foreach level {0 1} {
-                lappend lines {*}[enable $cell $i $j [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $level]
-            }
-        }
-    }
+    lappend lines {*}[deck::sweep $cell {tristate::pins tristate::output {tristate::disable 0} {tristate::disable 1}} \
+                                        {tristate::data {tristate::enable 0} {tristate::enable 1}}]
     lappend lines {*}[leakage $cell]
     return $lines
 }

@@ -97,7 +97,7 @@ foreach {name disabled enabled expected} {
 } {
     test gate-clock-capacitance-$name "CLK's rise capacitance is the larger of the disabled and enabled charge" -body {
         set results $gate_results
-        dict set results "pins 4 clock_rise input_charge" $disabled
+        dict set results "pins 4 clock_rise CLK charge" $disabled
         dict set results "clock 4 1 rise clock_charge" $enabled
         gate_pin $results CLK rise_capacitance
     } -result $expected
@@ -109,8 +109,8 @@ foreach {name open closed expected} {
 } {
     test gate-enable-capacitance-$name "GATE's fall capacitance is the larger of the open and closed charge" -body {
         set results $gate_results
-        dict set results "pins 4 open_fall input_charge" $open
-        dict set results "pins 4 closed_fall input_charge" $closed
+        dict set results "pins 4 open_fall GATE charge" $open
+        dict set results "pins 4 closed_fall GATE charge" $closed
         gate_pin $results GATE fall_capacitance
     } -result $expected
 }
@@ -174,7 +174,7 @@ test gate-disabled-cycle "a disabled cycle is the supply's energy of both edges 
     set results $gate_results
     dict set results "pins 4 clock_rise energy" -2e-15
     dict set results "pins 4 clock_fall energy" 4e-15
-    dict set results "pins 4 clock_rise input_charge" 6e-15
+    dict set results "pins 4 clock_rise CLK charge" 6e-15
     lassign [gate::disabled_cycle $gate_plan $gate_corner $results stub] slew energy
     list $slew [format %.4f $energy]
 } -result {0.1224745 0.0144}
@@ -244,9 +244,9 @@ test gate-missing-key "a figure that ngspice did not print stops the cell" -body
 
 test gate-missing-cycle "a disabled cycle without its clock charge stops" -body {
     set results $gate_results
-    dict unset results "pins 4 clock_rise input_charge"
+    dict unset results "pins 4 clock_rise CLK charge"
     gate::disabled_cycle $gate_plan $gate_corner $results stub
-} -returnCodes error -result "stub: no measurement 'pins 4 clock_rise input_charge'"
+} -returnCodes error -result "stub: no measurement 'pins 4 clock_rise CLK charge'"
 
 test gate-missing-log "a run that left no log fails" -body {
     deck::parse [file join $gate_scratch absent.log] stub
