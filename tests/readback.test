@@ -1,0 +1,355 @@
+# ----------------------------------------------------------------------
+# readback.test  Read-back errors, delays and refused input
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root macro readback.tcl]
+set readback_script  [file join $root macro readback.tcl]
+set readback_cases   [file join $root tests cases]
+set readback_scratch [file join $root build tests readback]
+file delete -force $readback_scratch
+file mkdir $readback_scratch
+
+set readback_all {errors access_ns write_through_ns}
+
+proc readback_case {name} {
+    file join $::readback_cases $name
+}
+
+proc readback_read {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# readback_variant: a case file with its text mapped, in the scratch folder
+proc readback_variant {case name mapping} {
+    set text [readback_read [readback_case $case]]
+    set changed [string map $mapping $text]
+    if {$changed eq $text} {
+        error "readback_variant: the mapping changes nothing in $case"
+    }
+    set path [file join $::readback_scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $changed
+    close $channel
+    return $path
+}
+
+# readback_run: exit status, stdout and stderr of the script
+proc readback_run {samples data {figures ""} {vdd 1.8}} {
+    if {$figures eq ""} {
+        set figures $::readback_all
+    }
+    set out [file join $::readback_scratch stdout]
+    set err [file join $::readback_scratch stderr]
+    set status [catch {exec tclsh $::readback_script -samples $samples -data $data \
+        -vdd $vdd -figures $figures >$out 2>$err}]
+    list $status [string trim [readback_read $out]] [string trim [readback_read $err]]
+}
+
+# readback_measure: the figures of some samples on one case's data
+proc readback_measure {samples data_file figures {vdd 1.8}} {
+    set data [readback::read_data $data_file]
+    readback::measure $samples data $vdd $figures
+}
+
+# readback_delay: one sample's delay of its kind, in ns to 1 ps
+proc readback_delay {sample data_file} {
+    set figure [expr {[dict get $sample kind] eq "read" ? "access_ns" : "write_through_ns"}]
+    format %.3f [dict get [readback_measure [list $sample] $data_file $figure] $figure]
+}
+
+set readback_clean_data    [readback_case readback_clean.dat]
+set readback_clean_samples [readback::read_samples [readback_case readback_clean.samples]]
+
+# ---------------- Clean case ----------------
+
+# The delays of readback_clean.samples are worked out in its banner.
+test readback-clean-figures "the clean case prints its figures in the order asked" -body {
+    readback_run [readback_case readback_clean.samples] $readback_clean_data \
+        {write_through_ns errors access_ns}
+} -result [list 0 "write_through_ns = 1.6200\nerrors = 0\naccess_ns = 1.7300" ""]
+
+test readback-clean-each "each sample's delay agrees with the hand value to 1 ps" -body {
+    lmap sample $readback_clean_samples {readback_delay $sample $readback_clean_data}
+} -result {1.130 1.220 1.640 1.730 1.620}
+
+test readback-reference-first-listed-second "the earlier of two RA bits is the reference when listed second" -body {
+    readback_delay [lindex $readback_clean_samples 2] $readback_clean_data
+} -result 1.640
+
+test readback-reference-first-listed-first "the earlier of two RA bits is the reference when listed first" -body {
+    readback_delay [lindex $readback_clean_samples 3] $readback_clean_data
+} -result 1.730
+
+test readback-last-crossing "a glitch on RD is passed over for its last crossing" -body {
+    set data [readback::read_data $readback_clean_data]
+    lmap {time direction} [readback::crossings [dict get $data time] [readback::column data rd0] \
+        0.9 30.0 33.0] {list [format %.3f $time] $direction}
+} -result {{30.900 rise} {31.200 fall} {31.700 rise}}
+
+test readback-write-rising "a write is timed from clk's rising crossing, not its falling one" -body {
+    set sample [lindex $readback_clean_samples 4]
+    dict set sample reference_time 15.0
+    readback_delay $sample $readback_clean_data
+} -result 1.620
+
+# ---------------- Worst delay ----------------
+
+test readback-worst-last "the largest delays are found when they come last" -body {
+    set values [readback_measure $readback_clean_samples $readback_clean_data {access_ns write_through_ns}]
+    lmap {figure value} $values {format %.3f $value}
+} -result {1.730 1.620}
+
+test readback-worst-first "the largest delays are found when they come first" -body {
+    set samples [readback::read_samples [readback_case readback_reversed.samples]]
+    set values [readback_measure $samples $readback_clean_data {access_ns write_through_ns}]
+    lmap {figure value} $values {format %.3f $value}
+} -result {1.730 1.620}
+
+# ---------------- Levels ----------------
+
+set readback_levels_data    [readback_case readback_levels.dat]
+set readback_levels_samples [readback::read_samples [readback_case readback_levels.samples]]
+
+test readback-levels-limits "0.81 and 0.19 vdd are right, 0.79 and 0.21 vdd are errors" -body {
+    lmap sample $readback_levels_samples {
+        dict get [readback_measure [list $sample] $readback_levels_data errors] errors
+    }
+} -result {0 1 0 1 0}
+
+test readback-levels-supply "the limits follow the supply given" -body {
+    lmap sample $readback_levels_samples {
+        dict get [readback_measure [list $sample] $readback_levels_data errors 1.6] errors
+    }
+} -result {0 0 1 1 0}
+
+test readback-levels-bit-order "the first character of a bit string is the highest RD bit" -body {
+    set sample [lindex $readback_levels_samples 4]
+    dict set sample expected 01
+    dict get [readback_measure [list $sample] $readback_levels_data errors] errors
+} -result 2
+
+test readback-levels-count "the errors of all samples are summed" -body {
+    readback_run [readback_case readback_levels.samples] $readback_levels_data errors
+} -result {0 {errors = 2} {}}
+
+# ---------------- Stuck bit ----------------
+
+test readback-stuck "a bit that does not change is an error and is left out of access" -body {
+    readback_run [readback_case readback_stuck.samples] $readback_clean_data {errors access_ns}
+} -result [list 0 "errors = 1\naccess_ns = 1.2200" ""]
+
+test readback-stuck-alone "access with only a stuck bit to time fails" -body {
+    set samples [lrange [readback::read_samples [readback_case readback_stuck.samples]] 1 1]
+    list [catch {readback_measure $samples $readback_clean_data {errors access_ns}} message] $message
+} -result {1 {access_ns: no read sample has an RD bit that changes and ends right (errors = 1)}}
+
+# ---------------- Reference window ----------------
+
+# ra0 crosses at 20.080 ns, and the window opens 0.2 ns before the
+# reference's source time.
+test readback-window-inside "a reference crossing 10 ps after the window opens is taken" -body {
+    set sample [lindex $readback_clean_samples 1]
+    dict set sample reference_time 20.27
+    readback_delay $sample $readback_clean_data
+} -result 1.220
+
+test readback-window-past "a reference crossing 10 ps before the window opens is not" -body {
+    set sample [lindex $readback_clean_samples 1]
+    dict set sample reference_time 20.29
+    list [catch {readback_delay $sample $readback_clean_data} message] $message
+} -match glob -result {1 {*: line *: ra0 has no vdd/2 crossing from 20.090 to 23.000 ns}}
+
+set readback_no_crossing [readback_variant readback_clean.samples no_crossing.samples \
+    {"read    23.000   20.000        ra0 " "read    23.000   20.000        ra1 "}]
+
+test readback-no-crossing "a reference with no crossing in its window fails" -body {
+    readback_run $readback_no_crossing $readback_clean_data
+} -match glob -result {1 {} {readback.tcl: *no_crossing.samples: line 20: ra1 has no vdd/2 crossing from 19.800 to 23.000 ns}}
+
+test readback-errors-only "asked for errors alone, no reference is needed" -body {
+    readback_run $readback_no_crossing $readback_clean_data errors
+} -result {0 {errors = 0} {}}
+
+test readback-no-reference "a read whose bit changes but names no reference fails" -body {
+    set path [readback_variant readback_clean.samples no_reference.samples \
+        {"read    23.000   20.000        ra0 " "read    23.000   20.000        -   "}]
+    readback_run $path $readback_clean_data
+} -match glob -result {1 {} {readback.tcl: *no_reference.samples: line 20: an RD bit changes but the sample names no reference}}
+
+# ---------------- Refused requests ----------------
+
+foreach {name vdd} {zero 0 negative -1.8 unit 1.8V word abc empty {} not-a-number NaN} {
+    test readback-vdd-$name "a supply of '$vdd' fails" -body {
+        readback_run [readback_case readback_clean.samples] $readback_clean_data errors $vdd
+    } -result [list 1 {} "readback.tcl: vdd '$vdd' is not a positive number"]
+}
+
+test readback-figure-unknown "an unknown figure fails" -body {
+    readback_run [readback_case readback_clean.samples] $readback_clean_data {errors read_ns}
+} -result {1 {} {readback.tcl: unknown figure 'read_ns', not one of errors, access_ns, write_through_ns}}
+
+test readback-figure-twice "a figure asked twice fails" -body {
+    readback_run [readback_case readback_clean.samples] $readback_clean_data {errors errors}
+} -result {1 {} {readback.tcl: a figure is asked twice in 'errors errors'}}
+
+test readback-figure-none "no figure asked fails" -body {
+    readback_run [readback_case readback_clean.samples] $readback_clean_data { }
+} -result {1 {} {readback.tcl: no figure asked}}
+
+test readback-option-missing "a missing option fails" -body {
+    list [catch {exec tclsh $readback_script -samples [readback_case readback_clean.samples] \
+        -data $readback_clean_data -figures errors} message] $message
+} -result {1 {readback.tcl: option -vdd is missing}}
+
+test readback-option-unknown "an unknown option fails" -body {
+    list [catch {exec tclsh $readback_script -samples [readback_case readback_clean.samples] \
+        -data $readback_clean_data -vdd 1.8 -figures errors -corner tt} message] $message
+} -result {1 {readback.tcl: unknown option '-corner'}}
+
+test readback-no-read "access with no read sample fails" -body {
+    set path [readback_variant readback_clean.samples writes.samples \
+        [list "read    " "# read  "]]
+    readback_run $path $readback_clean_data {errors access_ns}
+} -result {1 {} {readback.tcl: access_ns: no read sample has an RD bit that changes and ends right (errors = 0)}}
+
+test readback-no-write "write-through with no write sample fails" -body {
+    set path [readback_variant readback_clean.samples reads.samples \
+        [list "write   " "# write "]]
+    readback_run $path $readback_clean_data {errors write_through_ns}
+} -result {1 {} {readback.tcl: write_through_ns: no write sample has an RD bit that changes and ends right (errors = 0)}}
+
+# ---------------- Refused files ----------------
+
+test readback-samples-missing "a missing sample list fails" -body {
+    readback_run [file join $readback_scratch absent.samples] $readback_clean_data
+} -match glob -result {1 {} {readback.tcl: *absent.samples: no such file}}
+
+test readback-data-missing "a missing waveform file fails" -body {
+    readback_run [readback_case readback_clean.samples] [file join $readback_scratch absent.dat]
+} -match glob -result {1 {} {readback.tcl: *absent.dat: no such file}}
+
+test readback-data-empty "an empty waveform file fails" -body {
+    readback_run [readback_case readback_clean.samples] [readback_case readback_empty.dat]
+} -match glob -result {1 {} {readback.tcl: *readback_empty.dat: the file is empty}}
+
+test readback-samples-none "a sample list of comments alone fails" -body {
+    readback_run [readback_case readback_no_samples.samples] $readback_clean_data
+} -match glob -result {1 {} {readback.tcl: *readback_no_samples.samples: no samples}}
+
+test readback-column-rd "waveforms without an RD bit asked fail" -body {
+    readback_run [readback_case readback_levels.samples] $readback_clean_data errors
+} -match glob -result {1 {} {readback.tcl: *readback_clean.dat: no column v(rd1)}}
+
+test readback-column-reference "waveforms without a reference node fail" -body {
+    set path [readback_variant readback_clean.samples no_column.samples \
+        {"ra0,ra2" "ra0,ra4"}]
+    readback_run $path $readback_clean_data
+} -match glob -result {1 {} {readback.tcl: *readback_clean.dat: no column v(ra4)}}
+
+test readback-time-end "a sample at the last time point is measured" -body {
+    set path [readback_variant readback_clean.samples end.samples \
+        {"write   54.000   50.000" "write   56.000   50.000"}]
+    readback_run $path $readback_clean_data
+} -result [list 0 "errors = 0\naccess_ns = 1.7300\nwrite_through_ns = 1.6200" ""]
+
+test readback-time-outside "a sample 1 ps after the last time point fails" -body {
+    set path [readback_variant readback_clean.samples outside.samples \
+        {"write   54.000   50.000" "write   56.001   50.000"}]
+    readback_run $path $readback_clean_data
+} -match glob -result {1 {} {readback.tcl: *outside.samples: line 23: time 56.001 ns is outside the data, 0.000 to 56.000 ns}}
+
+# Each sample-list variant changes the second read of the clean case,
+# line 21.
+set readback_line "read    33.000   30.000        ra0,ra2    4     0       1"
+foreach {name line message} {
+    kind       "reed 33.000 30.000 ra0,ra2 4 0 1"       "kind 'reed' is neither write nor read"
+    fields     "read 33.000 30.000 ra0,ra2 0 1"         "6 fields where a sample has 7"
+    fields-8   "read 33.000 30.000 ra0,ra2 4 0 1 1"     "8 fields where a sample has 7"
+    time       "read 33.0.0 30.000 ra0,ra2 4 0 1"       "time_ns '33.0.0' is not a time in ns"
+    time-sign  "read -33.000 30.000 ra0,ra2 4 0 1"      "time_ns '-33.000' is not a time in ns"
+    time-power "read 3.3e1 30.000 ra0,ra2 4 0 1"        "time_ns '3.3e1' is not a time in ns"
+    reference-time "read 33.000 x30 ra0,ra2 4 0 1"      "reference_ns 'x30' is not a time in ns"
+    order      "read 33.000 33.000 ra0,ra2 4 0 1"       "reference_ns 33.000 is not before time_ns 33.000"
+    nodes      "read 33.000 30.000 ra0,,ra2 4 0 1"      "reference 'ra0,,ra2' is not a list of node names"
+    word       "read 33.000 30.000 ra0,ra2 16 0 1"      "word '16' is not 0 to 15"
+    word-sign  "read 33.000 30.000 ra0,ra2 -4 0 1"      "word '-4' is not 0 to 15"
+    expected   "read 33.000 30.000 ra0,ra2 4 0 2"       "expected '2' is not a bit string"
+    before     "read 33.000 30.000 ra0,ra2 4 x 1"       "before 'x' is neither - nor a bit string"
+    width      "read 33.000 30.000 ra0,ra2 4 0 10"      "expected has 2 bits where the list has 1"
+    before-width "read 33.000 30.000 ra0,ra2 4 00 1"    "before has 2 bits where the list has 1"
+    write-reference "write 33.000 30.000 ra0,ra2 4 0 1" "a write's reference is clk, not 'ra0,ra2'"
+} {
+    test readback-samples-$name "a sample line with a bad $name fails" -body {
+        set path [readback_variant readback_clean.samples $name.samples [list $readback_line $line]]
+        readback_run $path $readback_clean_data
+    } -match glob -result [list 1 {} "readback.tcl: *$name.samples: line 21: $message"]
+}
+
+# Each waveform variant changes the clean case's header or one row.
+set readback_row " 1.01200000e-08  1.80000000e+00"
+foreach {name mapping message} {
+    no-header   {" time            v(clk)" " 0.00000000e+00  0.00000000e+00"}
+                "line 1 is not a wrdata header of time and v() columns"
+    paired      {"v(we)  " "time   "}
+                "line 1: column 'time' is not v(NODE)"
+    named-twice {"v(we)  " "v(clk) "}
+                "line 1: column 'v(clk)' appears twice"
+    nan         {" 1.01200000e-08  1.80000000e+00" " 1.01200000e-08  nan"}
+                "line 4 is not 13 numbers in wrdata's form"
+    decimal     {" 1.01200000e-08  1.80000000e+00" " 1.01200000e-08  1.8"}
+                "line 4 is not 13 numbers in wrdata's form"
+    short-row   {" 1.01200000e-08  1.80000000e+00" " 1.01200000e-08"}
+                "line 4 is not 13 numbers in wrdata's form"
+    comma       {" 1.01200000e-08  1.80000000e+00" " 1.01200000e-08, 1.80000000e+00"}
+                "line 4 is not 13 numbers in wrdata's form"
+    backwards   {" 2.00300000e-08" " 1.00300000e-08"}
+                "line 9: time 10.030000 ns does not rise from 15.100000 ns"
+    repeated    {" 2.00300000e-08" " 1.51000000e-08"}
+                "line 9: time 15.100000 ns does not rise from 15.100000 ns"
+} {
+    test readback-data-$name "waveforms with a bad $name fail" -body {
+        set path [readback_variant readback_clean.dat $name.dat $mapping]
+        readback_run [readback_case readback_clean.samples] $path
+    } -match glob -result [list 1 {} "readback.tcl: *$name.dat: $message"]
+}
+
+test readback-data-one-row "waveforms of one time point fail" -body {
+    set text [readback_read $readback_clean_data]
+    set path [file join $readback_scratch one_row.dat]
+    set channel [open $path w]
+    puts $channel [join [lrange [split $text "\n"] 0 1] "\n"]
+    close $channel
+    readback_run [readback_case readback_clean.samples] $path
+} -match glob -result {1 {} {readback.tcl: *one_row.dat: fewer than two time points}}
+
+# ---------------- Second method ----------------
+
+# ngspice runs readback_rc.sp, whose 50% delays are RC ln 2 behind each
+# ramp. Halving or doubling a delay, or timing the wrong edge, lands far
+# outside 2%.
+test readback-ngspice "access and write-through agree with RC ln 2 within 2%" -body {
+    set folder [file join $readback_scratch rc]
+    file mkdir $folder
+    file copy -force [readback_case readback_rc.sp] $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    exec sh -c "cd '$folder' && exec env OMP_NUM_THREADS=1 ngspice -b readback_rc.sp > run.log 2>&1"
+    lassign [readback_run [readback_case readback_rc.samples] [file join $folder readback_rc.dat]] \
+        status output message
+    set values [dict create {*}[string map {= ""} $output]]
+    set access_expected  [expr {1e3 * 1e-12 * log(2) * 1e9}]
+    set through_expected [expr {2e3 * 1e-12 * log(2) * 1e9}]
+    list $status $message [dict get $values errors] \
+        [expr {abs([dict get $values access_ns] / $access_expected - 1) < 0.02}] \
+        [expr {abs([dict get $values write_through_ns] / $through_expected - 1) < 0.02}]
+} -result {0 {} 0 1 1}
+
+cleanupTests
