@@ -20,16 +20,31 @@ CHAR     := $(filter-out char/power_check.tcl,$(wildcard char/*.tcl char/cells/*
 LIBS     := $(CORNERS:%=$(BUILD)/lib/sumac_lf__%.lib)
 KIT_LIBS := $(CORNERS:%=$(BUILD)/lib/counterparts/sumac_lf_counterparts__%.lib)
 
-.PHONY: all views extract characterise lef lib power tests signoff check clean
+DESIGNS  := sumac_lf__rf16x1
+TILER    := layout/macro/build.tcl layout/macro/run.tcl layout/macro/tiler.tcl macro/params.tcl \
+            layout/lib/sumac.tcl
+
+.PHONY: all views extract characterise lef lib power tests signoff check clean tile \
+        schematics signoff-macro check-cells
 
 # ---------------- Views ----------------
 
-all: views characterise block
+all: views characterise block tile
 
 views: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/cells/%.tcl $(LAYOUT)
 	tclsh layout/build.tcl $(BUILD) $*
+
+# the slice and the macro, tiled from the row cells' GDS
+tile: $(DESIGNS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/sumac_lf__rf%.gds: $(TILER) $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=lef/%.lef)
+	tclsh layout/macro/build.tcl $(BUILD) sumac_lf__rf$*
+
+# the designs' schematics, committed, remade from the parameters
+schematics:
+	$(foreach design,sumac_lf__rf16x1 sumac_lf__rf16x16,tclsh macro/schematic.tcl $(design) macro/$(design).spice &&) true
 
 # netlists that the characteriser and signoff simulate, the kit
 # counterparts' from the kit's layouts
@@ -53,8 +68,8 @@ $(KIT_LIBS) &: $(LIBS) $(KIT:%=$(BUILD)/extracted/%.spice)
 	    -work $(BUILD)/char/counterparts -out $(BUILD)/lib/counterparts -run "$(RUN)" -counterparts 1
 
 # committed views, remade from the build
-lef: views
-	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+lef: views tile
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(DESIGNS:%=$(BUILD)/lef/%.lef) lef/
 
 lib: characterise
 	cp $(LIBS) lib/
@@ -72,16 +87,24 @@ power: extract
 tests: views characterise
 	$(STAGE) tests tclsh tests/all.tcl
 
-signoff: views characterise block
+signoff: views characterise block tile
 	$(STAGE) signoff-cells signoff run signoff/cells.toml
 
+signoff-macro: views tile
+	$(STAGE) signoff-macro signoff run signoff/macro.toml
+
+# The macro's sign-off needs only the drawn views, so it runs beside
+# the cells' characterisation, routed block and sign-off.
 check:
-	$(STAGE) build $(MAKE) --no-print-directory views extract
+	$(STAGE) build $(MAKE) --no-print-directory views extract tile
+	$(MAKE) --no-print-directory -j2 --output-sync=recurse check-cells signoff-macro
+	$(MAKE) --no-print-directory tests
+
+check-cells:
 	$(STAGE) characterise $(MAKE) --no-print-directory characterise
 	$(STAGE) power $(MAKE) --no-print-directory power
 	$(STAGE) block $(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory tests
 
 clean:
 	rm -rf $(BUILD)

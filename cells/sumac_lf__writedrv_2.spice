@@ -7,13 +7,11 @@
 * is high, and an inverting output stage drives the write bitline, so
 * Q_N is the inverse of D at the rising edge. Written as the design
 * source, apart from the layout.
-* The first delay inverter has L = 0.25 um and two pfets in series,
-* for the delay of several minimum stages at a length where the kit's
-* ss models follow its tt models. The WD hold is the data gate's CLK to
-* GCLK into 45 fF plus this cell's hold, 0.323 - 0.188 = 0.135 ns at tt
-* and 0.493 - 0.404 = 0.089 ns at ss against 0.25 ns, from ngspice on
-* the extracted netlists (tests/cases/sumac_lf__wordgate_4_data.sp and
-* tests/cases/sumac_lf__writedrv_2_hold.sp).
+* The first delay inverter has L = 0.25 um and two nfets and two pfets
+* in series, so that both edges of D take the delay of several minimum
+* stages, at a length where the kit's ss models follow its tt models.
+* The WD hold at the macro's pin is the data gate's CLK to GCLK less
+* this delay, and the tiled slice's read-back applies it at 0.4 ns.
 * The nfets under 0.42 um are the kit's special_nfet_01v8, as Magic
 * extracts them, since nfet_01v8 has no model bin that narrow.
 
@@ -24,7 +22,8 @@ XCLKN   CLKB  CLK   VGND VNB  sky130_fd_pr__nfet_01v8         w=0.42 l=0.15
 XCLKP   CLKB  CLK   VPWR VPB  sky130_fd_pr__pfet_01v8_hvt     w=0.42 l=0.15
 
 * ---------------- Input delay, D to DI ----------------
-XDL1N   D1    D     VGND VNB  sky130_fd_pr__nfet_01v8         w=0.42 l=0.25
+XDL1NA  D1    D     DN   VNB  sky130_fd_pr__nfet_01v8         w=0.42 l=0.25
+XDL1NB  DN    D     VGND VNB  sky130_fd_pr__nfet_01v8         w=0.42 l=0.25
 XDL1PA  D1    D     DM   VPB  sky130_fd_pr__pfet_01v8_hvt     w=0.42 l=0.25
 XDL1PB  DM    D     VPWR VPB  sky130_fd_pr__pfet_01v8_hvt     w=0.42 l=0.25
 XDL2N   DI    D1    VGND VNB  sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15

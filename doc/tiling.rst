@@ -221,3 +221,101 @@ to 5.575 up to y 1.855. CLK runs on T6 from x 0.875 to 6.255 and on T3
 from x 5.285 to 6.255. The two latch cores each hold their open pair on
 T3, so the second clock phase needs a second track. T1 and T2 are free
 over the whole cell, and T4 and T5 are free outside the jog.
+
+8. Tiled array
+--------------
+
+The tiler in ``layout/macro/`` places the cells by name and draws the
+straps below. The slice and the macro come from the same procedure, and
+the schematic generator ``macro/schematic.tcl`` writes the same circuit
+from the same parameters. Rows 0 to 3 hold the periphery and row 4 + w
+holds word w. Odd rows are flipped, so rail k is ground when k is even
+and supply when k is odd.
+
+The rows of the tiled array are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Row
+     - Decoder column, x 0 to 11.04
+     - Bit columns, from x 11.04
+   * - 0
+     - taps only
+     - the output inverters, one under each column at the column's
+       x + 3.22
+   * - 1
+     - the read_high predecoder
+     - per group of four columns, its enable gate, its group gate and
+       its data gate
+   * - 2
+     - the read_low predecoder
+     - the write drivers of the odd bits, each under a pair of columns
+   * - 3
+     - the write_low predecoder
+     - the write drivers of the even bits, mirrored
+   * - 4 to 19
+     - a tap, the word gate, the row NAND and inverter, a tap
+     - the bit cells, with a tap after each group of four
+
+The bit columns are 10 sites wide, and a group of four takes 41 sites
+with its tap, so a pair of columns is exactly one write driver wide. The
+periphery rows are always 188 sites wide. A slice holds the drivers of
+the groups that hold its bits, and the drivers past its bits are its
+dummy clock loads.
+
+9. Decoder column lines
+-----------------------
+
+Sixteen vertical met2 lines run in the decoder column, at the x given
+below from the macro's left edge. Each one ends at its source in the
+periphery and at the highest word row that uses it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Lines
+     - x (um)
+     - Word row strap
+   * - write_low 0 to 3
+     - 0.72, 1.18, 1.64, 2.10
+     - the word gate's GATE, mcon at x 0.72 and met1 on T1
+   * - group_clock 0 to 3
+     - 2.56, 3.02, 3.48, 3.94
+     - via1 on the word gate's own CLK met1 on T5
+   * - read_low 0 to 3
+     - 5.61, 6.07, 6.53, 6.99
+     - the row NAND's B, mcon at x 7.36 on T3, met1 down to T1
+   * - read_high 0 to 3
+     - 7.82, 8.29, 8.75, 9.21
+     - the row NAND's A, mcon at x 8.29 and met1 on T3
+
+The row NAND drives S_N on T6 from x 8.42 and, through an li1 bridge at
+x 9.115 to 9.305, the row inverter, which drives S on T2 from x 9.93.
+GCLK starts on T4 at the word gate's x 5.94 and GCLK_N on T5 at its
+column, x 5.09. The latch's GATE is strapped by a met1 bridge from the
+T4 line down to the latch's own GATE jumper, at the latch's x 0.90 to
+1.10, which keeps every mcon of the T4 line clear of the jumper.
+
+10. Periphery
+-------------
+
+Each predecoder carries its inputs on T2 and T4 and its outputs to their
+lines on T1, T5 and T6. Its inputs come down at x 9.70 and 10.16 from
+met3 lines at y 0.34 + 0.68 j, which also carry CLK, WE, WA[3] and
+WA[2] to row 1. The group clocks return to the decoder column on row
+0's tracks T2, T4, T5 and T6.
+
+A data gate clocks the four drivers of its group, through a met1 line on
+T2 of each driver row and a met2 jumper at each driver onto the cell's
+own CLK met1 on T6. Each data gate carries four drivers' clock pins,
+about 26 fF at 6.54 fF a pin. A single data gate for all sixteen
+carried about 105 fF, and its slower write clock captured data changed
+0.4 ns after CLK, as the design review's finding 4 foresaw.
+
+The supply straps are met3 over rails 4, 5, 8, 9, 12, 13, 16, 17 and
+the top rail, and join met2 supply columns at the taps. The inputs are
+met3 pins at the left edge, and WD and RD are met2 pins at the bottom
+edge.

@@ -37,3 +37,14 @@ proc macro::bits {design} {
     }
     return [dict get $designs $design]
 }
+
+# driver_count: the write drivers of a design. A data gate clocks the
+# four drivers of its group, so a design holds every driver of each
+# group that holds one of its bits, and the ones past its bits are the
+# dummy clock loads that make its write clock the macro's.
+proc macro::driver_count {bits} {
+    variable drivers
+    variable groups
+    set span [expr {$drivers / $groups}]
+    return [expr {min($drivers, (($bits + $span - 1) / $span) * $span)}]
+}

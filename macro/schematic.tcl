@@ -98,9 +98,13 @@ proc block::group_decode {bits} {
     instance group_enable_3 $three {A   WA[3] B   WA[2] C WE      X group_enable_3}
 }
 
-proc block::data_gate {bits} {
-    instance data_gate sumac_lf__wordgate_4 \
-        {CLK CLK GATE WE GCLK write_clock GCLK_N data_gate_gclk_n}
+# data_gates: one a group, each clocking the four drivers under it, so
+# that the write clock's load keeps the write data's hold short
+proc block::data_gates {bits} {
+    for {set group 0} {$group < $macro::groups} {incr group} {
+        instance data_gate_$group sumac_lf__wordgate_4 [list CLK CLK GATE WE \
+            GCLK write_clock_$group GCLK_N data_gate_${group}_gclk_n]
+    }
 }
 
 proc block::group_gates {bits} {
@@ -155,13 +159,14 @@ proc block::read_selects {bits} {
 # write_drivers: the drivers past the data width are the slice's dummy
 # clock loads, so that its write clock is loaded as the macro's
 proc block::write_drivers {bits} {
-    for {set driver 0} {$driver < $macro::drivers} {incr driver} {
+    for {set driver 0} {$driver < [macro::driver_count $bits]} {incr driver} {
         if {$driver < $bits} {
             set pins [list D WD\[$driver\] Q_N write_bitline_$driver]
         } else {
             set pins [list D VGND Q_N write_${driver}_q_n]
         }
-        instance write_$driver sumac_lf__writedrv_2 [list CLK write_clock {*}$pins]
+        set group [expr {$driver * $macro::groups / $macro::drivers}]
+        instance write_$driver sumac_lf__writedrv_2 [list CLK write_clock_$group {*}$pins]
     }
 }
 
@@ -176,7 +181,7 @@ proc block::outputs {bits} {
 set blocks {
     "Predecoders"              predecoders
     "Group decode"             group_decode
-    "Data gate"                data_gate
+    "Data gates"               data_gates
     "Group gates"              group_gates
     "Word gates"               word_gates
     "Row NANDs"                row_nands

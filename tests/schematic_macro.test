@@ -396,7 +396,9 @@ proc schematic_macro::check {path} {
                     set on [expr {$enable && $address / 4 == $group}]
                     lappend messages {*}[level $levels $case group_enable_$group $on]
                 }
-                lappend messages {*}[level $levels $case write_clock [expr {$clock && $enable}]]
+                for {set group 0} {$group < 4} {incr group} {
+                    lappend messages {*}[level $levels $case write_clock_$group [expr {$clock && $enable}]]
+                }
                 for {set word 0} {$word < 16} {incr word} {
                     set selected [expr {$read == $word}]
                     set written [expr {$clock && $enable && $address == $word}]
@@ -454,14 +456,14 @@ test schematic_macro-counts-slice "the slice's instances of each cell" -body {
 } -result {sky130_fd_sc_hd__and2_1 3 sky130_fd_sc_hd__and3_1 1 sky130_fd_sc_hd__and3b_1 2\
     sky130_fd_sc_hd__and4bb_1 1 sky130_fd_sc_hd__inv_2 17 sky130_fd_sc_hd__nand2_2 16\
     sky130_fd_sc_hd__nor2_1 3 sky130_fd_sc_hd__nor2b_1 6 sumac_lf__latch_1 16 sumac_lf__readsel_1 16\
-    sumac_lf__wordgate_4 21 sumac_lf__writedrv_2 16}
+    sumac_lf__wordgate_4 24 sumac_lf__writedrv_2 4}
 
 test schematic_macro-counts-macro "the macro's instances of each cell" -body {
     schematic_macro::counts [file join $schematic_macro::root macro sumac_lf__rf16x16.spice]
 } -result {sky130_fd_sc_hd__and2_1 3 sky130_fd_sc_hd__and3_1 1 sky130_fd_sc_hd__and3b_1 2\
     sky130_fd_sc_hd__and4bb_1 1 sky130_fd_sc_hd__inv_2 32 sky130_fd_sc_hd__nand2_2 16\
     sky130_fd_sc_hd__nor2_1 3 sky130_fd_sc_hd__nor2b_1 6 sumac_lf__latch_1 256 sumac_lf__readsel_1 256\
-    sumac_lf__wordgate_4 21 sumac_lf__writedrv_2 16}
+    sumac_lf__wordgate_4 24 sumac_lf__writedrv_2 16}
 
 # ---------------- Logic ----------------
 

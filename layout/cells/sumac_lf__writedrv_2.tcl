@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------
 #
 # From the left: one strip with the CLKB inverter and the slow delay
-# inverter, whose pfet is two gates in series; one strip with the
-# second delay inverter and two latch cores, the master (open pair
+# inverter, whose nfet and pfet are each two gates in series; one strip
+# with the second delay inverter and two latch cores, the master (open pair
 # CLKB, close pair CLK) and the slave (open pair CLK, close pair CLKB),
 # which share the column of the master's Q_N and the slave's D; the
 # output inverter, two fingers.
@@ -56,10 +56,10 @@ set slave  [sumac::latch::core $x_slave]
 sumac::poly        [expr {$x_clock - 0.075}] 0.105 [expr {$x_clock + 0.075}] 2.615
 sumac::polycontact $x_pad 0.930 y
 
-# first delay inverter: the full gate, the second pfet gate from a
-# bar in the middle, and the D contact on the bar
+# first delay inverter: two full gates joined by a bar in the middle,
+# with the D contact on the bar
 sumac::poly [expr {$x_delay - $half}] 0.105 [expr {$x_delay + $half}] 2.615
-sumac::poly [expr {$x_stack - $half}] 0.765 [expr {$x_stack + $half}] 2.615
+sumac::poly [expr {$x_stack - $half}] 0.105 [expr {$x_stack + $half}] 2.615
 sumac::poly [expr {$x_delay - $half}] 0.765 [expr {$x_stack + $half}] 1.095
 sumac::draw polycont 1.275 0.845 1.445 1.015
 
@@ -82,7 +82,7 @@ sumac::diffusion $pfet 0.135 1.935 2.065 2.485
 sumac::gate $nfet $x_clock 0.235 0.655
 sumac::gate $pfet $x_clock 2.065 2.485
 foreach {device x y1 y2} [list $nfet $x_delay 0.235 0.655 $pfet $x_delay 2.065 2.485 \
-                               $pfet $x_stack 2.065 2.485] {
+                               $nfet $x_stack 0.235 0.655 $pfet $x_stack 2.065 2.485] {
     set type [sumac::device $device gate]
     sumac::draw $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }

@@ -154,14 +154,33 @@ proc tiler::reach {key x y} {
     }
 }
 
-# draw_lines: every met2 line from its lowest to its highest via
+# reach_clock: extend a group's write clock line along a driver row to x
+proc tiler::reach_clock {row group x} {
+    variable clock_spans
+    set key $row,$group
+    if {[info exists clock_spans($key)]} {
+        lassign $clock_spans($key) left right
+        set clock_spans($key) [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+    } else {
+        set clock_spans($key) [list $x $x]
+    }
+}
+
+# draw_lines: every met2 line from its lowest to its highest via, and
+# every write clock line along its driver row
 proc tiler::draw_lines {} {
     variable spans
+    variable clock_spans
     foreach key [lsort [array names spans]] {
         lassign $spans($key) x low high
         if {$high - $low > 0.001} {
             vline metal2 $x $low $high
         }
+    }
+    foreach key [lsort [array names clock_spans]] {
+        lassign [split $key ,] row
+        lassign $clock_spans($key) left right
+        hline $row T2 $left $right
     }
 }
 
@@ -238,6 +257,10 @@ proc tiler::word_row {word} {
     set row [expr {$periphery + $word}]
     set low  [expr {$word % 4}]
     set high [expr {$word / 4}]
+    # the read address whose select pair this row's read selects take
+    set address $word
+    set read_low  [expr {$address % 4}]
+    set read_high [expr {$address / 4}]
 
     # decoder column
     place $macro::tap          tap_${row}_0          [dict get $decoder tap]          $row
@@ -273,13 +296,13 @@ proc tiler::word_row {word} {
     set a_x 8.29
     mcon $b_x $row T3
     vline metal1 $b_x [track $row T3] [track $row T1]
-    set line [lindex $lines_read_low $low]
+    set line [lindex $lines_read_low $read_low]
     hline $row T1 $line $b_x
-    reach read_low_$low $line [drop $line $row T1]
+    reach read_low_$read_low $line [drop $line $row T1]
     mcon $a_x $row T3
-    set line [lindex $lines_read_high $high]
+    set line [lindex $lines_read_high $read_high]
     hline $row T3 $a_x $line
-    reach read_high_$high $line [drop $line $row T3]
+    reach read_high_$read_high $line [drop $line $row T3]
 
     # the nand's output to the inverter's input on li1
     rect locali 9.115 [y $row 1.075] 9.305 [y $row 1.325]
@@ -487,13 +510,12 @@ proc tiler::predecoder {row name placements} {
 # ---------------- Write drivers ----------------
 
 # drivers: one per pair of columns in rows 2 (odd bits) and 3 (even
-# bits, mirrored); a driver past the design's bits is a dummy clock load
-# with D tied to its own ground rail
+# bits, mirrored), for every group that holds a bit; a driver past the
+# design's bits is a dummy clock load with D tied to its own ground rail
 proc tiler::drivers {} {
     variable bits
     foreach row {3 2} parity {0 1} {
-        set clock_x {}
-        for {set pair 0} {$pair < $macro::drivers / 2} {incr pair} {
+        for {set pair 0} {$pair < [macro::driver_count $bits] / 2} {incr pair} {
             set px [bit_x [expr {2 * $pair}]]
             set driver [expr {2 * $pair + $parity}]
             set mirror [expr {$parity == 0}]
@@ -506,7 +528,7 @@ proc tiler::drivers {} {
             drop $jumper $row T2
             drop $jumper $row T6
             vline metal2 $jumper [track $row T2] [track $row T6]
-            lappend clock_x $jumper
+            reach_clock $row [expr {$driver * 4 / $macro::drivers}] $jumper
             mcon $d_x $row T1
             if {$driver < $bits} {
                 drop $d_x $row T1
@@ -518,7 +540,6 @@ proc tiler::drivers {} {
                 vline metal1 $d_x [y $row 0.51] [y $row 0.17]
             }
         }
-        hline $row T2 [lindex $clock_x 0] [lindex $clock_x end]
     }
 }
 
@@ -641,21 +662,23 @@ proc tiler::gates {} {
         reach group_$group $line [drop $line 0 $track]
     }
 
-    # data gate: WE on GATE, CLK, and the write clock up to the drivers
-    set data_x [expr {[group_origin 0] + 11.04}]
-    place sumac_lf__wordgate_4 data_gate $data_x $row
-    mcon [expr {$data_x + 0.26}] $row T1
-    lappend drops [list [expr {$data_x + 0.26}] $row T1 WE]
-    lappend drops [list [expr {$data_x + 1.50}] $row T5 CLK]
-    set out [expr {$data_x + 5.48}]
-    mcon $out $row T1
-    drop $out $row T1
-    foreach driver_row {2 3} {
-        drop $out $driver_row T2
+    # a data gate a group: WE on GATE, CLK, and the write clock up to
+    # the T2 lines of the group's drivers in rows 2 and 3
+    for {set group 0} {$group < 4} {incr group} {
+        set data_x [expr {[group_origin $group] + 11.04}]
+        place sumac_lf__wordgate_4 data_gate_$group $data_x $row
+        mcon [expr {$data_x + 0.26}] $row T1
+        lappend drops [list [expr {$data_x + 0.26}] $row T1 WE]
+        lappend drops [list [expr {$data_x + 1.50}] $row T5 CLK]
+        set out [expr {$data_x + 5.48}]
+        mcon $out $row T1
+        drop $out $row T1
+        vline metal2 $out [track $row T1] [track 3 T2]
+        foreach driver_row {2 3} {
+            drop $out $driver_row T2
+            reach_clock $driver_row $group $out
+        }
     }
-    vline metal2 $out [track $row T1] [track 3 T2]
-    hline 2 T2 $out $out
-    hline 3 T2 $out $out
 
     # drops from the met3 lines of row 0
     foreach item $drops {
@@ -821,11 +844,13 @@ proc tiler::build {name} {
     variable periphery
     variable predecoders
     variable spans
+    variable clock_spans
     variable port_index
     variable input_ends
     set design $name
     set bits [macro::bits $name]
     array unset spans
+    array unset clock_spans
     set port_index {}
     set input_ends {}
     set periphery_width [expr {[lindex [group_taps $macro::drivers] end] + 0.46}]

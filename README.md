@@ -18,6 +18,12 @@ The library holds the cells below. The cells still to come are listed in
 | sumac_lf__readsel_1 | read select, three-state inverter on while S is high and S_N low | 3 sites |
 | sumac_lf__writedrv_2 | write-data driver, flip-flop on the rising edge of CLK behind a delay stage, output Q_N inverted | 20 sites |
 
+The register file is tiled from these cells by the tiler in `layout/macro/`.
+Its slice `sumac_lf__rf16x1` holds the 16 words of one bit with the whole
+periphery, and is signed off by `signoff/macro.toml` with the read-back
+benches of `macro/benches/`. The kit's cells stand in for the decoder gates,
+the output inverters and the taps until the project's own exist.
+
 ## 2. Commands
 
 The three commands below are the whole interface.
@@ -26,7 +32,7 @@ The three commands below are the whole interface.
 |--------------|------------------------------------------------------------------------|
 | `make`       | draws every cell, extracts and characterises it and its kit counterpart, and routes the block, all into `build/` |
 | `make power` | compares the leakage states and one input energy of each cell in `lib/` with ngspice decks of its own, in `build/power` |
-| `make check` | builds, runs the power check, `signoff run signoff/cells.toml` and the tcltest suites |
+| `make check` | builds and tiles, runs the power check, `signoff run signoff/cells.toml` beside `signoff run signoff/macro.toml`, then the tcltest suites |
 
 `make lef` and `make lib` copy the LEF and Liberty just built over the
 committed files in `lef/`, `lib/` and `lib/counterparts/`. The last holds
@@ -34,6 +40,16 @@ each cell's kit counterpart, characterised by the cell's own decks at the
 middle point of its tables, and the same run compares one of its delays
 with the kit's Liberty. `.ci/run` installs what CI needs and calls
 `make check`, whose stages print their wall times.
+
+`make tile` tiles the slice into `build/`, and `make schematics` rewrites its
+committed schematic `macro/sumac_lf__rf16x1.spice` from `macro/params.tcl`.
+Two more generators write the benches and the slice's page of figures. The
+first writes the read-back decks and their sample lists into
+`macro/benches/` from one fixed seed, and the second writes `doc/slice.rst`
+from the `spec/values.csv` of a run of `signoff/macro.toml`, naming the run.
+
+    tclsh macro/stimulus.tcl macro/benches
+    tclsh doc/slice.tcl build/signoff/macro/spec/values.csv signoff/macro.limits.toml doc/slice.rst RUN
 
 Three generators write views from the committed Liberty. The first
 rewrites the specify block of a cell model, the second writes a cell's
@@ -74,6 +90,8 @@ The folders follow the flow from source to sign-off.
 |-----------------|-----------------------------------------------------------|
 | `layout/lib/`   | the row-cell procedures, the Magic entry and a GDS reader  |
 | `layout/cells/` | one Magic Tcl script per cell                              |
+| `layout/macro/` | the tiler and its Magic entry and driver                   |
+| `macro/`        | the designs' parameters, the schematic generator and schematics, the stimulus generator, the behavioural model, the read-back measurement and the benches |
 | `cells/`        | schematics, Verilog models and the specify generator       |
 | `char/`         | the characteriser, its plan of each cell and its counterpart, and the power check |
 | `lib/`          | committed Liberty at tt and ss, written by the characteriser, with the counterparts' in `lib/counterparts/` |
