@@ -36,7 +36,7 @@ module sumac_lf__writedrv_2 (
         // Delays, each at its tables' middle grid point
         (posedge CLK => (Q_N -: D)) = (0.3112, 0.2797);  // cell_rise, cell_fall at 0.122475, 0.0063246
         // Limits, each at its table's middle grid point
-        $setuphold(posedge CLK, D, 0.5154, -0.2530);     // setup fall_constraint at 0.5, 0.5, hold rise_constraint at 0.5, 0.5
+        $setuphold(posedge CLK, D, 0.5628, -0.3393);     // setup rise_constraint at 0.5, 0.5, hold rise_constraint at 0.5, 0.5
         $width(posedge CLK, 0.4998);                     // rise_constraint at 0.5
         $width(negedge CLK, 0.5915);                     // fall_constraint at 0.5
     endspecify
