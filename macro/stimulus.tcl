@@ -82,8 +82,10 @@ namespace eval stimulus {
     variable widest        16
     variable modes         {victim hold enable}
 
-    # deck
-    variable max_step      50p
+    # deck; a largest step of 100 ps moved no RD crossing of the first
+    # pass at tt by more than 18 ps from its place with 50 ps, and runs
+    # 1.3 times faster
+    variable max_step      100p
     variable load          10f
     variable points_a_line 4
 

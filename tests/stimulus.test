@@ -545,7 +545,7 @@ test stimulus-deck-form "the deck's supplies, drivers, slice, load, run and wrda
         [regexp -line {^Xslice clk we wa0 wa1 wa2 wa3 wd0 ra0 ra1 ra2 ra3 rd0 vpwr 0 sumac_lf__rf16x1$} $text] \
         [regexp -line {^Vpwr\s+vpwr\s+0 \{vdd\}$} $text] [regexp -line {^Vdrv\s+vdrv\s+0 \{vdd\}$} $text] \
         [regexp -line {^Crd0\s+rd0\s+0 10f$} $text] \
-        [regexp -line {^\.tran 50p 1175\.000n 0 50p$} $text] \
+        [regexp -line {^\.tran 100p 1175\.000n 0 100p$} $text] \
         [regexp -line {^wrdata slice_readback\.dat v\(clk\) v\(we\) v\(wa0\) v\(wa1\) v\(wa2\) v\(wa3\) v\(wd0\) v\(ra0\) v\(ra1\) v\(ra2\) v\(ra3\) v\(rd0\)$} $text] \
         [regexp -line -nocase {^\s*\.(temp|option|options|lib|include|inc)\M} $text] \
         [regexp {\[} [join [lsearch -all -inline -not -regexp $lines {^\*}] \n]]
