@@ -61,31 +61,40 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
      - major
      - Input delay in the write driver, a separate data gate, the hold table
        for every input and dummy loads on the slice.
-     - The data gate's CLK to GCLK into 45 fF and the write driver's own
-       hold, each from ngspice on its extracted netlist, give a WD hold of
-       0.136 ns at tt and 0.089 ns at ss
-       (``tests/cases/sumac_lf__wordgate_4_data.sp`` and
-       ``tests/cases/sumac_lf__writedrv_2_hold.sp``). The driver's CLK pin
-       is 6.54 fF, so 16 drivers load the data gate with about 105 fF, and
-       the same data-gate deck at that load gives a WD hold of about 0.36 ns
-       at tt and 0.40 ns at ss. The row ``plan:review:4`` stays open.
-       slice_readback at ss and ff and the macro Liberty's hold come with
-       the slice and full-macro issues.
+     - The driver's CLK pin is 6.54 fF, so one data gate for 16 drivers
+       carries about 105 fF. On the first tiled slice a probe deck, run
+       outside the repository on its extracted netlist, found GCLK_W rising
+       0.63 ns after the CLK pin at tt and 0.90 ns at ss, and the driver
+       took a WD change made 0.4 ns after the edge, so fault_readback gave
+       22 errors at tt. The slice now has four data gates, one a group with
+       its four drivers, and the driver's first delay inverter has two
+       nfets in series as well as two pfets. The same probe then found
+       GCLK_W at 0.32 ns at tt and 0.54 ns at ss, and fault_readback gives
+       0 errors at tt (``signoff run signoff/macro.toml`` at commit
+       eba2c3c). The row ``plan:review:4`` stays open for the macro
+       Liberty's hold.
    * - 5
      - Random single-bit data lets both planted faults escape for some seeds.
      - major
      - Address-bit data passes, poisoned inputs outside the window, victims
        read back before rewriting.
-     - The stimulus generator's behavioural-model tests and fault_readback,
-       in the slice issue.
+     - ``tests/stimulus.test`` runs the sequences of both benches through
+       the behavioural model in ``macro/model.tcl``. The clean model reports
+       no error, the bypassed enable latch 55 on slice_readback and 11 on
+       fault_readback, and the exchanged read selects 10 and 3. Seeds 1 to
+       20 each catch both faults on the first pass. fault_readback under
+       each planted fault is a ``[[fault]]`` of ``signoff/macro.toml``.
    * - 6
      - 12-site bits, one driver row and sparse taps give about 5,400 um2.
      - major
      - Complementary row lines for an eight-transistor latch, two driver rows
        under pairs of columns, taps after every fourth bit.
      - The latch is 7 sites (8.76 um2, the lvs figure of ``signoff run
-       signoff/cells.toml``). The tiler's bounding-box test and macro_area
-       come with the slice and full-macro issues.
+       signoff/cells.toml``). ``tests/tiler.test`` tiles the slice and the
+       macro and finds both 86.86 by 54.88 um, which is 4,766.9 um2, the
+       area figure of ``signoff run signoff/macro.toml`` for the slice. The
+       kit's stand-in gates need a fourth periphery row. macro_area comes
+       with the full-macro issue.
    * - 7
      - Implants drawn from the devices stop short of the cell side and break
        spacing beside kit cells.
@@ -126,9 +135,9 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
 
 A second reading of the plan and the specification raised the four cases
 below. Each holds for the plan as written, and its rule is carried here into
-the description of the part it concerns. Cases 1, 2 and 4 concern parts that
-are not built yet and were not simulated. Each of those has a ``plan:case`` row
-in ``signoff/pending`` until its part exists and a run shows it.
+the description of the part it concerns. Case 4 concerns a part that is not
+built yet and was not simulated, and has a ``plan:case`` row in
+``signoff/pending`` until its part exists and a run shows it.
 
 .. list-table::
    :header-rows: 1
@@ -146,14 +155,20 @@ in ``signoff/pending`` until its part exists and a run shows it.
        next written bit before the next window opens. The write driver's
        flip-flop has captured the bit by then, so the victim check of a
        bypassed enable latch is kept.
-     - Not built yet. Row ``plan:case:wd_hold_untested``.
+     - Built. In a third of the write cycles, and in those that find no
+       victim, the stimulus holds WD at the complement of the bit just
+       written from 0.4 ns after the edge until the next window. ``tests/stimulus.test`` finds such cycles for both
+       data values, and slice_readback runs them at tt, ss and ff.
    * - 2
      - WE is high around every write, so its setup and hold for a write are
        never tested, nor in the energy cycles.
      - The read-back stimulus adds write cycles, with both data values and
        at every corner, in which WE is low outside the window, rises 1.0 ns
        before the edge and falls 0.4 ns after it.
-     - Not built yet. Row ``plan:case:we_setup_untested``.
+     - Built. In one write cycle in three the stimulus holds WE low after
+       the window, so that it rises 1.0 ns before the next write's edge.
+       ``tests/stimulus.test`` finds writes of both data values after such
+       a cycle, and slice_readback runs them at tt, ss and ff.
    * - 3
      - A setup or hold trial passes on an output up to twice its nominal
        delay late, and a single sample misses a short clock-gate pulse.

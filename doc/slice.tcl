@@ -151,10 +151,14 @@ proc slice::page {values limits run} {
         "The corners are tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. The benches" \
         "drive every input through sky130_fd_sc_hd__buf_2 and load RD with 10 fF." \
         "The five passes of slice_readback and the first pass of fault_readback" \
-        "come from macro/stimulus.tcl, whose write inputs hold their values from" \
-        "1.0 ns before to 0.4 ns after each rising edge at the buffers' inputs." \
-        "The read-back error rows count the samples whose RD is not within 20% of" \
-        "the expected rail."
+        "come from macro/stimulus.tcl. Its write inputs hold their values from" \
+        "1.0 ns before to 0.4 ns after each rising edge of CLK at the pins, where" \
+        "each source is moved by the skew of its buffer against the CLK buffer." \
+        "The measurement in macro/readback.tcl refuses a run whose inputs kept a" \
+        "looser window at the pins. The read-back error rows count the samples" \
+        "whose RD is not within 20% of the expected rail. Read access is the" \
+        "greatest delay among the reads that ended right, so a read still moving" \
+        "at its sample counts as an error and not as a delay."
     return "[join $lines \n]\n"
 }
 

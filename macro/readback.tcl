@@ -20,9 +20,16 @@
 # time. Only bits that change from before to expected and end right are
 # timed. A read is timed from any crossing of its RA bits and a write
 # from the rising crossing of clk.
+#
+# The benches drive the pins through buffers whose delays differ, so the
+# window that the inputs keep at the pins is checked as well. A write
+# input that changes at its pin more than the specification's 1.0 ns
+# before a rising clk crossing, within 1.5 ns, or more than its 0.4 ns
+# after it, within 1.0 ns, makes the bench looser than the specification
+# and stops the run.
 
 namespace eval readback {
-    variable figure_names {errors access_ns write_through_ns}
+    variable figure_names {errors access_ns write_through_ns setup_at_pins_ns hold_at_pins_ns}
     variable delay_figure {read access_ns write write_through_ns}
 
     # shares of vdd, and the reference window's lead in ns
@@ -33,6 +40,14 @@ namespace eval readback {
 
     # words of the register file
     variable words 16
+
+    # the specification's setup and hold at the pins, the spans searched
+    # around each clock edge, and the tolerance of the check, in ns
+    variable setup_limit  1.0
+    variable hold_limit   0.4
+    variable setup_span   1.5
+    variable hold_span    1.0
+    variable window_slack 0.002
 
     # one number as wrdata prints it, and one sample-list time
     variable number_pattern {-?[0-9]\.[0-9]+e[-+][0-9]+}
@@ -262,6 +277,71 @@ proc readback::check_request {vdd figures} {
     }
 }
 
+# ---------------- Window at the pins ----------------
+
+# window: the loosest setup and hold that the write inputs keep at their
+# pins, each with its pin and clock edge
+proc readback::window {dataName vdd} {
+    variable middle_share
+    variable setup_span
+    variable hold_span
+    upvar 1 $dataName data
+    set level [expr {$middle_share * [scan $vdd %f]}]
+    set times [dict get $data time]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set inputs [lsort [lsearch -all -inline -regexp [dict keys [dict get $data index]] {^(we|wa[0-9]+|wd[0-9]+)$}]]
+    if {[llength $inputs] == 0} {
+        error "[dict get $data file]: no write input (we, wa, wd) to check the window on"
+    }
+    set edges {}
+    foreach {t direction} [crossings $times [column data clk] $level $first $last] {
+        if {$direction eq "rise"} {
+            lappend edges $t
+        }
+    }
+    if {[llength $edges] == 0} {
+        error "[dict get $data file]: clk never rises through vdd/2"
+    }
+    set setup [list -Inf - -]
+    set hold  [list -Inf - -]
+    foreach node $inputs {
+        set changes [crossings $times [column data $node] $level $first $last]
+        foreach edge $edges {
+            set before ""
+            set after ""
+            foreach {t -} $changes {
+                if {$t <= $edge && $t > $edge - $setup_span} {
+                    set before $t
+                } elseif {$t > $edge && $t < $edge + $hold_span && $after eq ""} {
+                    set after $t
+                }
+            }
+            if {$before ne "" && $edge - $before > [lindex $setup 0]} {
+                set setup [list [expr {$edge - $before}] $node $edge]
+            }
+            if {$after ne "" && $after - $edge > [lindex $hold 0]} {
+                set hold [list [expr {$after - $edge}] $node $edge]
+            }
+        }
+    }
+    dict create setup $setup hold $hold
+}
+
+# check_window: refuses a bench whose window is looser than the limits
+proc readback::check_window {window} {
+    variable setup_limit
+    variable hold_limit
+    variable window_slack
+    foreach {part limit} [list setup $setup_limit hold $hold_limit] {
+        lassign [dict get $window $part] value node edge
+        if {$node ne "-" && $value > $limit + $window_slack} {
+            error "the bench kept $node [format %.3f $value] ns from the clk edge at\
+                [format %.3f $edge] ns, a $part looser than the specification's $limit ns"
+        }
+    }
+}
+
 # reference_instant: the first crossing of the sample's reference nodes
 proc readback::reference_instant {sample dataName level} {
     variable lead_ns
@@ -343,6 +423,13 @@ proc readback::measure {samples dataName vdd figures} {
         }
         set instant [reference_instant $sample data $level]
         foreach node $timed {
+            # A bit already on its expected side at the reference, after
+            # an earlier sample went wrong, has no transition to time.
+            set start [value_at $times [column data $node] $instant]
+            set bit [string index $expected [expr {$width - 1 - [string range $node 2 end]}]]
+            if {$bit ? $start > $level : $start < $level} {
+                continue
+            }
             set passes [crossings $times [column data $node] $level $instant $time]
             if {[llength $passes] == 0} {
                 error "$where: $node has no vdd/2 crossing from its reference at\
@@ -357,6 +444,15 @@ proc readback::measure {samples dataName vdd figures} {
     foreach figure $figures {
         if {$figure eq "errors"} {
             dict set values errors $errors
+            continue
+        }
+        if {$figure in {setup_at_pins_ns hold_at_pins_ns}} {
+            set part [lindex [split $figure _] 0]
+            lassign [dict get [window data $vdd] $part] value node
+            if {$node eq "-"} {
+                error "$figure: no write input changes near a clock edge"
+            }
+            dict set values $figure $value
             continue
         }
         set found [dict get $delays $figure]
@@ -405,6 +501,7 @@ proc readback::main {arguments} {
         check_request $vdd $figures
         set samples [read_samples [dict get $options -samples]]
         set data [read_data [dict get $options -data]]
+        check_window [window data $vdd]
         set lines [report [measure $samples data $vdd $figures]]
     } message]} {
         puts stderr "readback.tcl: $message"

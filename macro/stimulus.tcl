@@ -34,6 +34,16 @@
 # written or read first. The seed sets only the word order, through a
 # 32-bit xorshift of our own, so Tcl's rand() plays no part.
 #
+# Pins. The buffers delay CLK more than most write inputs, so each
+# write input changes later at its source than its window asks, by a
+# skew of the table below for its pin, direction and edge: the least
+# that the pin saw at any corner for a poison change, and the greatest
+# for a window change. At the pins the hold is then 0.4 ns or less and
+# the setup 1.0 ns or less at each corner, and macro/readback.tcl checks
+# that on every run. The table holds the skews that the tiled slice of
+# commit eba2c3c showed in slice_readback at tt and ss and in
+# fault_readback at ff, widened by 10 ps.
+#
 # Read address. RA moves to a write's target 5.5 ns before its edge,
 # which is 1.0 ns before the window asks, so that RD has settled on the
 # word's old content at the edge. RD is sampled 4.0 ns after the edge.
@@ -65,6 +75,15 @@ namespace eval stimulus {
     variable clock_high    5.0
     variable setup         1.0
     variable hold          0.4
+
+    # skews in ns by pin class, direction and edge, the CLK pin's delay
+    # over the write input pin's from its buffer
+    variable skews {
+        we      {rise {window 0.13 poison 0.03} fall {window 0.12 poison 0.08}}
+        wa_low  {rise {window 0.24 poison 0.14} fall {window 0.21 poison 0.12}}
+        wa_high {rise {window 0.22 poison 0.06} fall {window 0.20 poison 0.08}}
+        wd      {rise {window 0.27 poison 0.17} fall {window 0.23 poison 0.14}}
+    }
     variable target_lead   5.5
     variable through       4.0
     variable read_first    5.5
@@ -82,10 +101,10 @@ namespace eval stimulus {
     variable widest        16
     variable modes         {victim hold enable}
 
-    # deck; a largest step of 100 ps moved no RD crossing of the first
-    # pass at tt by more than 18 ps from its place with 50 ps, and runs
-    # 1.3 times faster
-    variable max_step      100p
+    # deck; a largest step of 200 ps moved no RD crossing of the first
+    # pass at tt by more than 40 ps from its place with 50 ps, and ran
+    # 1.5 times faster
+    variable max_step      200p
     variable load          10f
     variable points_a_line 4
 
@@ -416,6 +435,20 @@ proc stimulus::levels {values bits} {
     return $levels
 }
 
+# skew: the source's delay of a write input's change past its window
+# edge, by the pin's class, the direction and the part that begins
+proc stimulus::skew {node level part} {
+    variable skews
+    switch -regexp -- $node {
+        {^we$}     { set class we }
+        {^wa[01]$} { set class wa_low }
+        {^wa[23]$} { set class wa_high }
+        {^wd[0-9]+$} { set class wd }
+        default    { error "stimulus: no skew for node '$node'" }
+    }
+    dict get $skews $class [expr {$level ? "rise" : "fall"}] $part
+}
+
 # waves: for each input node, {initial level, {time level} changes}
 proc stimulus::waves {sequence} {
     variable setup
@@ -441,7 +474,8 @@ proc stimulus::waves {sequence} {
         foreach {offset part} [list [expr {-$setup}] window $hold poison] {
             dict for {node level} [levels [dict get $cycle $part] $bits] {
                 if {$level != [dict get $now $node]} {
-                    lappend events [list [expr {$edge + $offset}] $node $level]
+                    set shift [skew $node $level $part]
+                    lappend events [list [expr {$edge + $offset + $shift}] $node $level]
                     dict set now $node $level
                 }
             }

@@ -145,6 +145,11 @@ test readback-stuck "a bit that does not change is an error and is left out of a
     readback_run [readback_case readback_stuck.samples] $readback_clean_data {errors access_ns}
 } -result [list 0 "errors = 1\naccess_ns = 1.2200" ""]
 
+test readback-settled "a read already on its expected side at the reference is right and not timed" -body {
+    readback_run [readback_case readback_settled.samples] $readback_clean_data {errors access_ns}
+} -result {0 {errors = 0
+access_ns = 1.2200} {}}
+
 test readback-stuck-alone "access with only a stuck bit to time fails" -body {
     set samples [lrange [readback::read_samples [readback_case readback_stuck.samples]] 1 1]
     list [catch {readback_measure $samples $readback_clean_data {errors access_ns}} message] $message
@@ -193,7 +198,7 @@ foreach {name vdd} {zero 0 negative -1.8 unit 1.8V word abc empty {} not-a-numbe
 
 test readback-figure-unknown "an unknown figure fails" -body {
     readback_run [readback_case readback_clean.samples] $readback_clean_data {errors read_ns}
-} -result {1 {} {readback.tcl: unknown figure 'read_ns', not one of errors, access_ns, write_through_ns}}
+} -result {1 {} {readback.tcl: unknown figure 'read_ns', not one of errors, access_ns, write_through_ns, setup_at_pins_ns, hold_at_pins_ns}}
 
 test readback-figure-twice "a figure asked twice fails" -body {
     readback_run [readback_case readback_clean.samples] $readback_clean_data {errors errors}
@@ -351,5 +356,93 @@ test readback-ngspice "access and write-through agree with RC ln 2 within 2%" -b
         [expr {abs([dict get $values access_ns] / $access_expected - 1) < 0.02}] \
         [expr {abs([dict get $values write_through_ns] / $through_expected - 1) < 0.02}]
 } -result {0 {} 0 1 1}
+
+# ---------------- Window at the pins ----------------
+
+# readback_window_data: waveforms of clk rising at each edge and wd0
+# toggling at each change, as 10 ps ramps, in wrdata's form
+proc readback_window_data {name edges changes} {
+    set events {}
+    foreach edge $edges {
+        lappend events [list $edge clk]
+    }
+    foreach change $changes {
+        lappend events [list $change wd0]
+    }
+    set level [dict create clk 0.0 wd0 0.0]
+    set rows [list [list 0.0 0.0 0.0]]
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event time node
+        set start [expr {$time - 0.005}]
+        lappend rows [list $start [dict get $level clk] [dict get $level wd0]]
+        if {$node eq "clk"} {
+            dict set level clk 1.8
+        } else {
+            dict set level wd0 [expr {[dict get $level wd0] > 0.9 ? 0.0 : 1.8}]
+        }
+        lappend rows [list [expr {$time + 0.005}] [dict get $level clk] [dict get $level wd0]]
+        if {$node eq "clk"} {
+            lappend rows [list [expr {$time + 2.0}] 1.8 [dict get $level wd0]]
+            dict set level clk 0.0
+            lappend rows [list [expr {$time + 2.01}] 0.0 [dict get $level wd0]]
+        }
+    }
+    lappend rows [list 100.0 [dict get $level clk] [dict get $level wd0]]
+    set lines [list [format " %-16s%-16s%-16s" time v(clk) v(wd0)]]
+    foreach row [lsort -real -index 0 $rows] {
+        lassign $row time clk wd0
+        lappend lines [format " %.8e %.8e %.8e" [expr {$time * 1e-9}] $clk $wd0]
+    }
+    set path [file join $::readback_scratch $name.dat]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc readback_window {path part} {
+    set data [readback::read_data $path]
+    format %.3f [lindex [dict get [readback::window data 1.8] $part] 0]
+}
+
+proc readback_window_check {path} {
+    set data [readback::read_data $path]
+    readback::check_window [readback::window data 1.8]
+}
+
+test readback-window-hold-inside "a change 0.399 ns after the clock edge keeps the hold" -body {
+    readback_window_check [readback_window_data hold_inside {10.0} {10.399}]
+} -result {}
+
+test readback-window-hold-past "a change 0.403 ns after the clock edge is a looser hold and fails" -body {
+    readback_window_check [readback_window_data hold_past {10.0} {10.403}]
+} -returnCodes error -result "the bench kept wd0 0.403 ns from the clk edge at 10.000 ns,\
+    a hold looser than the specification's 0.4 ns"
+
+test readback-window-setup-inside "a change 0.999 ns before the clock edge keeps the setup" -body {
+    readback_window_check [readback_window_data setup_inside {10.0} {9.001}]
+} -result {}
+
+test readback-window-setup-past "a change 1.003 ns before the clock edge is a looser setup and fails" -body {
+    readback_window_check [readback_window_data setup_past {10.0} {8.997}]
+} -returnCodes error -result "the bench kept wd0 1.003 ns from the clk edge at 10.000 ns,\
+    a setup looser than the specification's 1.0 ns"
+
+test readback-window-loosest-last "the loosest hold is found when it comes last" -body {
+    readback_window [readback_window_data loosest_last {10.0 20.0} {10.20 20.35}] hold
+} -result 0.350
+
+test readback-window-loosest-first "the loosest hold is found when it comes first" -body {
+    readback_window [readback_window_data loosest_first {10.0 20.0} {10.35 20.20}] hold
+} -result 0.350
+
+test readback-window-figures "the window's figures are given when asked" -body {
+    set data [readback::read_data [readback_window_data printed {10.0} {9.2 10.3}]]
+    readback::report [readback::measure {} data 1.8 {setup_at_pins_ns hold_at_pins_ns}]
+} -result {{setup_at_pins_ns = 0.8000} {hold_at_pins_ns = 0.3000}}
+
+test readback-window-no-clock "waveforms whose clk never rises fail" -body {
+    readback_window_check [readback_window_data no_clock {} {9.2}]
+} -returnCodes error -match glob -result "*clk never rises through vdd/2"
 
 cleanupTests

@@ -54,16 +54,33 @@ proc stimulus_mismatches {waves values bits time} {
 }
 
 # stimulus_edges: mismatches 1 ps either side of one cycle's window and
-# poison edges, against the poison before it
+# poison edges, against the poison before it; each node that changes
+# does so at the edge plus its skew for the direction and part
 proc stimulus_edges {waves cycle before bits} {
     set edge  [dict get $cycle edge]
-    set open  [expr {$edge - 1.0}]
-    set close [expr {$edge + 0.4}]
-    concat \
-        [stimulus_mismatches $waves $before $bits [expr {$open - 0.001}]] \
-        [stimulus_mismatches $waves [dict get $cycle window] $bits [expr {$open + 0.001}]] \
-        [stimulus_mismatches $waves [dict get $cycle window] $bits [expr {$close - 0.001}]] \
-        [stimulus_mismatches $waves [dict get $cycle poison] $bits [expr {$close + 0.001}]]
+    set wrong {}
+    set earlier [stimulus_expected $before $bits]
+    set window  [stimulus_expected [dict get $cycle window] $bits]
+    set poison  [stimulus_expected [dict get $cycle poison] $bits]
+    foreach {node level} $window {
+        set open [expr {$edge - 1.0}]
+        if {$level != [dict get $earlier $node]} {
+            set open [expr {$open + [stimulus::skew $node $level window]}]
+        }
+        set close [expr {$edge + 0.4}]
+        if {[dict get $poison $node] != $level} {
+            set close [expr {$close + [stimulus::skew $node [dict get $poison $node] poison]}]
+        }
+        foreach {time want} [list [expr {$open - 0.001}] [dict get $earlier $node] \
+                                  [expr {$open + 0.001}] $level \
+                                  [expr {$close - 0.001}] $level \
+                                  [expr {$close + 0.001}] [dict get $poison $node]] {
+            if {[stimulus::level $waves $node $time] != $want} {
+                lappend wrong "$node at [format %.3f $time]"
+            }
+        }
+    }
+    return $wrong
 }
 
 # stimulus_find: the first cycle of a kind whose poison has a mode, and
@@ -545,7 +562,7 @@ test stimulus-deck-form "the deck's supplies, drivers, slice, load, run and wrda
         [regexp -line {^Xslice clk we wa0 wa1 wa2 wa3 wd0 ra0 ra1 ra2 ra3 rd0 vpwr 0 sumac_lf__rf16x1$} $text] \
         [regexp -line {^Vpwr\s+vpwr\s+0 \{vdd\}$} $text] [regexp -line {^Vdrv\s+vdrv\s+0 \{vdd\}$} $text] \
         [regexp -line {^Crd0\s+rd0\s+0 10f$} $text] \
-        [regexp -line {^\.tran 100p 1175\.000n 0 100p$} $text] \
+        [regexp -line {^\.tran 200p 1175\.000n 0 200p$} $text] \
         [regexp -line {^wrdata slice_readback\.dat v\(clk\) v\(we\) v\(wa0\) v\(wa1\) v\(wa2\) v\(wa3\) v\(wd0\) v\(ra0\) v\(ra1\) v\(ra2\) v\(ra3\) v\(rd0\)$} $text] \
         [regexp -line -nocase {^\s*\.(temp|option|options|lib|include|inc)\M} $text] \
         [regexp {\[} [join [lsearch -all -inline -not -regexp $lines {^\*}] \n]]
