@@ -23,17 +23,11 @@ if {[llength $argv] < 2} {
 set folder [file normalize [lindex $argv 0]]
 set cells  [lrange $argv 1 end]
 
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
+source [file join $here lib magicrc.tcl]
+if {[catch {magicrc} found]} {
+    fail $found
 }
-set kit [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
-set rc  [file join $env(PDK_ROOT) $kit libs.tech magic $kit.magicrc]
-if {![file exists $rc]} {
-    fail "kit '$kit' has no Magic set-up under $env(PDK_ROOT)"
-}
-if {[auto_execok magic] eq ""} {
-    fail "magic is not on PATH"
-}
+lassign $found kit rc
 
 # ---------------- LEF banner ----------------
 

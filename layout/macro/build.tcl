@@ -26,17 +26,11 @@ source [file join $root macro params.tcl]
 if {[catch {macro::bits $design} message]} {
     fail $message
 }
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
+source [file join $root layout lib magicrc.tcl]
+if {[catch {magicrc} found]} {
+    fail $found
 }
-set kit [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
-set rc  [file join $env(PDK_ROOT) $kit libs.tech magic $kit.magicrc]
-if {![file exists $rc]} {
-    fail "kit '$kit' has no Magic set-up under $env(PDK_ROOT)"
-}
-if {[auto_execok magic] eq ""} {
-    fail "magic is not on PATH"
-}
+lassign $found kit rc
 
 # ---------------- Tile ----------------
 

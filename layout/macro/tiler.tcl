@@ -563,6 +563,18 @@ proc tiler::outputs {} {
 
 # ---------------- Clock gates and group enables ----------------
 
+# enable_pin: an mcon on a gate's input, jogged along its track to the
+# x of its drop when one is given; returns the drop for the met3 line
+proc tiler::enable_pin {row x track input {drop ""}} {
+    mcon $x $row $track
+    if {$drop eq ""} {
+        set drop $x
+    } else {
+        hline $row $track $x $drop
+    }
+    list $drop $row $track $input
+}
+
 # group_origin: left edge of group g's four columns
 proc tiler::group_origin {group} {
     return [bit_x [expr {4 * $group}]]
@@ -597,48 +609,28 @@ proc tiler::gates {} {
         switch -- $group {
             0 {
                 # A_N WA[3] on T5, B_N WA[2] jogged on T2, C and D WE on T1
-                set x [expr {$decode_x + 0.60}]
-                mcon $x $row T5
-                lappend drops [list $x $row T5 "WA\[3\]"]
-                set x [expr {$decode_x + 0.71}]
-                mcon $x $row T2
-                hline $row T2 $x [expr {$decode_x + 0.96}]
-                lappend drops [list [expr {$decode_x + 0.96}] $row T2 "WA\[2\]"]
-                mcon [expr {$decode_x + 2.99}] $row T1
+                lappend drops [enable_pin $row [expr {$decode_x + 0.60}] T5 "WA\[3\]"]
+                lappend drops [enable_pin $row [expr {$decode_x + 0.71}] T2 "WA\[2\]" \
+                                   [expr {$decode_x + 0.96}]]
                 mcon [expr {$decode_x + 3.45}] $row T1
                 hline $row T1 [expr {$decode_x + 2.99}] [expr {$decode_x + 3.45}]
-                lappend drops [list [expr {$decode_x + 3.22}] $row T1 WE]
+                lappend drops [enable_pin $row [expr {$decode_x + 2.99}] T1 WE [expr {$decode_x + 3.22}]]
                 set enable_x [expr {$decode_x + 4.385}]
             }
             1 - 2 {
                 # A_N jogged left on T4, B on T6, C jogged right on T2
                 set first [expr {$group == 1 ? "WA\[3\]" : "WA\[2\]"}]
                 set second [expr {$group == 1 ? "WA\[2\]" : "WA\[3\]"}]
-                set x [expr {$decode_x + 0.255}]
-                mcon $x $row T4
-                hline $row T4 [expr {$origin + 0.70}] $x
-                lappend drops [list [expr {$origin + 0.70}] $row T4 $first]
-                set x [expr {$decode_x + 1.93}]
-                mcon $x $row T6
-                lappend drops [list $x $row T6 $second]
-                set x [expr {$decode_x + 2.19}]
-                mcon $x $row T2
-                hline $row T2 $x [expr {$origin + 3.45}]
-                lappend drops [list [expr {$origin + 3.45}] $row T2 WE]
+                lappend drops [enable_pin $row [expr {$decode_x + 0.255}] T4 $first [expr {$origin + 0.70}]]
+                lappend drops [enable_pin $row [expr {$decode_x + 1.93}] T6 $second]
+                lappend drops [enable_pin $row [expr {$decode_x + 2.19}] T2 WE [expr {$origin + 3.45}]]
                 set enable_x [expr {$decode_x + 3.005}]
             }
             3 {
                 # A on T2, B on T6, C jogged right on T1
-                set x [expr {$decode_x + 0.36}]
-                mcon $x $row T2
-                lappend drops [list $x $row T2 "WA\[3\]"]
-                set x [expr {$decode_x + 0.95}]
-                mcon $x $row T6
-                lappend drops [list $x $row T6 "WA\[2\]"]
-                set x [expr {$decode_x + 1.255}]
-                mcon $x $row T1
-                hline $row T1 $x [expr {$origin + 3.40}]
-                lappend drops [list [expr {$origin + 3.40}] $row T1 WE]
+                lappend drops [enable_pin $row [expr {$decode_x + 0.36}] T2 "WA\[3\]"]
+                lappend drops [enable_pin $row [expr {$decode_x + 0.95}] T6 "WA\[2\]"]
+                lappend drops [enable_pin $row [expr {$decode_x + 1.255}] T1 WE [expr {$origin + 3.40}]]
                 set enable_x [expr {$decode_x + 2.085}]
             }
         }
