@@ -13,7 +13,9 @@ BLOCK_BITS   := 16
 BLOCK_FOLDER := $(BUILD)/block
 BLOCK_RESULT := $(BLOCK_FOLDER)/results/sky130hd/sumac_lf_block/base
 
-BLOCK_FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+# The flow's Makefile runs its steps one at a time: a parent make with
+# -j would otherwise hand its job slots down and start steps too early.
+BLOCK_FLOW := $(MAKE) --no-print-directory -j1 -f $(FLOW_HOME)/Makefile \
               DESIGN_CONFIG=$(CURDIR)/block/config.mk \
               CELLS='$(CELLS)' \
               LIB_TT=$(abspath $(LIB_TT)) \
