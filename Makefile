@@ -94,17 +94,17 @@ signoff-macro: views tile
 	$(STAGE) signoff-macro signoff run signoff/macro.toml
 
 # The macro's sign-off needs only the drawn views, so it runs beside
-# the cells' characterisation, routed block and sign-off.
+# the cells' characterisation, routed block, sign-off and tests.
 check:
 	$(STAGE) build $(MAKE) --no-print-directory views extract tile
 	$(MAKE) --no-print-directory -j2 --output-sync=recurse check-cells signoff-macro
-	$(MAKE) --no-print-directory tests
 
 check-cells:
 	$(STAGE) characterise $(MAKE) --no-print-directory characterise
 	$(STAGE) power $(MAKE) --no-print-directory power
 	$(STAGE) block $(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory tests
 
 clean:
 	rm -rf $(BUILD)

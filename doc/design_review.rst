@@ -33,7 +33,10 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
        ``tests/polarity.test`` takes WD through the Liberty functions of the
        write driver, the latch and the read select and an inverter in place
        of the output buffer, and fails when any one function is inverted.
-       slice_readback comes with the slice issue.
+       slice_readback reads every word back right at tt and ff through four
+       inversions, with the kit's inverter standing in for the output
+       buffer (``.ci/run`` at commit 7a859f3, ``doc/slice.rst``). Its errors
+       at ss are hold and read-time misses, listed in ``signoff/pending``.
    * - 2
      - The whole CI run took about 108 minutes on eight cores.
      - blocker
@@ -42,8 +45,10 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
        the stimulus, the fault screen on the slice, stage times printed.
      - ``.ci/run`` prints each stage's wall time. At commit 20948a1 it took
        3.5 minutes on eight cores and 5.5 minutes on two (taskset), with
-       the characterisation of two cells the longest stage. The budget is
-       judged when the flows of the macro and baseline issues exist.
+       the characterisation of two cells the longest stage. At commit
+       7a859f3 the macro's sign-off took 45.1 minutes beside the cells'
+       stages, over the 25 minutes of stage 4, its ff slice run alone 40
+       minutes of ngspice. The row ``plan:review:2`` stays open.
    * - 3
      - One gated clock for 16 word gates and 16 drivers costs about 2.3 pJ
        a write.

@@ -136,9 +136,10 @@ proc slice::page {values limits run} {
         "Register file slice sumac_lf__rf16x1" \
         "=====================================" "" \
         "1. Figures" "-----------" "" \
-        "The table below gives the slice's figures from the run '$run'." \
+        "The table below gives the slice's figures from the run" "'$run'." \
         "Each is the worst of its bench at the corner, on the extracted" \
-        "layout, against the specification's maximum." "" \
+        "layout, against the specification's maximum. An unmet figure has its" \
+        "row in signoff/pending with its cause." "" \
         ".. list-table::" "   :header-rows: 1" "" \
         "   * - Figure" "     - tt" "     - ss" "     - ff" "     - Maximum"]
     foreach line $table {

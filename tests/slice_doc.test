@@ -60,7 +60,22 @@ test slice_doc-corners "the first-pass row is given at tt alone" -body {
 } -result 1
 
 test slice_doc-run "the page names its run" -body {
-    string match "*from the run 'case run'*" [slice_doc_page [file join $slice_doc_cases slice_values_clean.csv]]
+    string match "*from the run\n'case run'.*" [slice_doc_page [file join $slice_doc_cases slice_values_clean.csv]]
+} -result 1
+
+test slice_doc-committed "the committed page is the generator's on the run's values" -body {
+    set channel [open [file join $root doc slice.rst]]
+    set committed [read $channel]
+    close $channel
+    if {![regexp {from the run\n'([^']+)'} $committed -> run]} {
+        error "doc/slice.rst names no run"
+    }
+    set out [file join $slice_doc_scratch slice.rst]
+    slice::main [list [file join $root tests fixtures slice_values.csv] $slice_doc_limits $out $run]
+    set channel [open $out]
+    set made [read $channel]
+    close $channel
+    expr {$made eq $committed}
 } -result 1
 
 # ---------------- Refused input ----------------

@@ -32,7 +32,7 @@ The three commands below are the whole interface.
 |--------------|------------------------------------------------------------------------|
 | `make`       | draws every cell, extracts and characterises it and its kit counterpart, and routes the block, all into `build/` |
 | `make power` | compares the leakage states and one input energy of each cell in `lib/` with ngspice decks of its own, in `build/power` |
-| `make check` | builds and tiles, runs the power check, `signoff run signoff/cells.toml` beside `signoff run signoff/macro.toml`, then the tcltest suites |
+| `make check` | builds and tiles, then runs `signoff run signoff/macro.toml` beside the power check, `signoff run signoff/cells.toml` and the tcltest suites |
 
 `make lef` and `make lib` copy the LEF and Liberty just built over the
 committed files in `lef/`, `lib/` and `lib/counterparts/`. The last holds
