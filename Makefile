@@ -15,6 +15,11 @@ RUN      ?= sources at commit $(shell git rev-parse --short HEAD 2>/dev/null || 
 export PDK_ROOT PDK
 
 STAGE    := tclsh tools/stage.tcl
+
+# characteriser workers: every core, or in 'make check' all but the four
+# that the macro's concurrent ngspice runs take
+CORES     := $(shell nproc)
+CHAR_JOBS ?= $(CORES)
 LAYOUT   := layout/build.tcl $(wildcard layout/lib/*.tcl)
 CHAR     := $(filter-out char/power_check.tcl,$(wildcard char/*.tcl char/cells/*.tcl))
 LIBS     := $(CORNERS:%=$(BUILD)/lib/sumac_lf__%.lib)
@@ -60,12 +65,13 @@ characterise: $(LIBS) $(KIT_LIBS)
 
 $(LIBS) &: $(CELLS:%=$(BUILD)/extracted/%.spice) $(CHAR) $(CELLS:%=lef/%.lef)
 	tclsh char/char.tcl -corners "$(CORNERS)" -cells "$(CELLS)" -netlists $(BUILD)/extracted \
-	    -work $(BUILD)/char -out $(BUILD)/lib -run "$(RUN)"
+	    -work $(BUILD)/char -out $(BUILD)/lib -run "$(RUN)" -jobs $(CHAR_JOBS)
 
 # the kit counterparts on the same decks, after the cells
 $(KIT_LIBS) &: $(LIBS) $(KIT:%=$(BUILD)/extracted/%.spice)
 	tclsh char/char.tcl -corners "$(CORNERS)" -cells "$(CELLS)" -netlists $(BUILD)/extracted \
-	    -work $(BUILD)/char/counterparts -out $(BUILD)/lib/counterparts -run "$(RUN)" -counterparts 1
+	    -work $(BUILD)/char/counterparts -out $(BUILD)/lib/counterparts -run "$(RUN)" -counterparts 1 \
+	    -jobs $(CHAR_JOBS)
 
 # committed views, remade from the build
 lef: views tile
@@ -100,7 +106,8 @@ check:
 	$(MAKE) --no-print-directory -j2 --output-sync=recurse check-cells signoff-macro
 
 check-cells:
-	$(STAGE) characterise $(MAKE) --no-print-directory characterise
+	$(STAGE) characterise $(MAKE) --no-print-directory characterise \
+	    CHAR_JOBS=$(shell echo $$(( $(CORES) > 5 ? $(CORES) - 4 : 1 )))
 	$(STAGE) power $(MAKE) --no-print-directory power
 	$(STAGE) block $(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory signoff
