@@ -25,7 +25,7 @@ CHAR     := $(filter-out char/power_check.tcl,$(wildcard char/*.tcl char/cells/*
 LIBS     := $(CORNERS:%=$(BUILD)/lib/sumac_lf__%.lib)
 KIT_LIBS := $(CORNERS:%=$(BUILD)/lib/counterparts/sumac_lf_counterparts__%.lib)
 
-DESIGNS  := sumac_lf__rf16x1
+DESIGNS  := sumac_lf__rf16x1 sumac_lf__rf16x16
 TILER    := layout/macro/build.tcl layout/macro/run.tcl layout/macro/tiler.tcl macro/params.tcl \
             layout/lib/sumac.tcl
 
