@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 #
 # Usage: tclsh macro/readback.tcl -samples FILE -data FILE -vdd VOLTS
-#            -figures "errors access_ns write_through_ns"
+#            -figures "errors access_ns write_through_ns write_pj ..."
 #
 # signoff runs it as the post command of the read-back benches. It reads
 # the stimulus generator's sample list and the waveforms that the deck's
@@ -21,6 +21,14 @@
 # timed. A read is timed from any crossing of its RA bits and a write
 # from the rising crossing of clk.
 #
+# An energy is the charge that vpwr and vdrv deliver less vfree's, over
+# its window in the sample list, times vdd and divided by the window's
+# count of operations. vfree feeds unloaded copies of the input drivers,
+# so the difference is what the pins draw. Each is integrated by the
+# trapezoid rule over the simulator's own time points, and an energy
+# that comes out zero or negative stops the run. The deck itself prints
+# the leakage from an operating point.
+#
 # The benches drive the pins through buffers whose delays differ, so the
 # window that the inputs keep at the pins is checked as well. A write
 # input that changes at its pin more than the specification's 1.0 ns
@@ -29,8 +37,13 @@
 # and stops the run.
 
 namespace eval readback {
-    variable figure_names {errors access_ns write_through_ns setup_at_pins_ns hold_at_pins_ns}
+    variable figure_names {errors access_ns write_through_ns setup_at_pins_ns hold_at_pins_ns
+                           write_pj read_pj idle_pj}
     variable delay_figure {read access_ns write write_through_ns}
+    variable supply_figure {write_pj write read_pj read idle_pj idle}
+
+    # supplies and the sign of their charge in an energy
+    variable supplies {vpwr 1 vdrv 1 vfree -1}
 
     # shares of vdd, and the reference window's lead in ns
     variable high_share   0.8
@@ -77,12 +90,15 @@ proc readback::read_data {path} {
     # header
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[lindex $header 0] ne "time" || [llength $header] < 2} {
-        error "$path: line 1 is not a wrdata header of time and v() columns"
+        error "$path: line 1 is not a wrdata header of time and v() or i() columns"
     }
     set index [dict create]
     foreach title [lrange $header 1 end] {
-        if {![regexp {^v\(([^()]+)\)$} $title -> name]} {
-            error "$path: line 1: column '$title' is not v(NODE)"
+        if {[regexp {^v\(([^()]+)\)$} $title -> name]} {
+        } elseif {[regexp {^i\([^()]+\)$} $title]} {
+            set name $title
+        } else {
+            error "$path: line 1: column '$title' is neither v(NODE) nor i(SOURCE)"
         }
         if {[dict exists $index $name]} {
             error "$path: line 1: column '$title' appears twice"
@@ -124,7 +140,8 @@ proc readback::column {dataName name} {
         return [dict get $data columns $name]
     }
     if {![dict exists $data index $name]} {
-        error "[dict get $data file]: no column v($name)"
+        set title [expr {[string match i(*) $name] ? $name : "v($name)"}]
+        error "[dict get $data file]: no column $title"
     }
     set k [dict get $data index $name]
     set values [lmap row [dict get $data rows] {lindex $row $k}]
@@ -146,6 +163,10 @@ proc readback::read_samples {path} {
         }
         set where "$path: line $number"
         set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq "energy"} {
+            supply_window $fields $where
+            continue
+        }
         if {[llength $fields] != 7} {
             error "$where: [llength $fields] fields where a sample has 7"
         }
@@ -185,8 +206,10 @@ proc readback::read_samples {path} {
         if {![regexp {^[01]+$} $expected]} {
             error "$where: expected '$expected' is not a bit string"
         }
-        if {$before ne "-" && ![regexp {^[01]+$} $before]} {
-            error "$where: before '$before' is neither - nor a bit string"
+        if {[regexp {^-+$} $before]} {
+            set before -
+        } elseif {![regexp {^[01]+$} $before]} {
+            error "$where: before '$before' is neither dashes nor a bit string"
         }
         if {$width == 0} {
             set width [string length $expected]
@@ -204,6 +227,50 @@ proc readback::read_samples {path} {
         error "$path: no samples"
     }
     return $samples
+}
+
+# supply_window: one energy line as {name from to count}
+proc readback::supply_window {fields where} {
+    variable time_pattern
+    if {[llength $fields] != 5} {
+        error "$where: [llength $fields] fields where a supply window has 5"
+    }
+    lassign $fields - name from to count
+    if {$name ni {write read idle}} {
+        error "$where: energy window '$name' is not one of write, read, idle"
+    }
+    foreach {label value} [list from_ns $from to_ns $to] {
+        if {![regexp $time_pattern $value]} {
+            error "$where: $label '$value' is not a time in ns"
+        }
+    }
+    if {[scan $from %f] >= [scan $to %f]} {
+        error "$where: from_ns $from is not before to_ns $to"
+    }
+    if {![regexp {^[1-9][0-9]*$} $count]} {
+        error "$where: count '$count' is not a whole number above 0"
+    }
+    list $name [scan $from %f] [scan $to %f] [scan $count %d]
+}
+
+# read_windows: the supply windows of a sample list, keyed by name
+proc readback::read_windows {path} {
+    set windows [dict create]
+    set number 0
+    foreach line [split [read_text $path] "\n"] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne "energy"} {
+            continue
+        }
+        set where "$path: line $number"
+        lassign [supply_window $fields $where] name from to count
+        if {[dict exists $windows $name]} {
+            error "$where: a second energy window '$name'"
+        }
+        dict set windows $name [list $from $to $count $where]
+    }
+    return $windows
 }
 
 # ---------------- Waveform arithmetic ----------------
@@ -254,6 +321,54 @@ proc readback::crossings {times values level start stop} {
         }
     }
     return $found
+}
+
+# integral: the trapezoid integral of values over [start, stop]
+proc readback::integral {times values start stop} {
+    set first [lindex $times 0]
+    set last  [lindex $times end]
+    if {$start < $first || $stop > $last} {
+        error "the window [format %.3f $start] to [format %.3f $stop] ns is outside\
+            the data, [format %.3f $first] to [format %.3f $last] ns"
+    }
+    set sum 0.0
+    set k [segment $times $start]
+    set t0 $start
+    set v0 [value_at $times $values $start]
+    while {$k + 1 < [llength $times] && [lindex $times $k+1] < $stop} {
+        set t1 [lindex $times $k+1]
+        set v1 [lindex $values $k+1]
+        set sum [expr {$sum + ($v0 + $v1) * ($t1 - $t0) / 2.0}]
+        set t0 $t1
+        set v0 $v1
+        incr k
+    }
+    set v1 [value_at $times $values $stop]
+    expr {$sum + ($v0 + $v1) * ($stop - $t0) / 2.0}
+}
+
+# supply_figure: an energy in pJ over its window
+proc readback::supply_figure {figure windows dataName vdd} {
+    variable supply_figure
+    variable supplies
+    upvar 1 $dataName data
+    set name [dict get $supply_figure $figure]
+    if {![dict exists $windows $name]} {
+        error "$figure: the sample list has no energy window '$name'"
+    }
+    lassign [dict get $windows $name] from to count where
+    set times [dict get $data time]
+
+    # charge in A ns is nC, times V is nJ, times 1e3 is pJ
+    set charge 0.0
+    dict for {source sign} $supplies {
+        set charge [expr {$charge - $sign * [integral $times [column data i($source)] $from $to]}]
+    }
+    set value [expr {$charge * $vdd * 1e3 / $count}]
+    if {$value <= 0} {
+        error "$where: $figure comes out [format %.6g $value], not above zero"
+    }
+    return $value
 }
 
 # ---------------- Figures ----------------
@@ -373,11 +488,12 @@ proc readback::reference_instant {sample dataName level} {
 }
 
 # measure: each asked figure's value from the samples and waveforms
-proc readback::measure {samples dataName vdd figures} {
+proc readback::measure {samples dataName vdd figures {windows {}}} {
     variable high_share
     variable low_share
     variable middle_share
     variable delay_figure
+    variable supply_figure
     upvar 1 $dataName data
     check_request $vdd $figures
     set vdd   [scan $vdd %f]
@@ -446,6 +562,10 @@ proc readback::measure {samples dataName vdd figures} {
             dict set values errors $errors
             continue
         }
+        if {[dict exists $supply_figure $figure]} {
+            dict set values $figure [supply_figure $figure $windows data $vdd]
+            continue
+        }
         if {$figure in {setup_at_pins_ns hold_at_pins_ns}} {
             set part [lindex [split $figure _] 0]
             lassign [dict get [window data $vdd] $part] value node
@@ -500,9 +620,10 @@ proc readback::main {arguments} {
         set figures [dict get $options -figures]
         check_request $vdd $figures
         set samples [read_samples [dict get $options -samples]]
+        set windows [read_windows [dict get $options -samples]]
         set data [read_data [dict get $options -data]]
         check_window [window data $vdd]
-        set lines [report [measure $samples data $vdd $figures]]
+        set lines [report [measure $samples data $vdd $figures $windows]]
     } message]} {
         puts stderr "readback.tcl: $message"
         exit 1

@@ -12,7 +12,29 @@
 # starts with CLK low. Two lead-in cycles hold WE low with no poison.
 # Each pass then has 16 write cycles, one per word in the order that
 # the seed sets, and 7 read cycles. Word a holds a[0], a[1], a[2], a[3]
-# and not a[0] in passes 0 to 4, in every data bit of the word.
+# and not a[0] in passes 0 to 4, in every data bit of the word. Pass 5,
+# the full macro's, writes a distinct word at every address.
+#
+# Energy cycles. The full macro's bench follows its pass with one lead
+# cycle, 4 idle cycles, 8 reads of random addresses and 8 writes of
+# random words to random addresses, drawn from the seed. They carry no
+# poison. Each input changes once a cycle, 0.4 ns after the edge before
+# its operation's, as from a block of flip-flops, and idle and write
+# cycles hold RA. CLK stops low after the last write. An operation's
+# supply window runs from
+# 0.2 ns after the edge before its own, so that it holds its inputs'
+# change and its rising edge, and the falling edge of the cycle before.
+# The write window runs on one cycle past the last write, to hold that
+# write's falling edge as well, so it holds one falling edge of a read
+# cycle more than its eight writes.
+#
+# Leakage. After the transient the deck runs an operating point with
+# the sources at their first values, CLK low and WE low, and prints
+# leakage_nw, the power of vpwr in nW. Subthreshold currents settle
+# inner nodes over microseconds, so the end of the transient is not yet
+# at rest. A .nodeset on every storage node and write bitline leads the
+# solution to the data that the transient left, since a latch left to
+# the solver can come to rest at its midpoint.
 #
 # Window and poison. WE, WA and WD carry their real value from 1.0 ns
 # before an edge to 0.4 ns after it. From then on to the next window
@@ -44,19 +66,23 @@
 # commit eba2c3c showed in slice_readback at tt and ss and in
 # fault_readback at ff, widened by 10 ps.
 #
-# Read address. RA moves to a write's target 5.5 ns before its edge,
-# which is 1.0 ns before the window asks, so that RD has settled on the
-# word's old content at the edge. RD is sampled 4.0 ns after the edge.
-# In the read part RA steps every 4.0 ns through the pass's word order
-# from 5.5 ns after the last write edge, and RD is sampled 3.0 ns after
-# each step. No RA step falls within 0.5 ns of a CLK, window or poison
-# edge.
+# Read address. In a pass, RA moves to a write's target 5.5 ns before
+# its edge, which is 1.0 ns before the window asks, so that RD has
+# settled on the word's old content at the edge. RD is sampled 4.0 ns
+# after the edge. In the read part RA steps every 4.0 ns through the
+# pass's word order from 5.5 ns after the last write edge, and RD is
+# sampled 3.0 ns after each step. No RA step of a pass falls within
+# 0.5 ns of a CLK, window or poison edge. An energy read's RA step
+# comes with its other inputs, and RD is sampled 3.0 ns after it.
 #
 # Deck. A sky130_fd_sc_hd__buf_2 on the supply vdrv drives every input,
 # from an ideal PWL source between 0 and {vdd} whose 100 ps ramps are
 # centred on the stimulus times. ngspice takes the braces inside a PWL,
-# and the last .param vdd wins. The slice sits on vpwr with 10 fF on
-# each RD bit. The control block writes BENCH.dat with wrdata after
+# and the last .param vdd wins. The design sits on vpwr with 10 fF on
+# each RD bit. The full macro's deck adds unloaded copies of the
+# drivers on vfree, writes the three supplies' currents as well, and
+# runs at gmin 1e-15 S for the leakage, as the cells' operating points.
+# The control block writes BENCH.dat with wrdata after
 # wr_singlescale and wr_vecnames. ngspice-45 writes one header line of
 # the names, time first, then one row per time point. Each field is a
 # space and numdgt + 7 characters, a number in %e with numdgt decimals,
@@ -97,9 +123,19 @@ namespace eval stimulus {
     variable read_cycles   7
     variable words         16
     variable address_bits  4
-    variable passes        5
+    variable passes        6
     variable widest        16
     variable modes         {victim hold enable}
+
+    # masks of the word pass, one a nibble from bit 0 up
+    variable masks         {0 5 10 15}
+
+    # energy cycles, times in ns
+    variable idle_cycles   4
+    variable energy_reads  8
+    variable energy_writes 8
+    variable change        0.4
+    variable window_phase  0.2
 
     # deck; a largest step of 200 ps moved no RD crossing of the first
     # pass at tt by more than 40 ps from its place with 50 ps, and ran
@@ -109,8 +145,9 @@ namespace eval stimulus {
     variable points_a_line 4
 
     variable benches {
-        slice_readback {bits 1 passes {0 1 2 3 4} about "the lead-in and all five passes"}
-        fault_readback {bits 1 passes {0}         about "the lead-in and pass 0 alone"}
+        slice_readback {bits 1  passes {0 1 2 3 4} energy 0 about "the lead-in and all five passes"}
+        fault_readback {bits 1  passes {0}         energy 0 about "the lead-in and pass 0 alone"}
+        macro_readback {bits 16 passes {5}         energy 1 about "the lead-in, the word pass and the energy cycles"}
     }
 }
 
@@ -154,7 +191,7 @@ proc stimulus::check_sequence {sequence} {
     if {[catch {dict size $sequence}]} {
         error "stimulus: the sequence is not a dictionary"
     }
-    foreach key {bits seed passes cycles steps samples stop} {
+    foreach key {bits seed passes cycles steps samples windows stop} {
         if {![dict exists $sequence $key]} {
             error "stimulus: the sequence has no $key"
         }
@@ -196,12 +233,65 @@ proc stimulus::orders {seed count} {
     return $orders
 }
 
+# draws: the energy cycles' read addresses and write words. The stream
+# is a second xorshift whose state starts from the seed times a large
+# odd number, so that it does not repeat the word order's. Each read
+# address differs from the one before it, starting from first, so that
+# every read moves RA.
+proc stimulus::draws {seed bits first} {
+    variable words
+    variable energy_reads
+    variable energy_writes
+    check_seed $seed
+    check_bits $bits
+    set state [expr {($seed * 2654435761) & 0xFFFFFFFF}]
+    if {$state == 0} {
+        set state 1
+    }
+    set reads {}
+    set address $first
+    while {[llength $reads] < $energy_reads} {
+        set state [xorshift $state]
+        set next [expr {$state % $words}]
+        if {$next == $address} {
+            continue
+        }
+        lappend reads $next
+        set address $next
+    }
+    set writes {}
+    for {set count 0} {$count < $energy_writes} {incr count} {
+        set state [xorshift $state]
+        set address [expr {$state % $words}]
+        set word ""
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set state [xorshift $state]
+            append word [expr {($state >> 16) & 1}]
+        }
+        lappend writes [list $address $word]
+    }
+    dict create reads $reads writes $writes
+}
+
 # ---------------- Data ----------------
 
-# data: the word written at address in pass, MSB first
+# data: the word written at address in pass, MSB first. Passes 0 to 4
+# repeat one address bit in every data bit. Pass 5 writes the address
+# into each nibble, each through its own mask, so that every word is
+# distinct, every bit column holds both values, and the complement of a
+# word is the word at the complement address.
 proc stimulus::data {pass address bits} {
-    set bit [expr {$pass < 4 ? ($address >> $pass) & 1 : 1 - ($address & 1)}]
-    string repeat $bit $bits
+    variable masks
+    if {$pass < 5} {
+        set bit [expr {$pass < 4 ? ($address >> $pass) & 1 : 1 - ($address & 1)}]
+        return [string repeat $bit $bits]
+    }
+    set word ""
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set mask [lindex $masks [expr {($bit / 4) % 4}]]
+        append word [expr {(($address ^ $mask) >> ($bit % 4)) & 1}]
+    }
+    return $word
 }
 
 proc stimulus::complement {word} {
@@ -262,7 +352,7 @@ proc stimulus::read_candidates {reads edge} {
 # pass, slot, target, data, window {we wa wd} and poison {mode we wa wd
 # victim}. A step is {time word}. A sample is a dictionary of kind,
 # time, reference_time, reference, word, before and expected.
-proc stimulus::sequence {bits passes seed} {
+proc stimulus::sequence {bits passes seed {energy 0}} {
     variable period
     variable first_edge
     variable lead_in
@@ -274,9 +364,15 @@ proc stimulus::sequence {bits passes seed} {
     variable read_sample
     variable words
     variable modes
+    variable idle_cycles
+    variable change
+    variable window_phase
     check_bits $bits
     check_passes $passes
     check_seed $seed
+    if {$energy ni {0 1}} {
+        error "stimulus: energy '$energy' is neither 0 nor 1"
+    }
     set orders [orders $seed [expr {[lindex $passes end] + 1}]]
     set unknown [string repeat - $bits]
     set zeros   [string repeat 0 $bits]
@@ -376,8 +472,74 @@ proc stimulus::sequence {bits passes seed} {
             incr index
         }
     }
+    set stop    [expr {$first_edge + $period * $index}]
+    set windows {}
+    if {!$energy} {
+        return [dict create bits $bits seed $seed passes $passes cycles $cycles steps $steps \
+            samples $samples windows $windows stop $stop]
+    }
+
+    # energy operations, each with the inputs it applies
+    set held [dict create we 0 wa [dict get $last wa] wd [dict get $last wd]]
+    set draws [draws $seed $bits $ra]
+    set operations [list [list lead - $held]]
+    for {set slot 0} {$slot < $idle_cycles} {incr slot} {
+        lappend operations [list idle - $held]
+    }
+    foreach address [dict get $draws reads] {
+        lappend operations [list read $address $held]
+    }
+    foreach draw [dict get $draws writes] {
+        lassign $draw address word
+        lappend operations [list write $address [dict create we 1 wa $address wd $word]]
+    }
+
+    # energy cycles; an operation's inputs change 0.4 ns after the edge
+    # before its own, which its predecessor's poison carries
+    set first_index $index
+    foreach operation $operations next [lrange $operations 1 end] {
+        lassign $operation kind target values
+        set edge [expr {$first_edge + $period * $index}]
+        if {$next eq ""} {
+            set poison [dict merge $values {mode none victim -}]
+        } else {
+            set poison [dict merge [lindex $next 2] {mode next victim -}]
+        }
+        if {$kind eq "read"} {
+            set time [expr {$edge - $period + $change}]
+            lappend steps [list $time $target]
+            lappend samples [dict create kind read time [expr {$time + $read_sample}] \
+                reference_time $time reference [changed $ra $target] word $target \
+                before [dict get $stored $ra] expected [dict get $stored $target]]
+            set ra $target
+        }
+        set data -
+        if {$kind eq "write"} {
+            set data [dict get $values wd]
+            dict set stored $target $data
+        }
+        lappend cycles [dict create index $index edge $edge kind $kind pass energy \
+            slot [expr {$index - $first_index}] target $target data $data \
+            window $values poison $poison]
+        incr index
+    }
+
+    # windows: a cycle runs from 0.2 ns after the edge before its own,
+    # and the last write's also holds its falling clock edge
+    set start [expr {$first_index + 1}]
+    foreach {name count} [list idle $idle_cycles read [llength [dict get $draws reads]] \
+                               write [llength [dict get $draws writes]]] {
+        set from [expr {$first_edge + $period * ($start - 1) + $window_phase}]
+        set to   [expr {$first_edge + $period * ($start + $count - 1) + $window_phase}]
+        if {$name eq "write"} {
+            set to [expr {$to + $period}]
+        }
+        lappend windows [list $name $from $to $count]
+        incr start $count
+    }
     dict create bits $bits seed $seed passes $passes cycles $cycles steps $steps \
-        samples $samples stop [expr {$first_edge + $period * $index}]
+        samples $samples windows $windows stored $stored last [dict get $values wd] \
+        stop [lindex $windows end 2]
 }
 
 # bench: the sequence of a named bench
@@ -388,7 +550,8 @@ proc stimulus::bench {name {seed ""}} {
     if {$seed eq ""} {
         set seed $default_seed
     }
-    sequence [dict get $benches $name bits] [dict get $benches $name passes] $seed
+    sequence [dict get $benches $name bits] [dict get $benches $name passes] $seed \
+        [dict get $benches $name energy]
 }
 
 proc stimulus::cell {bits} {
@@ -574,12 +737,24 @@ proc stimulus::deck {name sequence} {
         "" \
         ".param vdd=1.8" \
         [format "%-6s %-8s 0 {vdd}" Vpwr vpwr] \
-        [format "%-6s %-8s 0 {vdd}" Vdrv vdrv] \
-        "" \
-        "* ---------------- Input drivers ----------------" \
-        ""
+        [format "%-6s %-8s 0 {vdd}" Vdrv vdrv]
+    set energy [expr {[llength [dict get $sequence windows]] > 0}]
+    if {$energy} {
+        lappend lines [format "%-6s %-8s 0 {vdd}" Vfree vfree]
+    }
+    lappend lines "" "* ---------------- Input drivers ----------------" ""
     foreach node $inputs {
         lappend lines [format "%-10s %-8s 0 0 vdrv vdrv %-5s sky130_fd_sc_hd__buf_2" Xdrv_$node in_$node $node]
+    }
+    if {$energy} {
+        lappend lines "" \
+            "* Unloaded copies of the drivers on vfree. Their charge is taken from" \
+            "* vdrv's, so that an energy counts what the pins draw and not the" \
+            "* drivers' own switching."
+        foreach node $inputs {
+            lappend lines [format "%-10s %-8s 0 0 vfree vfree %-8s sky130_fd_sc_hd__buf_2" \
+                Xfree_$node in_$node free_$node]
+        }
     }
     lappend lines "" "* ---------------- Slice and load ----------------" "" \
         "Xslice $inputs $outputs vpwr 0 [cell $bits]"
@@ -591,16 +766,54 @@ proc stimulus::deck {name sequence} {
         lappend lines {*}[pwl V$node in_$node [dict get $waves $node]] ""
     }
     set vectors [lmap node [concat $inputs $outputs] {format v(%s) $node}]
-    lappend lines "* ---------------- Run ----------------" "" \
+    lappend lines "* ---------------- Run ----------------" ""
+    set leakage {}
+    if {$energy} {
+        lappend vectors i(vpwr) i(vdrv) i(vfree)
+        lappend lines "* Leakage is read at gmin 1e-15 S, as the cells' operating points are." \
+            ".option gmin=1e-15" "" \
+            "* Storage nodes and write bitlines as the transient leaves them" ""
+        lappend lines {*}[nodesets $sequence] ""
+        set leakage [list "op" "let leakage_nw = -i(vpwr) * v(vpwr) * 1e9" "print leakage_nw"]
+    }
+    lappend lines \
         ".tran $max_step [nanoseconds $stop] 0 $max_step" \
         ".control" \
         "run" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $name.dat $vectors" \
+        {*}$leakage \
         ".endc" \
         ".end"
     return "[join $lines \n]\n"
+}
+
+# nodesets: each storage node at its word's last data and each write
+# bitline at the complement of the last data written, which the four
+# inversions from WD to RD give
+proc stimulus::nodesets {sequence} {
+    variable words
+    set bits   [dict get $sequence bits]
+    set stored [dict get $sequence stored]
+    set last   [dict get $sequence last]
+    set lines {}
+    for {set word 0} {$word < $words} {incr word} {
+        set data [dict get $stored $word]
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set level [string index $data end-$bit]
+            if {$level ni {0 1}} {
+                error "stimulus: word $word bit $bit is not known at the end"
+            }
+            lappend lines [format ".nodeset v(xslice.stored_%d_%d)=%s" $word $bit \
+                [expr {$level ? "{vdd}" : "0"}]]
+        }
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend lines [format ".nodeset v(xslice.write_bitline_%d)=%s" $bit \
+            [expr {[string index $last end-$bit] ? "0" : "{vdd}"}]]
+    }
+    return $lines
 }
 
 # ---------------- Sample list ----------------
@@ -627,6 +840,19 @@ proc stimulus::sample_list {name sequence} {
         dict with sample {}
         lappend lines [format "  $layout" $kind [format %.3f $time] [format %.3f $reference_time] \
             $reference $word $before $expected]
+    }
+    set windows [dict get $sequence windows]
+    if {[llength $windows] > 0} {
+        lappend lines "#" \
+            "# Supply windows, times in ns. The energy of an operation is the charge" \
+            "# of vpwr and vdrv less vfree's from from_ns to to_ns, times vdd, over" \
+            "# count." \
+            "#" \
+            [format "# %-8s %-6s %9s %9s  %s" window name from_ns to_ns count]
+        foreach window $windows {
+            lassign $window name from to count
+            lappend lines [format "  %-8s %-6s %9.3f %9.3f  %d" energy $name $from $to $count]
+        }
     }
     return "[join $lines \n]\n"
 }

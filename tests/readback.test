@@ -198,7 +198,7 @@ foreach {name vdd} {zero 0 negative -1.8 unit 1.8V word abc empty {} not-a-numbe
 
 test readback-figure-unknown "an unknown figure fails" -body {
     readback_run [readback_case readback_clean.samples] $readback_clean_data {errors read_ns}
-} -result {1 {} {readback.tcl: unknown figure 'read_ns', not one of errors, access_ns, write_through_ns, setup_at_pins_ns, hold_at_pins_ns}}
+} -result {1 {} {readback.tcl: unknown figure 'read_ns', not one of errors, access_ns, write_through_ns, setup_at_pins_ns, hold_at_pins_ns, write_pj, read_pj, idle_pj}}
 
 test readback-figure-twice "a figure asked twice fails" -body {
     readback_run [readback_case readback_clean.samples] $readback_clean_data {errors errors}
@@ -286,7 +286,7 @@ foreach {name line message} {
     word       "read 33.000 30.000 ra0,ra2 16 0 1"      "word '16' is not 0 to 15"
     word-sign  "read 33.000 30.000 ra0,ra2 -4 0 1"      "word '-4' is not 0 to 15"
     expected   "read 33.000 30.000 ra0,ra2 4 0 2"       "expected '2' is not a bit string"
-    before     "read 33.000 30.000 ra0,ra2 4 x 1"       "before 'x' is neither - nor a bit string"
+    before     "read 33.000 30.000 ra0,ra2 4 x 1"       "before 'x' is neither dashes nor a bit string"
     width      "read 33.000 30.000 ra0,ra2 4 0 10"      "expected has 2 bits where the list has 1"
     before-width "read 33.000 30.000 ra0,ra2 4 00 1"    "before has 2 bits where the list has 1"
     write-reference "write 33.000 30.000 ra0,ra2 4 0 1" "a write's reference is clk, not 'ra0,ra2'"
@@ -301,9 +301,9 @@ foreach {name line message} {
 set readback_row " 1.01200000e-08  1.80000000e+00"
 foreach {name mapping message} {
     no-header   {" time            v(clk)" " 0.00000000e+00  0.00000000e+00"}
-                "line 1 is not a wrdata header of time and v() columns"
+                "line 1 is not a wrdata header of time and v() or i() columns"
     paired      {"v(we)  " "time   "}
-                "line 1: column 'time' is not v(NODE)"
+                "line 1: column 'time' is neither v(NODE) nor i(SOURCE)"
     named-twice {"v(we)  " "v(clk) "}
                 "line 1: column 'v(clk)' appears twice"
     nan         {" 1.01200000e-08  1.80000000e+00" " 1.01200000e-08  nan"}
@@ -444,5 +444,134 @@ test readback-window-figures "the window's figures are given when asked" -body {
 test readback-window-no-clock "waveforms whose clk never rises fail" -body {
     readback_window_check [readback_window_data no_clock {} {9.2}]
 } -returnCodes error -match glob -result "*clk never rises through vdd/2"
+
+# ---------------- Energy and leakage ----------------
+
+# readback_leakage_lines: the operating point lines of a deck's control block
+proc readback_leakage_lines {deck} {
+    set text [readback_read $deck]
+    set start [string first "\nop\n" $text]
+    set stop [string first "print leakage_nw\n" $text]
+    if {$start < 0 || $stop < 0} {
+        error "readback_leakage_lines: $deck has no operating point lines"
+    }
+    string range $text $start [expr {$stop + [string length "print leakage_nw\n"] - 1}]
+}
+
+proc stimulus_read_deck {} {
+    readback_read [file join $::root macro benches macro_readback.sp]
+}
+
+# readback_supply_data: waveforms of the three supplies' currents at the
+# given times, in wrdata's form
+proc readback_supply_data {name times vpwr vdrv vfree} {
+    set lines [list [format " %-16s%-16s%-16s%-16s" time i(vpwr) i(vdrv) i(vfree)]]
+    foreach time $times power $vpwr driver $vdrv free $vfree {
+        lappend lines [format " %.8e %.8e %.8e %.8e" [expr {$time * 1e-9}] $power $driver $free]
+    }
+    set path [file join $::readback_scratch $name.dat]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# readback_supply: one supply figure of a window list on some data
+proc readback_supply {figure window_lines data_file} {
+    set samples [file join $::readback_scratch $figure.samples]
+    set channel [open $samples w]
+    puts $channel [join $window_lines \n]
+    close $channel
+    set data [readback::read_data $data_file]
+    set windows [readback::read_windows $samples]
+    format %.4f [readback::supply_figure $figure $windows data 1.8]
+}
+
+# The current of vpwr ramps from 0 to 1 mA over 1 ns, holds for 1 ns
+# and ramps back over 1 ns. From 0.5 to 3.5 ns it carries 0.375, 1.0
+# and 0.5 mA ns, 1.875 pC in all.
+test readback-integral-hand "the trapezoid integral cut inside segments agrees with the hand value" -body {
+    format %.6f [readback::integral {0 1 2 3 4} {0 1e-3 1e-3 0 0} 0.5 3.5]
+} -result 0.001875
+
+test readback-energy-hand "vpwr and vdrv count, vfree is taken away, and the count divides" -body {
+    set path [readback_supply_data hand {0 1 2 3 4} {0 -1e-3 -1e-3 0 0} {0 -1e-3 -1e-3 0 0} \
+        {0 -5e-4 -5e-4 0 0}]
+    list [readback_supply write_pj {"energy write 0.5 3.5 1"} $path] \
+         [readback_supply read_pj  {"energy read 0.5 3.5 3"} $path]
+} -result {5.0625 1.6875}
+
+test readback-energy-inside "a window that ends on the last time point is measured" -body {
+    set path [readback_supply_data end {0 1 2} {0 -1e-3 -1e-3} {0 0 0} {0 0 0}]
+    readback_supply idle_pj {"energy idle 1 2 1"} $path
+} -result 1.8000
+
+test readback-energy-outside "a window 1 ps past the last time point fails" -body {
+    set path [readback_supply_data end {0 1 2} {0 -1e-3 -1e-3} {0 0 0} {0 0 0}]
+    readback_supply idle_pj {"energy idle 1 2.001 1"} $path
+} -returnCodes error -match glob -result "*outside the data*"
+
+test readback-energy-zero "an energy of zero fails" -body {
+    set path [readback_supply_data zero {0 1 2} {0 0 0} {0 0 0} {0 0 0}]
+    readback_supply idle_pj {"energy idle 0 2 1"} $path
+} -returnCodes error -match glob -result "*idle_pj comes out 0, not above zero"
+
+test readback-energy-negative "an energy that vfree outweighs fails" -body {
+    set path [readback_supply_data negative {0 1 2} {0 -1e-4 0} {0 0 0} {0 -2e-4 0}]
+    readback_supply write_pj {"energy write 0 2 1"} $path
+} -returnCodes error -match glob -result "*write_pj comes out -*, not above zero"
+
+test readback-energy-no-window "an energy asked without its window fails" -body {
+    set path [readback_supply_data end {0 1 2} {0 -1e-3 -1e-3} {0 0 0} {0 0 0}]
+    readback_supply read_pj {"energy write 0 2 1"} $path
+} -returnCodes error -result "read_pj: the sample list has no energy window 'read'"
+
+test readback-energy-no-column "waveforms without vfree's current fail" -body {
+    set path [file join $readback_scratch no_free.dat]
+    set channel [open $path w]
+    puts $channel " time            i(vpwr)         i(vdrv)\n 0.00000000e+00 -1.00000000e-03  0.00000000e+00\n 2.00000000e-09 -1.00000000e-03  0.00000000e+00"
+    close $channel
+    readback_supply write_pj {"energy write 0 2 1"} $path
+} -returnCodes error -match glob -result "*no column i(vfree)"
+
+test readback-window-garbled "window lines with a field short, times reversed, a count of 0 or an unknown name fail" -body {
+    set path [readback_supply_data end {0 1 2} {0 -1e-3 -1e-3} {0 0 0} {0 0 0}]
+    lmap line {"energy write 0 2" "energy write 2 1 1" "energy write 0 2 0" "energy store 0 2 1"
+               "energy write 0 2 1\nenergy write 0 1 1"} {
+        list [catch {readback_supply write_pj [list $line] $path} message] \
+            [regexp {fields where|is not before|is not a whole number|is not one of|a second energy} $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test readback-window-in-samples "a garbled window line fails the sample list as well" -body {
+    set path [readback_variant readback_energy.samples garbled_window.samples \
+        {"energy   idle      15.000    20.000  1" "energy   idle      15.000    20.000"}]
+    catch {readback::read_samples $path} message
+    set message
+} -match glob -result "*4 fields where a supply window has 5"
+
+# ngspice runs readback_energy.sp, whose supplies each charge one
+# capacitor, C V squared in all. Halving, doubling or a wrong sign of
+# one supply lands far outside 1%. Its operating point prints the
+# leakage with the macro deck's own lines.
+test readback-energy-ngspice "energies and leakage agree with C V squared and V squared over R within 1%" -body {
+    set folder [file join $readback_scratch energy]
+    file mkdir $folder
+    file copy -force [readback_case readback_energy.sp] $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    exec sh -c "cd '$folder' && exec env OMP_NUM_THREADS=1 ngspice -b readback_energy.sp > run.log 2>&1"
+    lassign [readback_run [readback_case readback_energy.samples] [file join $folder readback_energy.dat] \
+        {errors write_pj read_pj}] status output message
+    set values [dict create {*}[string map {= ""} $output]]
+    set printed [regexp -line -inline {^leakage_nw = (\S+)$} [readback_read [file join $folder run.log]]]
+    set deck [stimulus_read_deck]
+    list $status $message [dict get $values errors] \
+        [expr {abs([dict get $values write_pj] / 0.4212 - 1) < 0.01}] \
+        [expr {abs([dict get $values read_pj] / 0.2106 - 1) < 0.01}] \
+        [expr {abs([lindex $printed 1] / 3.24 - 1) < 0.01}] \
+        [expr {[string first [readback_leakage_lines [readback_case readback_energy.sp]] $deck] >= 0}]
+} -result {0 {} 0 1 1 1 1}
 
 cleanupTests

@@ -14,6 +14,7 @@ source [file join $stimulus_root macro model.tcl]
 
 set stimulus_slice [stimulus::bench slice_readback]
 set stimulus_fault [stimulus::bench fault_readback]
+set stimulus_macro [stimulus::bench macro_readback]
 
 # ---------------- Helpers ----------------
 
@@ -119,20 +120,22 @@ proc stimulus_pass_reads {sequence pass} {
 test stimulus-committed "the committed decks and sample lists are the generator's output now" -body {
     set folder [file join $stimulus_scratch committed]
     stimulus::write $folder
-    lmap name {slice_readback.sp slice_readback.samples fault_readback.sp fault_readback.samples} {
+    lmap name {slice_readback.sp slice_readback.samples fault_readback.sp fault_readback.samples
+               macro_readback.sp macro_readback.samples} {
         expr {[stimulus_read [file join $folder $name]] eq
               [stimulus_read [file join $stimulus_root macro benches $name]]}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test stimulus-command "the command writes every bench's two files" -body {
     set folder [file join $stimulus_scratch command]
     lassign [stimulus_run $folder] status output
     list $status [llength [split $output \n]] [lsort [glob -tails -directory $folder *]]
-} -result {0 4 {fault_readback.samples fault_readback.sp slice_readback.samples slice_readback.sp}}
+} -result {0 6 {fault_readback.samples fault_readback.sp macro_readback.samples macro_readback.sp slice_readback.samples slice_readback.sp}}
 
 test stimulus-banners "each file opens with a ruled banner naming its generator and the remake" -body {
-    lmap name {slice_readback.sp slice_readback.samples fault_readback.sp fault_readback.samples} {
+    lmap name {slice_readback.sp slice_readback.samples fault_readback.sp fault_readback.samples
+               macro_readback.sp macro_readback.samples} {
         set lines [split [stimulus_read [file join $stimulus_root macro benches $name]] \n]
         set mark  [string index [lindex $lines 0] 0]
         expr {[regexp "^\\$mark -{70}$" [lindex $lines 0]]
@@ -141,7 +144,7 @@ test stimulus-banners "each file opens with a ruled banner naming its generator 
               && [string match "*macro/stimulus.tcl*" [lindex $lines 3]]
               && [lindex $lines 4] eq "$mark remake with tclsh macro/stimulus.tcl macro/benches; do not edit"}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 # ---------------- Word order ----------------
 
@@ -698,8 +701,8 @@ test stimulus-standin-run "the fault deck runs in ngspice on a stand-in slice an
 # ---------------- Refused input ----------------
 
 test stimulus-unknown-bench "an unknown bench name fails naming the benches" -body {
-    stimulus::bench macro_readback
-} -returnCodes error -result "stimulus: unknown bench 'macro_readback', one of slice_readback, fault_readback"
+    stimulus::bench rom_readback
+} -returnCodes error -result "stimulus: unknown bench 'rom_readback', one of slice_readback, fault_readback, macro_readback"
 
 test stimulus-bits-zero "bits 0 fails" -body {
     stimulus::sequence 0 {0} 2718
@@ -718,8 +721,8 @@ test stimulus-seed-limits "seeds 0 and 2^32 fail, 1 and 2^32-1 pass" -body {
          [catch {stimulus::orders 1 1}] [catch {stimulus::orders 4294967295 1}]
 } -result {1 1 0 0}
 
-test stimulus-passes-garbled "passes out of order, past pass 4 or empty fail" -body {
-    lmap passes {{1 0} {5} {} {0 x}} {
+test stimulus-passes-garbled "passes out of order, past pass 5 or empty fail" -body {
+    lmap passes {{1 0} {6} {} {0 x}} {
         catch {stimulus::sequence 1 $passes 2718}
     }
 } -result {1 1 1 1}
@@ -733,7 +736,7 @@ test stimulus-sequence-garbled "a deck, sample list, waves or model of no sequen
 
 test stimulus-deck-bench "a deck for an unknown bench fails" -body {
     stimulus::deck nope $stimulus_fault
-} -returnCodes error -result "stimulus: unknown bench 'nope', one of slice_readback, fault_readback"
+} -returnCodes error -result "stimulus: unknown bench 'nope', one of slice_readback, fault_readback, macro_readback"
 
 test stimulus-model-variant "an unknown model variant fails" -body {
     slice_model::run $stimulus_fault stuck
@@ -752,5 +755,155 @@ test stimulus-folder-unwritable "a folder that cannot be made fails, as library 
 test stimulus-command-usage "the command without a folder fails with its usage" -body {
     stimulus_run
 } -match glob -result {1 {usage: tclsh macro/stimulus.tcl FOLDER*}}
+
+# ---------------- Full macro's bench ----------------
+
+test stimulus-word-pass "pass 5 words are distinct, each bit column holds eight of each value, and complements pair up" -body {
+    set words [lmap address {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {stimulus::data 5 $address 16}]
+    set ones {}
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend ones [llength [lsearch -all [lmap word $words {string index $word $bit}] 1]]
+    }
+    set paired [lmap address {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        expr {[stimulus::complement [lindex $words $address]] eq [lindex $words [expr {$address ^ 15}]]}
+    }]
+    list [llength [lsort -unique $words]] [lsort -unique $ones] [lsort -unique $paired] [lindex $words 0] [lindex $words 6]
+} -result {16 8 1 1111101001010000 1001110000110110}
+
+# word 6 in nibbles from the top: 6^15, 6^10, 6^5, 6^0 = 9, 12, 3, 6
+test stimulus-word-pass-hand "word 6 of pass 5 is 6 through the masks 15, 10, 5 and 0" -body {
+    format %04X [scan [stimulus::data 5 6 16] %b]
+} -result 9C36
+
+test stimulus-energy-windows "idle 4, read 8 and write 8 windows abut, the write one holds its last fall and ends the run" -body {
+    set windows [dict get $stimulus_macro windows]
+    set lengths [lmap window $windows {format %.3f [expr {[lindex $window 2] - [lindex $window 1]}]}]
+    set abut [expr {[lindex $windows 0 2] == [lindex $windows 1 1] && [lindex $windows 1 2] == [lindex $windows 2 1]}]
+    set last [lindex [dict get $stimulus_macro cycles] end]
+    list [lmap window $windows {lindex $window 0}] [lmap window $windows {lindex $window 3}] $lengths $abut \
+        [format %.3f [expr {[lindex $windows 2 2] - [dict get $last edge]}]] \
+        [format %.3f [expr {[dict get $stimulus_macro stop] - [lindex $windows 2 2]}]]
+} -result {{idle read write} {4 8 8} {40.000 80.000 90.000} 1 10.200 0.000}
+
+# stimulus_rises: the CLK rising edges of a sequence's waves within [from, to)
+proc stimulus_rises {waves from to} {
+    lmap change [lindex [dict get $waves clk] 1] {
+        lassign $change time level
+        if {!$level || $time < $from || $time >= $to} continue
+        set time
+    }
+}
+
+test stimulus-energy-edges "each energy window holds one CLK rise an operation, none after the last write" -body {
+    set waves [stimulus::waves $stimulus_macro]
+    set counts [lmap window [dict get $stimulus_macro windows] {
+        llength [stimulus_rises $waves [lindex $window 1] [lindex $window 2]]
+    }]
+    set last [dict get [lindex [dict get $stimulus_macro cycles] end] edge]
+    list $counts [llength [stimulus_rises $waves [expr {$last + 0.001}] 1e9]]
+} -result {{4 8 8} 0}
+
+test stimulus-energy-changes "in the energy windows every input changes 0.4 to 0.7 ns after a rising edge" -body {
+    set waves [stimulus::waves $stimulus_macro]
+    set windows [lrange [dict get $stimulus_macro windows] 0 2]
+    set from [lindex $windows 0 1]
+    set to   [lindex $windows end 2]
+    set rises [stimulus_rises $waves [expr {$from - 10}] $to]
+    set wrong {}
+    set count 0
+    dict for {node wave} $waves {
+        if {$node eq "clk"} continue
+        foreach change [lindex $wave 1] {
+            set time [lindex $change 0]
+            if {$time < $from || $time >= $to} continue
+            incr count
+            set last [tcl::mathfunc::max {*}[lmap rise $rises {expr {$rise <= $time ? $rise : -1e9}}]]
+            set after [expr {$time - $last}]
+            if {$after < 0.4 - 1e-9 || $after > 0.7} {
+                lappend wrong "$node [format %.3f $time]"
+            }
+        }
+    }
+    list [expr {$count > 40}] $wrong
+} -result {1 {}}
+
+test stimulus-energy-reads "each energy read moves RA, is sampled 3.0 ns after, and expects what the word holds" -body {
+    set reads [lrange [lmap sample [dict get $stimulus_macro samples] {
+        if {[dict get $sample kind] ne "read"} continue
+        set sample
+    }] end-7 end]
+    set model [lrange [slice_model::run $stimulus_macro clean] end-7 end]
+    list [llength $reads] \
+        [lsort -unique [lmap sample $reads {expr {[dict get $sample reference] ne "-"}}]] \
+        [lsort -unique [lmap sample $reads {format %.3f [expr {[dict get $sample time] - [dict get $sample reference_time]}]}]] \
+        [expr {$model eq [lmap sample $reads {dict get $sample expected}]}]
+} -result {8 1 3.000 1}
+
+test stimulus-energy-draws "the draws repeat for a seed, differ for another, and reads never repeat an address" -body {
+    set first [stimulus::draws 2718 16 3]
+    set again [stimulus::draws 2718 16 3]
+    set other [stimulus::draws 2719 16 3]
+    set previous 3
+    set repeats 0
+    foreach address [dict get $first reads] {
+        incr repeats [expr {$address == $previous}]
+        set previous $address
+    }
+    set widths [lsort -unique [lmap write [dict get $first writes] {string length [lindex $write 1]}]]
+    list [expr {$first eq $again}] [expr {$first ne $other}] $repeats $widths \
+        [llength [dict get $first reads]] [llength [dict get $first writes]]
+} -result {1 1 0 16 8 8}
+
+test stimulus-energy-writes "the energy writes carry WE high and their own address and data at their edge" -body {
+    set waves [stimulus::waves $stimulus_macro]
+    set wrong {}
+    foreach cycle [dict get $stimulus_macro cycles] {
+        if {[dict get $cycle pass] ne "energy" || [dict get $cycle kind] ne "write"} continue
+        set edge [dict get $cycle edge]
+        set word ""
+        for {set bit 15} {$bit >= 0} {incr bit -1} {
+            append word [stimulus::level $waves wd$bit $edge]
+        }
+        set address 0
+        foreach bit {0 1 2 3} {
+            incr address [expr {[stimulus::level $waves wa$bit $edge] << $bit}]
+        }
+        if {[stimulus::level $waves we $edge] != 1 || $address != [dict get $cycle target]
+            || $word ne [dict get $cycle data]} {
+            lappend wrong [dict get $cycle index]
+        }
+    }
+    return $wrong
+} -result {}
+
+test stimulus-model-macro "the clean model reads every sample of the macro's bench right" -body {
+    slice_model::count $stimulus_macro clean
+} -result {errors 0 unknown 0 samples 40}
+
+test stimulus-macro-deck "the macro's deck has the unloaded drivers, gmin, the supply currents and the operating point" -body {
+    set text [stimulus_read [file join $stimulus_root macro benches macro_readback.sp]]
+    set free [regexp -all -line {^Xfree_(\S+)\s+in_\1\s+0 0 vfree vfree free_\1\s+sky130_fd_sc_hd__buf_2$} $text]
+    set drivers [regexp -all -line {^Xdrv_(\S+)\s+in_\1\s+0 0 vdrv vdrv\s+\1\s+sky130_fd_sc_hd__buf_2$} $text]
+    list $free $drivers [regexp -line {^Vfree\s+vfree\s+0 \{vdd\}$} $text] \
+        [regexp -line {^\.option gmin=1e-15$} $text] [regexp -line {i\(vpwr\) i\(vdrv\) i\(vfree\)$} $text] \
+        [regexp {gmin} [stimulus_read [file join $stimulus_root macro benches slice_readback.sp]]] \
+        [regexp {\nop\nlet leakage_nw = -i\(vpwr\) \* v\(vpwr\) \* 1e9\nprint leakage_nw\n\.endc} $text]
+} -result {26 26 1 1 1 0 1}
+
+# Word 1 is written twice among the energy writes, last with
+# 1000011110100101, so its bit 15 rests high and bit 1 low. The last word
+# written is 13 with 0000011010010001, so write bitline 0 rests low and
+# bitline 1 high.
+test stimulus-nodesets "each storage node rests at its word's data and each write bitline at the last data's complement" -body {
+    set lines [stimulus::nodesets $stimulus_macro]
+    list [llength $lines] [lsearch -inline $lines "*stored_1_15)*"] [lsearch -inline $lines "*stored_1_1)*"] \
+        [lsearch -inline $lines "*write_bitline_0)*"] [lsearch -inline $lines "*write_bitline_1)*"]
+} -result {272 {.nodeset v(xslice.stored_1_15)={vdd}} {.nodeset v(xslice.stored_1_1)=0} {.nodeset v(xslice.write_bitline_0)=0} {.nodeset v(xslice.write_bitline_1)={vdd}}}
+
+test stimulus-nodesets-unknown "a word left unknown at the end fails" -body {
+    set sequence $stimulus_macro
+    dict set sequence stored 4 [string repeat - 16]
+    stimulus::nodesets $sequence
+} -returnCodes error -result "stimulus: word 4 bit 0 is not known at the end"
 
 cleanupTests

@@ -1,0 +1,293 @@
+# ----------------------------------------------------------------------
+# macro.tcl  Writes the register file macro's datasheet
+# ----------------------------------------------------------------------
+#
+# Usage: tclsh doc/macro.tcl VALUES LIMITS LEF OUT RUN
+# Reads the spec/values.csv that 'signoff run signoff/macro.toml' left,
+# the locked limits of its rows and the macro's LEF, and writes
+# doc/macro.rst. RUN names the run that made the values. A row without
+# its value, a pin that the LEF lacks or gives twice, or a LEF line that
+# does not parse stops the generator, which then writes nothing.
+
+set macro_here [file dirname [file normalize [info script]]]
+source [file join $macro_here slice.tcl]
+
+namespace eval macro_sheet {
+    variable cell   sumac_lf__rf16x16
+    variable corner tt_025C_1v80
+
+    # ports in datasheet order: name, width, function
+    variable ports {
+        CLK  1  "Clock. A write takes place at the rising edge."
+        WE   1  "Write enable, sampled at the rising edge of CLK."
+        WA   4  "Write address, sampled at the rising edge of CLK."
+        WD   16 "Write data, sampled at the rising edge of CLK."
+        RA   4  "Read address. RD follows it without a clock."
+        RD   16 "Read data, the word at RA."
+        VPWR 1  "1.8 V supply."
+        VGND 1  "Ground."
+    }
+
+    # figures at tt: row, title and the number format
+    variable figures {
+        macro_readback_errors "Read-back errors, word pass and energy reads" count
+        macro_access          "Read access, RA to RD"                       ns
+        write_energy          "Energy per write"                            pJ
+        read_energy           "Energy per read"                             pJ
+        idle_energy           "Energy per idle cycle"                       pJ
+        leakage               "Leakage, all inputs held"                    nW
+    }
+
+    # rows of the floorplan, bottom up
+    variable floorplan {
+        0        "taps"                                   "the output inverters"
+        1        "the read_high predecoder"               "per group of four bits, its enable gate, group gate and data gate"
+        2        "the read_low predecoder"                "the write drivers of the odd bits"
+        3        "the write_low predecoder"               "the write drivers of the even bits"
+        "4 to 19" "a tap, the word gate, the row driver, a tap" "the bit cells of word 0 to 15, a tap after each group of four"
+    }
+}
+
+# ---------------- LEF ----------------
+
+# read_lef: size and each pin's direction and layers of one macro
+proc macro_sheet::read_lef {path name} {
+    set text [slice::read_text $path]
+    set size ""
+    set pins [dict create]
+    set inside 0
+    set pin ""
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set where "$path: line $number"
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> found]} {
+            set inside [expr {$found eq $name}]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp {^\s*END\s+(\S+)\s*$} $line -> ended] && $ended eq $name} {
+            set inside 0
+            continue
+        }
+        if {[regexp {^\s*SIZE\s} $line]} {
+            if {![regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;\s*$} $line -> width height]} {
+                error "$where: SIZE does not parse"
+            }
+            set size [list $width $height]
+        } elseif {[regexp {^\s*PIN\s+(\S+)\s*$} $line -> pin]} {
+            if {[dict exists $pins $pin]} {
+                error "$where: pin $pin appears twice"
+            }
+            dict set pins $pin [dict create direction "" layers {}]
+        } elseif {$pin ne "" && [regexp {^\s*DIRECTION\s+(\S+)\s*;} $line -> direction]} {
+            dict set pins $pin direction $direction
+        } elseif {$pin ne "" && [regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} {
+            set layers [dict get $pins $pin layers]
+            if {$layer ni $layers} {
+                dict set pins $pin layers [lappend layers $layer]
+            }
+        } elseif {$pin ne "" && [regexp {^\s*END\s+(\S+)\s*$} $line -> ended] && $ended eq $pin} {
+            set pin ""
+        }
+    }
+    if {$size eq ""} {
+        error "$path: no SIZE for macro $name"
+    }
+    dict create size $size pins $pins
+}
+
+# port_rows: one table row a port, its bits checked against the LEF
+proc macro_sheet::port_rows {lef} {
+    variable ports
+    set pins [dict get $lef pins]
+    set rows {}
+    set named {}
+    foreach {port width function} $ports {
+        set bits [list $port]
+        if {$width > 1} {
+            set bits {}
+            for {set k 0} {$k < $width} {incr k} {
+                lappend bits "$port\[$k\]"
+            }
+        }
+        set directions {}
+        set layers {}
+        foreach bit $bits {
+            if {![dict exists $pins $bit]} {
+                error "the LEF has no pin $bit"
+            }
+            lappend named $bit
+            lappend directions [string tolower [dict get $pins $bit direction]]
+            lappend layers {*}[dict get $pins $bit layers]
+        }
+        if {[llength [lsort -unique $directions]] != 1} {
+            error "the bits of $port have directions [join [lsort -unique $directions] {, }]"
+        }
+        set title [expr {$width == 1 ? $port : "$port\[[expr {$width - 1}]:0\]"}]
+        lappend rows [list $title [lindex $directions 0] $width [join [lsort -unique $layers] ", "] $function]
+    }
+    foreach pin [dict keys $pins] {
+        if {$pin ni $named} {
+            error "the LEF has a pin $pin that the datasheet does not name"
+        }
+    }
+    return $rows
+}
+
+# ---------------- Figures ----------------
+
+proc macro_sheet::shown {value format} {
+    switch $format {
+        count {
+            if {$value != round($value)} {
+                error "count $value is not a whole number"
+            }
+            return [expr {round($value)}]
+        }
+        ns - pJ {
+            return [format %.3f $value]
+        }
+        nW - um2 {
+            return [format %.1f $value]
+        }
+    }
+    error "unknown format '$format'"
+}
+
+proc macro_sheet::limit_of {limits row} {
+    if {![dict exists $limits $row max]} {
+        error "the limits hold no max for row $row"
+    }
+    set max [dict get $limits $row max]
+    expr {$max == round($max) ? round($max) : $max}
+}
+
+proc macro_sheet::figure_rows {values limits} {
+    variable figures
+    variable corner
+    set rows {}
+    foreach {row title format} $figures {
+        if {![dict exists $values $row $corner]} {
+            error "row $row has no value at $corner"
+        }
+        set value [lindex [dict get $values $row $corner] 0]
+        set max [limit_of $limits $row]
+        set unit [expr {$format eq "count" ? "" : $format}]
+        set verdict [expr {$value <= $max ? "met" : "unmet"}]
+        lappend rows [list $title [shown $value $format] [string trim "$max $unit"] $verdict]
+    }
+    return $rows
+}
+
+# area: the area row's value, whatever the where of the values file
+proc macro_sheet::area {values} {
+    if {![dict exists $values macro_area]} {
+        error "row macro_area has no value"
+    }
+    set found [dict get $values macro_area]
+    if {[dict size $found] != 1} {
+        error "row macro_area has [dict size $found] values, not one"
+    }
+    lindex [dict values $found] 0 0
+}
+
+# ---------------- Page ----------------
+
+proc macro_sheet::list_table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        lappend lines "   * - [lindex $row 0]"
+        foreach item [lrange $row 1 end] {
+            lappend lines "     - $item"
+        }
+    }
+    return $lines
+}
+
+proc macro_sheet::heading {text mark} {
+    list $text [string repeat $mark [string length $text]] ""
+}
+
+proc macro_sheet::page {values limits lef run} {
+    variable cell
+    lassign [dict get $lef size] width height
+    set area [area $values]
+    set area_limit [limit_of $limits macro_area]
+    set area_verdict [expr {$area <= $area_limit ? "met" : "unmet"}]
+    set rule ".. [string repeat - 68]"
+    set lines [list $rule ".. macro.rst  The register file macro's datasheet" $rule \
+        ".." ".. Generated by doc/macro.tcl from the spec/values.csv of a run of" \
+        ".. signoff/macro.toml and from lef/$cell.lef. Remake it with the" \
+        ".. command in the README; do not edit it." ""]
+    lappend lines {*}[heading "Register file macro $cell" =]
+    lappend lines {*}[heading "1. Function" -] \
+        "The macro is a 16-word by 16-bit register file with one write port" \
+        "and one read port. A write takes place at the rising edge of CLK when" \
+        "WE is high, and RD shows the word at RA without a clock. A read of the" \
+        "word being written shows the new data within the write-through time." \
+        "The latches power up in an unknown state and there is no reset." ""
+    lappend lines {*}[heading "2. Ports" -] \
+        "The ports below are those of the macro's LEF, where each signal pin" \
+        "lies at the edge on the layer given." ""
+    lappend lines {*}[list_table {Port Direction Width Layer Function} [port_rows $lef]] ""
+    lappend lines {*}[heading "3. Figures" -] \
+        "The figures below come from the run '$run'. Each was measured" \
+        "by the macro_readback bench on the extracted layout at tt_025C_1v80" \
+        "and is given against the specification's maximum. An unmet figure" \
+        "has its row in signoff/pending with its cause." ""
+    lappend lines {*}[list_table {Figure Value Maximum Verdict} [figure_rows $values $limits]] ""
+    lappend lines {*}[heading "4. Area and floorplan" -] \
+        "The macro's box is [format %.2f $width] um by [format %.2f $height] um, [shown $area um2] um2 against" \
+        "the specification's $area_limit um2 ($area_verdict), in the same run. Its rows, from the bottom," \
+        "are listed below. The tiling note, sections 8 to 10, gives the" \
+        "tracks, lines and straps." ""
+    variable floorplan
+    set plan {}
+    foreach {row decoder bits} $floorplan {
+        lappend plan [list $row $decoder $bits]
+    }
+    lappend lines {*}[list_table {Row "Decoder column" "Bit columns"} $plan] ""
+    lappend lines {*}[heading "5. Conditions" -] \
+        "The bench drives every input through sky130_fd_sc_hd__buf_2 and loads" \
+        "each RD bit with 10 fF. It writes a distinct word at every address" \
+        "with the write inputs held only from 1.0 ns before to 0.4 ns after" \
+        "each rising edge of CLK, reads all 16 words back, and then runs 4" \
+        "idle cycles, 8 reads and 8 writes at 100 MHz, whose inputs change" \
+        "0.4 ns after the edge. An energy is the charge of the macro's supply" \
+        "and of the drivers' supply, less that of unloaded copies of the" \
+        "drivers, times the supply voltage, over the operations of its kind." \
+        "The leakage is the supply current with every input held, at gmin" \
+        "1e-15 S. Read access is the greatest delay from an RA pin to an RD" \
+        "bit among the reads that ended right."
+    return "[join $lines \n]\n"
+}
+
+# ---------------- Command ----------------
+
+proc macro_sheet::main {arguments} {
+    variable cell
+    if {[llength $arguments] != 5} {
+        error "usage: tclsh doc/macro.tcl VALUES LIMITS LEF OUT RUN"
+    }
+    lassign $arguments values limits lef out run
+    if {[string trim $run] eq ""} {
+        error "the run is not named"
+    }
+    set text [page [slice::read_values $values] [slice::read_limits $limits] \
+        [read_lef $lef $cell] $run]
+    set partial $out.partial
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $out
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {macro_sheet::main $argv} message]} {
+        puts stderr "macro.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------
+# macro_doc.test  The macro's datasheet and refused input
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root doc macro.tcl]
+set macro_doc_cases   [file join $root tests cases]
+set macro_doc_limits  [file join $root signoff macro.limits.toml]
+set macro_doc_lef     [file join $root lef sumac_lf__rf16x16.lef]
+set macro_doc_values  [file join $macro_doc_cases macro_values_clean.csv]
+set macro_doc_scratch [file join $root build tests macro_doc]
+file delete -force $macro_doc_scratch
+file mkdir $macro_doc_scratch
+
+proc macro_doc_read {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# macro_doc_variant: a copy of a file with its text mapped
+proc macro_doc_variant {path name mapping} {
+    set text [macro_doc_read $path]
+    set changed [string map $mapping $text]
+    if {$changed eq $text} {
+        error "macro_doc_variant: the mapping changes nothing in $path"
+    }
+    set out [file join $::macro_doc_scratch $name]
+    set channel [open $out w]
+    puts -nonewline $channel $changed
+    close $channel
+    return $out
+}
+
+proc macro_doc_page {{values ""} {lef ""}} {
+    if {$values eq ""} {
+        set values $::macro_doc_values
+    }
+    if {$lef eq ""} {
+        set lef $::macro_doc_lef
+    }
+    macro_sheet::page [slice::read_values $values] [slice::read_limits $::macro_doc_limits] \
+        [macro_sheet::read_lef $lef sumac_lf__rf16x16] "case run"
+}
+
+# ---------------- Figures ----------------
+
+test macro_doc-at-limit "an access equal to the maximum is met" -body {
+    regexp {Read access, RA to RD\n     - 3.000\n     - 3 ns\n     - met} [macro_doc_page]
+} -result 1
+
+test macro_doc-past-limit "a write energy just past the maximum is unmet" -body {
+    regexp {Energy per write\n     - 1.500\n     - 1.5 pJ\n     - unmet} [macro_doc_page]
+} -result 1
+
+test macro_doc-area "the area is given against its limit with the LEF's box" -body {
+    set page [macro_doc_page]
+    list [string match "*86.86 um by 54.88 um, 4766.9 um2 against*" $page] \
+         [string match "*the specification's 5000 um2 (met)*" $page]
+} -result {1 1}
+
+test macro_doc-ports "the ports come from the LEF, buses with their width and layer" -body {
+    set page [macro_doc_page]
+    list [regexp {WD\[15:0\]\n     - input\n     - 16\n     - met2} $page] \
+         [regexp {RD\[15:0\]\n     - output\n     - 16\n     - met2} $page] \
+         [regexp {RA\[3:0\]\n     - input\n     - 4\n     - met3} $page]
+} -result {1 1 1}
+
+test macro_doc-run "the page names the run" -body {
+    string match "*from the run 'case run'*" [macro_doc_page]
+} -result 1
+
+# ---------------- Refused input ----------------
+
+test macro_doc-value-missing "a row without its value fails" -body {
+    macro_doc_page [macro_doc_variant $macro_doc_values no_leakage.csv {"leakage,tt_025C_1v80,9.5,nW,layout\n" ""}]
+} -returnCodes error -result "row leakage has no value at tt_025C_1v80"
+
+test macro_doc-area-missing "values without the area fail" -body {
+    macro_doc_page [macro_doc_variant $macro_doc_values no_area.csv {"macro_area,sumac_lf__rf16x16,4766.9,um2,layout\n" ""}]
+} -returnCodes error -result "row macro_area has no value"
+
+test macro_doc-count "an error count that is not whole fails" -body {
+    macro_doc_page [macro_doc_variant $macro_doc_values fraction.csv {"errors,tt_025C_1v80,0," "errors,tt_025C_1v80,0.5,"}]
+} -returnCodes error -result "count 0.5 is not a whole number"
+
+test macro_doc-lef-pin-missing "a LEF without one RD bit fails" -body {
+    macro_doc_page "" [macro_doc_variant $macro_doc_lef no_pin.lef {"PIN RD\[7\]" "PIN RX\[7\]"}]
+} -returnCodes error -result "the LEF has no pin RD\[7\]"
+
+test macro_doc-lef-pin-twice "a LEF with a pin twice fails" -body {
+    macro_doc_page "" [macro_doc_variant $macro_doc_lef twice.lef {"PIN WE\n" "PIN CLK\n"}]
+} -returnCodes error -match glob -result "*pin CLK appears twice"
+
+test macro_doc-lef-size "a LEF whose SIZE does not parse fails" -body {
+    macro_doc_page "" [macro_doc_variant $macro_doc_lef size.lef {"SIZE 86.860 BY 54.880 ;" "SIZE 86.860 54.880 ;"}]
+} -returnCodes error -match glob -result "*SIZE does not parse"
+
+test macro_doc-lef-other "a LEF of another macro fails" -body {
+    macro_doc_page "" [macro_doc_variant $macro_doc_lef other.lef {"MACRO sumac_lf__rf16x16" "MACRO sumac_lf__rf16x8"}]
+} -returnCodes error -match glob -result "*no SIZE for macro sumac_lf__rf16x16"
+
+test macro_doc-command "the command refuses a run left unnamed and writes nothing" -body {
+    set out [file join $macro_doc_scratch unnamed.rst]
+    list [catch {exec tclsh [file join $root doc macro.tcl] $macro_doc_values $macro_doc_limits \
+        $macro_doc_lef $out " "} message] [string match "*the run is not named*" $message] [file exists $out]
+} -result {1 1 0}
+
+cleanupTests
