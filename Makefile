@@ -30,7 +30,7 @@ TILER    := layout/macro/build.tcl layout/macro/run.tcl layout/macro/tiler.tcl m
             layout/lib/sumac.tcl
 
 .PHONY: all views extract characterise lef lib power tests signoff check clean tile \
-        schematics signoff-macro check-cells
+        schematics cdl signoff-macro check-cells
 
 # ---------------- Views ----------------
 
@@ -50,6 +50,10 @@ $(BUILD)/gds/sumac_lf__rf%.gds: $(TILER) $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%
 # the designs' schematics, committed, remade from the parameters
 schematics:
 	$(foreach design,sumac_lf__rf16x1 sumac_lf__rf16x16,tclsh macro/schematic.tcl $(design) macro/$(design).spice &&) true
+
+# the library's and the designs' CDL, committed, remade from the schematics
+cdl:
+	tclsh cdl/cdl.tcl
 
 # netlists that the characteriser and signoff simulate, the kit
 # counterparts' from the kit's layouts
