@@ -11,6 +11,14 @@
 # setup, hold and pulse width is the constraint at the middle of its
 # table, or the scalar, and where a rise and a fall constraint share
 # one check the greater is taken.
+#
+# A bus is one vector port of the model, as wide as its bus_type, and
+# a pin group inside a bus is a bit or range of it. An arc between
+# ports of one width is parallel (=>) and between ports of unequal
+# width, or from related_bus_pins, full (*>). An edge arc of a cell
+# with no latch or ff group, such as the register file, takes as its
+# data the one input of the output's width that has a setup or hold
+# check to that edge, a bus before a pin.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools liberty.tcl]
@@ -35,7 +43,8 @@ proc condition {text where} {
     return [regsub -all {\s+} $mapped " "]
 }
 
-# storage: the storage group of a cell, its kind and its two variables
+# storage: the storage group of a cell, its kind and the group, or
+# nothing for a cell without one
 proc storage {cell} {
     set found {}
     foreach kind {latch ff} {
@@ -43,7 +52,7 @@ proc storage {cell} {
             lappend found $kind $group
         }
     }
-    if {[llength $found] != 2} {
+    if {[llength $found] > 2} {
         error "[liberty::where $cell] has [expr {[llength $found] / 2}] latch or ff groups, not one"
     }
     return $found
@@ -52,6 +61,9 @@ proc storage {cell} {
 # data_source: the data pin of an edge path and its polarity to the output
 proc data_source {cell output} {
     lassign [storage $cell] kind group
+    if {$kind eq ""} {
+        error "[liberty::where $output]: an edge arc, and the cell has no latch or ff group"
+    }
     lassign [dict get $group arguments] state inverse
     set function [string map {" " "" ( "" ) ""} [liberty::attribute $output function]]
     set pin [liberty::name $output]
@@ -70,6 +82,149 @@ proc data_source {cell output} {
         error "[liberty::where $group]: $key '$data' is not a single pin"
     }
     return [list $data $polarity]
+}
+
+# ---------------- Ports ----------------
+
+# bus_range: the width and the lowest and highest bit of a bus's type
+proc bus_range {library bus} {
+    set where [liberty::where $bus]
+    set type [liberty::attribute $bus bus_type ""]
+    if {$type eq ""} {
+        error "$where has no bus_type"
+    }
+    set found [liberty::children $library type $type]
+    if {[llength $found] != 1} {
+        error "$where: bus_type '$type' has [llength $found] type groups in the library, not one"
+    }
+    set group [lindex $found 0]
+    foreach key {bit_width bit_from bit_to} {
+        set value [liberty::attribute $group $key ""]
+        if {![string is integer -strict $value] || $value < 0} {
+            error "[liberty::where $group]: $key '$value' is not a whole number"
+        }
+        set $key $value
+    }
+    if {$bit_width != abs($bit_from - $bit_to) + 1} {
+        error "[liberty::where $group]: bit_width $bit_width does not span bit $bit_from to bit $bit_to"
+    }
+    return [list $bit_width [expr {min($bit_from, $bit_to)}] [expr {max($bit_from, $bit_to)}]]
+}
+
+# bits: the width of a bit or range name within a bus, or an error
+proc bits {name bus low high where} {
+    if {![regexp {^(\w+)\[(\d+)(?::(\d+))?\]$} $name -> base first last] || $base ne $bus} {
+        error "$where: '$name' is no bit or range of bus $bus"
+    }
+    if {$last eq ""} {
+        set last $first
+    }
+    foreach bit [list $first $last] {
+        if {$bit < $low || $bit > $high} {
+            error "$where: bit $bit of '$name' lies outside bus $bus, bits $low to $high"
+        }
+    }
+    return [expr {abs($first - $last) + 1}]
+}
+
+# ports: the cell's pins, buses and the bits that a bus's pin groups
+# name, each by its name in the model with its kind, width, direction
+# and group
+proc ports {library cell} {
+    set found [dict create]
+    foreach pin [liberty::children $cell pin] {
+        dict set found [liberty::name $pin] [dict create kind pin width 1 group $pin \
+            direction [liberty::attribute $pin direction ""]]
+    }
+    foreach bus [liberty::children $cell bus] {
+        set name [liberty::name $bus]
+        if {[dict exists $found $name]} {
+            error "[liberty::where $bus]: $name is also a pin"
+        }
+        lassign [bus_range $library $bus] width low high
+        set direction [liberty::attribute $bus direction ""]
+        dict set found $name [dict create kind bus width $width group $bus direction $direction \
+            low $low high $high]
+        foreach pin [liberty::children $bus pin] {
+            set bit [liberty::name $pin]
+            if {[dict exists $found $bit]} {
+                error "[liberty::where $pin]: a second pin group $bit"
+            }
+            dict set found $bit [dict create kind bit width [bits $bit $name $low $high [liberty::where $pin]] \
+                group $pin direction [liberty::attribute $pin direction $direction] bus $name]
+        }
+    }
+    return $found
+}
+
+# width: the width of a related pin, bus, or bit of a bus
+proc width {ports name where} {
+    if {[dict exists $ports $name]} {
+        return [dict get $ports $name width]
+    }
+    if {[regexp {^(\w+)\[} $name -> base] && [dict exists $ports $base]
+        && [dict get $ports $base kind] eq "bus"} {
+        return [bits $name $base [dict get $ports $base low] [dict get $ports $base high] $where]
+    }
+    error "$where: related pin '$name' is no pin or bus of the cell"
+}
+
+# checked: whether a port or its bits hold a check of a type to a pin
+proc checked {ports name type reference} {
+    set groups [list [dict get $ports $name group]]
+    dict for {bit port} $ports {
+        if {[dict get $port kind] eq "bit" && [dict get $port bus] eq $name} {
+            lappend groups [dict get $port group]
+        }
+    }
+    foreach group $groups {
+        foreach timing [liberty::children $group timing] {
+            if {[liberty::attribute $timing timing_type ""] eq $type
+                && $reference in [liberty::attribute $timing related_pin ""]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# written_source: the data of an edge arc in a cell without storage,
+# the one input of the output's width checked against that edge; for
+# a bit of a bus, the same bit of the input bus of the bus's width
+proc written_source {ports output reference type where} {
+    set edge [dict get {rising_edge rising falling_edge falling} $type]
+    set suffix ""
+    if {[dict get $ports $output kind] eq "bit"} {
+        set bus [dict get $ports $output bus]
+        set suffix [string range $output [string length $bus] end]
+        set output $bus
+    }
+    set width [dict get $ports $output width]
+    set candidates {}
+    dict for {name port} $ports {
+        if {[dict get $port kind] eq "bit" || [dict get $port direction] ne "input"
+            || [dict get $port width] != $width} {
+            continue
+        }
+        if {[checked $ports $name setup_$edge $reference] || [checked $ports $name hold_$edge $reference]} {
+            lappend candidates $name
+        }
+    }
+    set buses {}
+    foreach name $candidates {
+        if {[dict get $ports $name kind] eq "bus"} {
+            lappend buses $name
+        }
+    }
+    if {[llength $buses] == 1} {
+        return [lindex $buses 0]$suffix
+    }
+    if {[llength $candidates] == 1} {
+        return [lindex $candidates 0]
+    }
+    error "$where: the cell has no latch or ff group, and [llength $candidates] inputs of\
+        $output's width have a check to the $edge edge of $reference\
+        ([expr {[llength $candidates] ? [join $candidates ", "] : "none"}]), not one"
 }
 
 # ---------------- Values ----------------
@@ -126,18 +281,24 @@ proc greater {timing scale} {
 # ---------------- Paths and checks ----------------
 
 # lines: the statements of one cell, each a pair of text and comment
-proc lines {cell scale} {
+proc lines {library cell scale} {
     set paths  {}
     set checks {}
     set widths {}
     set limits [dict create]
-    foreach pin [liberty::children $cell pin] {
-        set name [liberty::name $pin]
+    set ports  [ports $library $cell]
+    dict for {name port} $ports {
+        set pin [dict get $port group]
         set three_state [dict create]
         foreach timing [liberty::children $pin timing] {
             set type [liberty::attribute $timing timing_type combinational]
             set where [liberty::where $timing]
             set related [liberty::attribute $timing related_pin ""]
+            set full 0
+            if {$related eq ""} {
+                set related [liberty::attribute $timing related_bus_pins ""]
+                set full 1
+            }
             if {$related eq ""} {
                 error "$where has no related_pin"
             }
@@ -151,18 +312,24 @@ proc lines {cell scale} {
                     lassign [centre $timing cell_fall $scale] fall fall_at
                     set comment [at {cell_rise cell_fall} [list $rise_at $fall_at]]
                     foreach input $related {
+                        set connection [expr {$full || [width $ports $input $where] != [dict get $port width] \
+                            ? "*>" : "=>"}]
                         if {$type eq "combinational"} {
                             set sense [liberty::attribute $timing timing_sense non_unate]
-                            set arrows {positive_unate +=> negative_unate -=> non_unate =>}
-                            if {![dict exists $arrows $sense]} {
+                            set polarities {positive_unate + negative_unate - non_unate ""}
+                            if {![dict exists $polarities $sense]} {
                                 error "$where: timing_sense '$sense' is not supported"
                             }
-                            set arrow [dict get $arrows $sense]
-                            set path "($input $arrow $name)"
+                            set path "($input [dict get $polarities $sense]$connection $name)"
                         } else {
-                            lassign [data_source $cell $pin] data polarity
+                            if {[storage $cell] eq ""} {
+                                set data [written_source $ports $name $input $type $where]
+                                set polarity ""
+                            } else {
+                                lassign [data_source $cell $pin] data polarity
+                            }
                             set edge [expr {$type eq "rising_edge" ? "posedge" : "negedge"}]
-                            set path "($edge $input => ($name $polarity: $data))"
+                            set path "($edge $input $connection ($name $polarity: $data))"
                         }
                         if {$guard ne ""} {
                             set path "if ($guard) $path"
@@ -217,7 +384,9 @@ proc lines {cell scale} {
             lassign [centre [dict get $arcs three_state_enable] cell_fall $scale] z0 z0_at
             lassign [centre [dict get $arcs three_state_disable] cell_rise $scale] oz oz_at
             lassign [centre [dict get $arcs three_state_disable] cell_fall $scale] iz iz_at
-            set path "($input => $name)"
+            set connection [expr {[width $ports $input [liberty::where $pin]] != [dict get $port width] \
+                ? "*>" : "=>"}]
+            set path "($input $connection $name)"
             if {$guard ne ""} {
                 set path "if ($guard) $path"
             }
@@ -271,9 +440,9 @@ proc lines {cell scale} {
 # ---------------- Block ----------------
 
 # block: the marked specify block of a cell, as lines of text
-proc block {cell liberty scale} {
+proc block {library cell liberty scale} {
     global begin_marker end_marker
-    lassign [lines $cell $scale] paths checks
+    lassign [lines $library $cell $scale] paths checks
     set statements [concat $paths $checks]
     if {[llength $statements] == 0} {
         error "[liberty::where $cell] has no timing arc, check or pulse width"
@@ -367,7 +536,7 @@ if {[catch {
         set module [lindex $modules 1]
         set cell [liberty::cell $library $module]
         set scale [expr {$library_unit / [timescale $text $file]}]
-        set result [rewrite $text [block $cell $shown $scale] $file]
+        set result [rewrite $text [block $library $cell $shown $scale] $file]
         set channel [open $file.new w]
         puts -nonewline $channel $result
         close $channel

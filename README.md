@@ -51,14 +51,22 @@ from the `spec/values.csv` of a run of `signoff/macro.toml`, naming the run.
     tclsh macro/stimulus.tcl macro/benches
     tclsh doc/slice.tcl build/signoff/macro/spec/values.csv signoff/macro.limits.toml doc/slice.rst RUN
 
+`make cdl` rewrites the committed CDL in `cdl/` from the schematics, in
+the manner of the kit's own CDL. `cdl/sumac_lf.cdl` holds the four cells,
+and `cdl/sumac_lf__rf16x1.cdl` and `cdl/sumac_lf__rf16x16.cdl` each hold a
+design with the cells it uses. The kit's cells that a design calls are
+defined in the kit's CDL, which an LVS run reads beside it.
+
 Three generators write views from the committed Liberty. The first
-rewrites the specify block of a cell model, the second writes a cell's
+rewrites the specify block of a cell model, or of a design's model
+`macro/DESIGN.v` from the design's Liberty, the second writes a cell's
 one-page datasheet `doc/cells/CELL.rst` with a picture of its layout,
 beside its counterpart on the same decks and in the kit's Liberty, and the
 third writes `doc/leakage.rst`, the array's leakage summed from the cells'
 operating points.
 
     tclsh cells/specify.tcl lib/sumac_lf__tt_025C_1v80.lib cells/CELL.v
+    tclsh cells/specify.tcl lib/sumac_lf__rf16x16__tt_025C_1v80.lib macro/sumac_lf__rf16x16.v
     tclsh doc/datasheet.tcl CELL
     tclsh doc/leakage.tcl
 
@@ -75,7 +83,7 @@ The project needs the tools below on PATH, with the kit under `$PDK_ROOT`.
 | ngspice   | the characteriser's runs                                   |
 | OpenROAD  | the routed block, through the flow in `$FLOW_HOME`         |
 | KLayout   | the layout picture of each datasheet                       |
-| iverilog  | compiling the generated cell models in the tests           |
+| iverilog  | compiling and running the cell and design models in the tests |
 
 `signoff` calls Netgen, KLayout and ngspice itself. Its last line is the
 verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -91,12 +99,13 @@ The folders follow the flow from source to sign-off.
 | `layout/lib/`   | the row-cell procedures, the Magic entry and a GDS reader  |
 | `layout/cells/` | one Magic Tcl script per cell                              |
 | `layout/macro/` | the tiler and its Magic entry and driver                   |
-| `macro/`        | the designs' parameters, the schematic generator and schematics, the stimulus generator, the behavioural model, the read-back measurement and the benches |
+| `macro/`        | the designs' parameters, the schematic generator and schematics, the designs' Verilog models, the stimulus generator, the behavioural model, the read-back measurement and the benches |
 | `cells/`        | schematics, Verilog models and the specify generator       |
 | `char/`         | the characteriser, its plan of each cell and its counterpart, and the power check |
 | `lib/`          | committed Liberty at tt and ss, written by the characteriser, with the counterparts' in `lib/counterparts/` |
 | `block/`        | the routed block's netlist generator, SDC and flow set-up  |
 | `lef/`          | committed LEF, written by Magic                            |
+| `cdl/`          | committed CDL and its generator                            |
 | `signoff/`      | sign-off configuration, locked limits and the pending list |
 | `tests/`        | tcltest suites and their cases                             |
 | `doc/`          | tiling tracks, the design review table, the datasheets and their generator |
