@@ -18,11 +18,14 @@ The library holds the cells below. The cells still to come are listed in
 | sumac_lf__readsel_1 | read select, three-state inverter on while S is high and S_N low | 3 sites |
 | sumac_lf__writedrv_2 | write-data driver, flip-flop on the rising edge of CLK behind a delay stage, output Q_N inverted | 20 sites |
 
-The register file is tiled from these cells by the tiler in `layout/macro/`.
-Its slice `sumac_lf__rf16x1` holds the 16 words of one bit with the whole
-periphery, and is signed off by `signoff/macro.toml` with the read-back
-benches of `macro/benches/`. The kit's cells stand in for the decoder gates,
-the output inverters and the taps until the project's own exist.
+The register file `sumac_lf__rf16x16` is tiled from these cells by the tiler
+in `layout/macro/`. Its slice `sumac_lf__rf16x1` holds the 16 words of one
+bit with the whole periphery. Both are signed off by `signoff/macro.toml`
+with the read-back benches of `macro/benches/`. The slice's benches run at
+tt, ss and ff, and the macro's bench measures its read-back, read access,
+energy per write, per read and per idle cycle, and leakage at tt. The kit's
+cells stand in for the decoder gates, the output inverters and the taps
+until the project's own exist.
 
 ## 2. Commands
 
@@ -41,15 +44,17 @@ middle point of its tables, and the same run compares one of its delays
 with the kit's Liberty. `.ci/run` installs what CI needs and calls
 `make check`, whose stages print their wall times.
 
-`make tile` tiles the slice into `build/`, and `make schematics` rewrites its
-committed schematic `macro/sumac_lf__rf16x1.spice` from `macro/params.tcl`.
-Two more generators write the benches and the slice's page of figures. The
-first writes the read-back decks and their sample lists into
-`macro/benches/` from one fixed seed, and the second writes `doc/slice.rst`
-from the `spec/values.csv` of a run of `signoff/macro.toml`, naming the run.
+`make tile` tiles the slice and the macro into `build/`, and `make
+schematics` rewrites their committed schematics `macro/DESIGN.spice` from
+`macro/params.tcl`. Three more generators write the benches, the slice's
+page of figures and the macro's datasheet. The first writes the read-back
+decks and their sample lists into `macro/benches/` from one fixed seed. The
+second and third write `doc/slice.rst` and `doc/macro.rst` from the
+`spec/values.csv` of a run of `signoff/macro.toml`, naming the run.
 
     tclsh macro/stimulus.tcl macro/benches
     tclsh doc/slice.tcl build/signoff/macro/spec/values.csv signoff/macro.limits.toml doc/slice.rst RUN
+    tclsh doc/macro.tcl build/signoff/macro/spec/values.csv signoff/macro.limits.toml lef/sumac_lf__rf16x16.lef doc/macro.rst RUN
 
 `make cdl` rewrites the committed CDL in `cdl/` from the schematics, in
 the manner of the kit's own CDL. `cdl/sumac_lf.cdl` holds the four cells,
