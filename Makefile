@@ -30,7 +30,7 @@ TILER    := layout/macro/build.tcl layout/macro/run.tcl layout/macro/tiler.tcl m
             layout/lib/sumac.tcl
 
 .PHONY: all views extract characterise lef lib power tests signoff check clean tile \
-        schematics cdl signoff-macro check-cells
+        schematics cdl signoff-macro check-cells kit-leakage
 
 # ---------------- Views ----------------
 
@@ -85,6 +85,11 @@ lib: characterise
 	cp $(LIBS) lib/
 	mkdir -p lib/counterparts
 	cp $(KIT_LIBS) lib/counterparts/
+
+# leakage states of the kit's stand-in cells on their extracted layouts,
+# committed for the leakage sum
+kit-leakage:
+	tclsh macro/kit_leakage.tcl $(BUILD)/kit_leakage macro/kit_leakage.csv "$(RUN)"
 
 # ---------------- Checks ----------------
 
