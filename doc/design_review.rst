@@ -60,6 +60,9 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
        0.0274 pJ at tt in ``tests/cases/sumac_lf__wordgate_4_idle.sp`` on
        the extracted netlist, and the characteriser gives 0.0275 pJ, within
        the 0.02 to 0.03 pJ that the table allows each of the five gates.
+       The hand count of ``macro/energy.tcl`` on the extracted macro at
+       commit 22efd8f comes to 2.74 pJ a write, over the limit. CLK now
+       reaches eight gates, four data gates and four group gates.
    * - 4
      - WD hold exceeds 0.4 ns at ss on the macro's load while the slice
        passes.
@@ -131,9 +134,11 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
      - major
      - Eight- and four-transistor bit cells, leakage budgeted from ngspice
        operating points, the row kept pending if it does not close.
-     - ``doc/leakage.rst`` sums every state's operating point of the four
-       cells of the array, written by ``doc/leakage.tcl`` from the tt
-       Liberty. macro_readback leakage_nw comes with the full-macro issue.
+     - ``doc/leakage.rst`` sums the resting states of the four cells of
+       the array from the tt Liberty and of the kit's stand-ins from
+       operating points of their extracted layouts, written by
+       ``doc/leakage.tcl``. macro_readback leakage_nw comes with the
+       full-macro issue.
 
 2. Cases of the second review
 -----------------------------

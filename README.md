@@ -62,18 +62,30 @@ and `cdl/sumac_lf__rf16x1.cdl` and `cdl/sumac_lf__rf16x16.cdl` each hold a
 design with the cells it uses. The kit's cells that a design calls are
 defined in the kit's CDL, which an LVS run reads beside it.
 
+The macro's energy has a hand count beside its bench. The first command
+below extracts the macro, the second prints the switched capacitance of
+each term of the energy budget from that netlist, and the third writes
+`doc/energy.rst` from the count and the `spec/values.csv` of a run of
+`signoff/macro.toml`, naming the run of each.
+
+    signoff extract signoff/macro.toml sumac_lf__rf16x16
+    tclsh macro/energy.tcl build/extracted/sumac_lf__rf16x16.spice
+    tclsh doc/energy.tcl build/extracted/sumac_lf__rf16x16.spice NETLIST_RUN build/signoff/macro/spec/values.csv RUN doc/energy.rst
+
 Three generators write views from the committed Liberty. The first
 rewrites the specify block of a cell model, or of a design's model
 `macro/DESIGN.v` from the design's Liberty, the second writes a cell's
 one-page datasheet `doc/cells/CELL.rst` with a picture of its layout,
 beside its counterpart on the same decks and in the kit's Liberty, and the
-third writes `doc/leakage.rst`, the array's leakage summed from the cells'
-operating points.
+third writes `doc/leakage.rst`, the macro's leakage summed from the cells'
+operating points and from those of the kit's stand-in cells, which
+`make kit-leakage` writes into `macro/kit_leakage.csv`. Given a run's
+`spec/values.csv`, the page also sets the sum beside the measured leakage.
 
     tclsh cells/specify.tcl lib/sumac_lf__tt_025C_1v80.lib cells/CELL.v
     tclsh cells/specify.tcl lib/sumac_lf__rf16x16__tt_025C_1v80.lib macro/sumac_lf__rf16x16.v
     tclsh doc/datasheet.tcl CELL
-    tclsh doc/leakage.tcl
+    tclsh doc/leakage.tcl [-values build/signoff/macro/spec/values.csv -run RUN]
 
 ## 3. Tools
 
