@@ -137,8 +137,8 @@ still, which is the mean for nets that switch independently. The two lines of a 
 pair swing against each other, so their coupling is counted twice on each." "" \
         "A device adds its gate, the oxide capacitance over W times L with the overlap on both sides,\
 to the net on its gate. Each diffusion adds its area, its perimeter less the gate edge and its\
-gate edge, each at the junction's mean capacitance over a reverse bias from 0 to 1.8 V, to the\
-net on it. The table below gives these figures in fF per um2 and per um." "" \
+gate edge, each at the junction's mean capacitance over a reverse bias from zero to the supply,\
+to the net on it. The table below gives these figures in fF per um2 and per um." "" \
         [page::table {Device Gate Overlap Area Sidewall "Gate edge"} $model_rows] "" \
         "The figures come from the parameters epsrox, toxe, cgso, cjs, mjs, pbs, cjsws, mjsws, pbsws,\
 cjswgs, mjswgs and pbswgs of the kit's tt models, in\

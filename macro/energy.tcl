@@ -14,10 +14,11 @@
 # A capacitor between two nets that both switch counts fully on each,
 # as if the other held still, which is the mean for nets that switch
 # independently. Between the two lines of a complementary pair, which
-# swing against each other, it counts twice on each. A net that rises and falls in the cycle costs C V^2
-# and one that changes once costs half of that. A net set that does
-# not match the number of nets it expects, an unknown device, or a line
-# that does not parse stops the count.
+# swing against each other, it counts twice on each. A net that rises
+# and falls in the cycle costs C V^2 and one that changes once costs
+# half of that. A net set that does not match the number of nets it
+# expects, an unknown device, or a line that does not parse stops the
+# count.
 
 namespace eval energy {
     variable vdd      1.8
@@ -37,19 +38,19 @@ namespace eval energy {
         sky130_fd_pr__pfet_01v8_hvt     pfet_hvt
     }
     variable figures {
-        parameter  nfet          special_nfet     pfet_hvt
-        epsrox     3.9           3.9              3.9
-        toxe       4.148e-9      4.148e-9         4.23e-9
-        cgso       2.449068e-10  2.449068e-10     5.93202e-11
-        cjs        1.35e-3       1.339749237e-3   7.46100e-4
-        mjs        0.44          0.44             0.34629
-        pbs        0.729         0.729            0.6587
-        cjsws      3.67354204e-11 3.67354204e-11  9.27832e-11
-        mjsws      9e-4          9e-4             0.26859
-        pbsws      0.2           0.2              0.7418
-        cjswgs     2.38232788e-10 2.38232788e-10  2.47940e-10
-        mjswgs     0.8           0.8              0.70393
-        pbswgs     0.95578       0.95578          1.3925
+        parameter  nfet            special_nfet     pfet_hvt
+        epsrox     3.9             3.9              3.9
+        toxe       4.148e-9        4.148e-9         4.23e-9
+        cgso       2.449068e-10    2.449068e-10     5.93202e-11
+        cjs        1.35e-3         1.339749237e-3   7.46100e-4
+        mjs        0.44            0.44             0.34629
+        pbs        0.729           0.729            0.6587
+        cjsws      3.67354204e-11  3.67354204e-11   9.27832e-11
+        mjsws      9e-4            9e-4             0.26859
+        pbsws      0.2             0.2              0.7418
+        cjswgs     2.38232788e-10  2.38232788e-10   2.47940e-10
+        mjswgs     0.8             0.8              0.70393
+        pbswgs     0.95578         0.95578          1.3925
     }
 
     # ---------------- Budget ----------------
@@ -57,16 +58,16 @@ namespace eval energy {
     # Terms of architecture section 5.7 in pJ, each its name, title and
     # budget in the idle, read and write cycles, empty where none.
     variable terms {
-        clock          "CLK net and gate clock pins"                  0.08 0.08 0.08
-        internal       "Gate internal clock nodes"                    0.05 0.05 0.05
-        write_clock    "GCLK_W and 16 driver clock pins and internals" ""   ""   0.25
-        group_clock    "One GCLK_G and four word gates"               ""   ""   0.09
-        wordline       "One wordline pair"                            ""   ""   0.23
-        write_bitlines "Write bitlines, 8 of 16 toggling"             ""   ""   0.25
-        data           "Driver data nodes, storage nodes, predecode"  ""   0.06 0.16
-        read_select    "Read-select pairs, old and new row"           ""   0.17 ""
-        read_bitlines  "Read bitlines, 8 of 16 toggling"              ""   0.26 ""
-        outputs        "Output buffers into 10 fF"                    ""   0.17 ""
+        clock           "CLK net and gate clock pins"                    0.08  0.08  0.08
+        internal        "Gate internal clock nodes"                      0.05  0.05  0.05
+        write_clock     "GCLK_W and 16 driver clock pins and internals"  ""    ""    0.25
+        group_clock     "One GCLK_G and four word gates"                 ""    ""    0.09
+        wordline        "One wordline pair"                              ""    ""    0.23
+        write_bitlines  "Write bitlines, 8 of 16 toggling"               ""    ""    0.25
+        data            "Driver data nodes, storage nodes, predecode"    ""    0.06  0.16
+        read_select     "Read-select pairs, old and new row"             ""    0.17  ""
+        read_bitlines   "Read bitlines, 8 of 16 toggling"                ""    0.26  ""
+        outputs         "Output buffers into 10 fF"                      ""    0.17  ""
     }
     variable cycles {idle read write}
 
@@ -82,37 +83,37 @@ namespace eval energy {
     # and storage nodes change once for each bit whose data changes. The
     # midpoints of series stacks hold their level and are left out.
     variable sets {
-        {idle read write} clock          {^CLK$}                          1   1     cycle 0
-        {idle read write} internal       {^x(data|group)_gate_\d+_clkb$}  8   8     cycle 0
-        write             write_clock    {^write_clock_\d+$}              4   4     cycle 0
-        write             write_clock    {^data_gate_\d+_gclk_n$}         4   4     cycle 0
-        write             write_clock    {^xdata_gate_\d+_mid$}           4   4     cycle 0
-        write             write_clock    {^xwrite_\d+_clkb$}              16  16    cycle 0
-        write             group_clock    {^group_clock_\d+$}              4   1     cycle 0
-        write             group_clock    {^group_gate_\d+_gclk_n$}        4   1     cycle 0
-        write             group_clock    {^xgroup_gate_\d+_mid$}          4   1     cycle 0
-        write             group_clock    {^xword_gate_\d+_clkb$}          16  4     cycle 0
-        write             wordline       {^word_clock_\d+$}               16  1     cycle 0
-        write             wordline       {^word_clock_n_\d+$}             16  1     cycle 0
-        write             wordline       {^xword_gate_\d+_mid$}           16  1     cycle 0
-        write             write_bitlines {^write_bitline_\d+$}            16  8     once  0
-        write             data           {^WD\[\d+\]$}                    16  8     once  0
-        write             data           {^xwrite_\d+_(d1|di|sm|qm|ss|qs)$} 96  48    once  0
-        write             data           {^xlatch_\d+_\d+_s$}             256 8     once  0
-        write             data           {^stored_\d+_\d+$}               256 8     once  0
-        write             data           {^WA\[\d+\]$}                    4   2     once  0
-        write             data           {^(write_low|group_enable)_\d+$} 8   3     once  0
-        write             data           {^x(write_low|group_enable)_\d+_a_\d+_\d+$} 24 9 once 0
-        write             data           {^xword_gate_\d+_enb?$}          32  12    once  0
-        write             data           {^xgroup_gate_\d+_enb?$}         8   3     once  0
-        read              data           {^RA\[\d+\]$}                    4   2     once  0
-        read              data           {^read_(low|high)_\d+$}          8   3     once  0
-        read              data           {^xread_(low|high)_\d+_a_\d+_\d+$} 14 5.25 once 0
-        read              read_select    {^select_\d+$}                   16  1.875 once  0
-        read              read_select    {^select_n_\d+$}                 16  1.875 once  0
-        read              read_select    {^xrow_nand_\d+_a_\d+_\d+$}      16  1.875 once  0
-        read              read_bitlines  {^read_bitline_\d+$}             16  7.5   once  0
-        read              outputs        {^RD\[\d+\]$}                    16  7.5   once  10
+        {idle read write}  clock           {^CLK$}                                      1    1      cycle  0
+        {idle read write}  internal        {^x(data|group)_gate_\d+_clkb$}              8    8      cycle  0
+        write              write_clock     {^write_clock_\d+$}                          4    4      cycle  0
+        write              write_clock     {^data_gate_\d+_gclk_n$}                     4    4      cycle  0
+        write              write_clock     {^xdata_gate_\d+_mid$}                       4    4      cycle  0
+        write              write_clock     {^xwrite_\d+_clkb$}                          16   16     cycle  0
+        write              group_clock     {^group_clock_\d+$}                          4    1      cycle  0
+        write              group_clock     {^group_gate_\d+_gclk_n$}                    4    1      cycle  0
+        write              group_clock     {^xgroup_gate_\d+_mid$}                      4    1      cycle  0
+        write              group_clock     {^xword_gate_\d+_clkb$}                      16   4      cycle  0
+        write              wordline        {^word_clock_\d+$}                           16   1      cycle  0
+        write              wordline        {^word_clock_n_\d+$}                         16   1      cycle  0
+        write              wordline        {^xword_gate_\d+_mid$}                       16   1      cycle  0
+        write              write_bitlines  {^write_bitline_\d+$}                        16   8      once   0
+        write              data            {^WD\[\d+\]$}                                16   8      once   0
+        write              data            {^xwrite_\d+_(d1|di|sm|qm|ss|qs)$}           96   48     once   0
+        write              data            {^xlatch_\d+_\d+_s$}                         256  8      once   0
+        write              data            {^stored_\d+_\d+$}                           256  8      once   0
+        write              data            {^WA\[\d+\]$}                                4    2      once   0
+        write              data            {^(write_low|group_enable)_\d+$}             8    3      once   0
+        write              data            {^x(write_low|group_enable)_\d+_a_\d+_\d+$}  24   9      once   0
+        write              data            {^xword_gate_\d+_enb?$}                      32   12     once   0
+        write              data            {^xgroup_gate_\d+_enb?$}                     8    3      once   0
+        read               data            {^RA\[\d+\]$}                                4    2      once   0
+        read               data            {^read_(low|high)_\d+$}                      8    3      once   0
+        read               data            {^xread_(low|high)_\d+_a_\d+_\d+$}           14   5.25   once   0
+        read               read_select     {^select_\d+$}                               16   1.875  once   0
+        read               read_select     {^select_n_\d+$}                             16   1.875  once   0
+        read               read_select     {^xrow_nand_\d+_a_\d+_\d+$}                  16   1.875  once   0
+        read               read_bitlines   {^read_bitline_\d+$}                         16   7.5    once   0
+        read               outputs         {^RD\[\d+\]$}                                16   7.5    once   10
     }
     variable supplies {VPWR VGND}
 
@@ -173,6 +174,9 @@ proc energy::read_netlist {path} {
                 if {![string is double -strict $value] || $value < 0} {
                     error "$where: capacitor $name has value '$value', not a number of farads"
                 }
+                if {$first eq $second} {
+                    error "$where: capacitor $name joins $first to itself"
+                }
                 lappend capacitors [list $first $second $value]
             }
             {^[Xx]} {
@@ -182,7 +186,8 @@ proc energy::read_netlist {path} {
                 }
                 set parameters [dict create]
                 foreach field [lrange $line 6 end] {
-                    if {![regexp {^(\w+)=(\S+)$} $field -> key value] || ![string is double -strict $value]} {
+                    if {![regexp {^(\w+)=(\S+)$} $field -> key value] || ![string is double -strict $value]
+                            || $key ni {w l ad as pd ps}} {
                         error "$where: device [lindex $line 0] has the field '$field'"
                     }
                     dict set parameters $key $value
@@ -263,13 +268,11 @@ proc energy::net_capacitance {netlist} {
     set nets [dict create]
     foreach capacitor $capacitors {
         lassign $capacitor first second farads
-        foreach net [lsort -unique [list $first $second]] {
+        foreach net [list $first $second] {
             dict set nets $net wire [expr {[dict_or_zero $nets $net wire] + $farads * 1e15}]
         }
-        if {$first ne $second} {
-            set key [join [lsort [list $first $second]]]
-            dict set nets $key coupling [expr {[dict_or_zero $nets $key coupling] + $farads * 1e15}]
-        }
+        set key [join [lsort [list $first $second]]]
+        dict set nets $key coupling [expr {[dict_or_zero $nets $key coupling] + $farads * 1e15}]
     }
     foreach device $found {
         lassign $device model drain gate source width length ad as pd ps
@@ -301,6 +304,7 @@ proc energy::partner_coupling {nets net} {
     return 0.0
 }
 
+# dict_or_zero: a figure of a net, zero where it has none
 proc energy::dict_or_zero {nets net key} {
     if {[dict exists $nets $net $key]} {
         return [dict get $nets $net $key]

@@ -207,6 +207,14 @@ test energy-garbled-fields "a capacitor line of the wrong length fails" -body {
     energy_nets [energy_case garbled_fields {"C2 A B 2e-15" "C2 A 2e-15"}]
 } -returnCodes error -match glob -result {*line 12: capacitor with 3 fields, not 4}
 
+test energy-device-multiplier "a device field other than its sizes fails" -body {
+    energy_nets [energy_case multiplier {" w=1 " " w=1 m=2 "}]
+} -returnCodes error -match glob -result {*line 9: device X0 has the field 'm=2'}
+
+test energy-self-capacitor "a capacitor from a net to itself fails" -body {
+    energy_nets [energy_case self {"C2 A B" "C2 A A"}]
+} -returnCodes error -match glob -result {*line 12: capacitor C2 joins A to itself}
+
 test energy-unknown-device "a device of an unknown model fails" -body {
     energy_nets [energy_case unknown_device {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_g5v0d10v5}]
 } -returnCodes error -match glob -result {*line 9: device X0 is 'sky130_fd_pr__nfet_g5v0d10v5', not one of *}
