@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 #
 # Usage: tclsh doc/leakage.tcl [-liberty FILE] [-kit FILE] [-schematic FILE]
-#                              [-values FILE -run RUN] [-out FILE]
+#                              [-limits FILE] [-values FILE -run RUN] [-out FILE]
 #
 # The four array cells' leakage states come from the tt Liberty, whose
 # states are ngspice operating points at gmin 1e-15 S, and those of the
@@ -36,11 +36,11 @@ namespace eval leakage {
     # instances in the part, and the states they rest in, each a glob
     # on the Liberty state's condition; the part's figure is their mean.
     variable array {
-        "Storage latches, closed"        {^Xlatch_}        sumac_lf__latch_1    1      {"*!GATE&GATE_N*"}
-        "Read selects, off"              {^Xread_\d}       sumac_lf__readsel_1  0.9375 {"*!S&S_N*"}
-        "Read selects, on"               {^Xread_\d}       sumac_lf__readsel_1  0.0625 {"*&S&!S_N*"}
-        "Data, group and word gates, clock low" {_gate_}   sumac_lf__wordgate_4 1      {"!CLK*"}
-        "Write drivers, clock low"       {^Xwrite_\d}      sumac_lf__writedrv_2 1      {"!CLK*"}
+        "Storage latches, closed"                {^Xlatch_}    sumac_lf__latch_1     1       {"*!GATE&GATE_N*"}
+        "Read selects, off"                      {^Xread_\d}   sumac_lf__readsel_1   0.9375  {"*!S&S_N*"}
+        "Read selects, on"                       {^Xread_\d}   sumac_lf__readsel_1   0.0625  {"*&S&!S_N*"}
+        "Data, group and word gates, clock low"  {_gate_}      sumac_lf__wordgate_4  1       {"!CLK*"}
+        "Write drivers, clock low"               {^Xwrite_\d}  sumac_lf__writedrv_2  1       {"!CLK*"}
     }
 
     # Periphery parts: label, instance names, kit cell, and the odds that
@@ -49,15 +49,15 @@ namespace eval leakage {
     # sees each of its predecoded inputs high with odds 1/4, and a read
     # bitline is high with odds 1/2.
     variable periphery {
-        "Row NANDs"                {^Xrow_nand_}              sky130_fd_sc_hd__nand2_2  {A 0.25 B 0.25}
-        "Row inverters"            {^Xrow_inverter_}          sky130_fd_sc_hd__inv_2    {A 0.9375}
-        "Output inverters"         {^Xoutput_}                sky130_fd_sc_hd__inv_2    {A 0.5}
-        "Predecoders, nor2_1"      {^X(read|write)_(low|high)_} sky130_fd_sc_hd__nor2_1  {A 0.5 B 0.5}
-        "Predecoders, nor2b_1"     {^X(read|write)_(low|high)_} sky130_fd_sc_hd__nor2b_1 {A 0.5 B_N 0.5}
-        "Predecoders, and2_1"      {^X(read|write)_(low|high)_} sky130_fd_sc_hd__and2_1  {A 0.5 B 0.5}
-        "Group enables, and4bb_1"  {^Xgroup_enable_}          sky130_fd_sc_hd__and4bb_1 {A_N 0.5 B_N 0.5 C 0 D 0}
-        "Group enables, and3b_1"   {^Xgroup_enable_}          sky130_fd_sc_hd__and3b_1  {A_N 0.5 B 0.5 C 0}
-        "Group enables, and3_1"    {^Xgroup_enable_}          sky130_fd_sc_hd__and3_1   {A 0.5 B 0.5 C 0}
+        "Row NANDs"                {^Xrow_nand_}                 sky130_fd_sc_hd__nand2_2   {A 0.25 B 0.25}
+        "Row inverters"            {^Xrow_inverter_}             sky130_fd_sc_hd__inv_2     {A 0.9375}
+        "Output inverters"         {^Xoutput_}                   sky130_fd_sc_hd__inv_2     {A 0.5}
+        "Predecoders, nor2_1"      {^X(read|write)_(low|high)_}  sky130_fd_sc_hd__nor2_1    {A 0.5 B 0.5}
+        "Predecoders, nor2b_1"     {^X(read|write)_(low|high)_}  sky130_fd_sc_hd__nor2b_1   {A 0.5 B_N 0.5}
+        "Predecoders, and2_1"      {^X(read|write)_(low|high)_}  sky130_fd_sc_hd__and2_1    {A 0.5 B 0.5}
+        "Group enables, and4bb_1"  {^Xgroup_enable_}             sky130_fd_sc_hd__and4bb_1  {A_N 0.5 B_N 0.5 C 0 D 0}
+        "Group enables, and3b_1"   {^Xgroup_enable_}             sky130_fd_sc_hd__and3b_1   {A_N 0.5 B 0.5 C 0}
+        "Group enables, and3_1"    {^Xgroup_enable_}             sky130_fd_sc_hd__and3_1    {A 0.5 B 0.5 C 0}
     }
     variable tap sky130_fd_sc_hd__tapvpwrvgnd_1
 }
