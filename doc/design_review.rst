@@ -55,14 +55,17 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
      - blocker
      - Three-level gating tree, minimum clocked devices, energy table closed
        with 15% margin.
-     - macro_readback write_pj and the hand count, in the full-macro issue.
-       Of the table's terms, a word gate's disabled clock cycle measures
-       0.0274 pJ at tt in ``tests/cases/sumac_lf__wordgate_4_idle.sp`` on
-       the extracted netlist, and the characteriser gives 0.0275 pJ, within
-       the 0.02 to 0.03 pJ that the table allows each of the five gates.
-       The hand count of ``macro/energy.tcl`` on the extracted macro at
-       commit 22efd8f comes to 2.74 pJ a write, over the limit. CLK now
-       reaches eight gates, four data gates and four group gates.
+     - macro_readback gives 2.915 pJ a write at tt (``signoff run
+       signoff/macro.toml`` at commit 8ef7931), over the limit, and the
+       hand count of ``macro/energy.tcl`` on the extracted macro gives
+       2.74 pJ. ``doc/energy.rst`` sets them side by side, term by term
+       against the table. CLK now reaches eight gates, four data gates and
+       four group gates, and every write clocks all four write clocks and
+       sixteen drivers. The row ``macro:spec:write_energy`` holds the
+       miss. Of the table's terms, a word gate's disabled clock cycle
+       measures 0.0274 pJ at tt in
+       ``tests/cases/sumac_lf__wordgate_4_idle.sp`` on the extracted
+       netlist, and the characteriser gives 0.0275 pJ.
    * - 4
      - WD hold exceeds 0.4 ns at ss on the macro's load while the slice
        passes.
@@ -99,10 +102,10 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
        under pairs of columns, taps after every fourth bit.
      - The latch is 7 sites (8.76 um2, the lvs figure of ``signoff run
        signoff/cells.toml``). ``tests/tiler.test`` tiles the slice and the
-       macro and finds both 86.86 by 54.88 um, which is 4,766.9 um2, the
-       area figure of ``signoff run signoff/macro.toml`` for the slice. The
-       kit's stand-in gates need a fourth periphery row. macro_area comes
-       with the full-macro issue.
+       macro and finds both 86.86 by 54.88 um. macro_area is 4,766.9 um2
+       in ``signoff run signoff/macro.toml`` at commit 8ef7931, where the
+       macro passes drc in both decks and lvs. The kit's stand-in gates
+       need a fourth periphery row.
    * - 7
      - Implants drawn from the devices stop short of the cell side and break
        spacing beside kit cells.
@@ -137,8 +140,11 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
      - ``doc/leakage.rst`` sums the resting states of the four cells of
        the array from the tt Liberty and of the kit's stand-ins from
        operating points of their extracted layouts, written by
-       ``doc/leakage.tcl``. macro_readback leakage_nw comes with the
-       full-macro issue.
+       ``doc/leakage.tcl``, to 2.31 nW. macro_readback gives 3.44 nW at an
+       operating point of the whole extracted macro (``signoff run
+       signoff/macro.toml`` at commit 8ef7931), within the limit. The sum
+       leaves out the off read selects with their bitline held at a rail,
+       which is row ``plan:figure:leakage_held_bitline``.
 
 2. Cases of the second review
 -----------------------------

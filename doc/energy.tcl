@@ -166,11 +166,7 @@ proc energy_doc::main {arguments} {
         dict set counts $cycle [energy::count $nets $cycle $energy::sets]
     }
     set text [page $counts [measured $values] $netlist $netlist_run $values_run]
-    set partial $out.partial
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $out
+    page::write $out $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

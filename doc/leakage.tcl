@@ -62,22 +62,12 @@ namespace eval leakage {
     variable tap sky130_fd_sc_hd__tapvpwrvgnd_1
 }
 
-proc leakage::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ---------------- Inputs ----------------
 
 # instances: dict of instance name to cell from a schematic's lines
 proc leakage::instances {path} {
     set found [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [slice::read_text $path] \n] {
         if {[string match X* $line]} {
             dict set found [lindex $line 0] [lindex $line end]
         }
@@ -108,7 +98,7 @@ proc leakage::read_kit {path} {
     set states [dict create]
     set header 0
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [slice::read_text $path] \n] {
         incr number
         if {[regexp {^#\s*run:\s*(.*\S)\s*$} $line -> run]} {
             continue
@@ -243,7 +233,7 @@ proc leakage::page {settings} {
     set library_file [dict get $settings -liberty]
     set library [liberty::read $library_file]
     set scale [expr {[liberty::unit $library leakage] * 1e12}]
-    if {![regexp -line {^\s*\*?\s*run: (.*\S)\s*$} [read_text $library_file] -> liberty_run]} {
+    if {![regexp -line {^\s*\*?\s*run: (.*\S)\s*$} [slice::read_text $library_file] -> liberty_run]} {
         error "$library_file names no run in its header"
     }
     lassign [read_kit [dict get $settings -kit]] kit_run kit_states
@@ -356,11 +346,7 @@ proc leakage::main {arguments} {
     }
     set text [page $settings]
     set out [dict get $settings -out]
-    set partial $out.partial
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $out
+    page::write $out $text
     puts "wrote $out"
 }
 

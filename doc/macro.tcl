@@ -278,11 +278,7 @@ proc macro_sheet::main {arguments} {
     }
     set text [page [slice::read_values $values] [slice::read_limits $limits] \
         [read_lef $lef $cell] $run]
-    set partial $out.partial
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $out
+    page::write $out $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -82,3 +82,12 @@ proc page::table {header rows} {
     }
     return [join [concat [list $rule [lindex $lines 0] $rule] [lrange $lines 1 end] [list $rule]] "\n"]
 }
+
+# write: a generated page written whole or not at all
+proc page::write {out text} {
+    set partial $out.partial
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $out
+}

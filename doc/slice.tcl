@@ -10,6 +10,8 @@
 # a value measured on a schematic stops the generator, which then
 # writes nothing.
 
+source [file join [file dirname [file normalize [info script]]] page.tcl]
+
 namespace eval slice {
     variable corners {tt_025C_1v80 tt ss_100C_1v60 ss ff_n40C_1v95 ff}
     variable rows {
@@ -174,11 +176,7 @@ proc slice::main {arguments} {
         error "the run is not named"
     }
     set text [page [read_values $values] [read_limits $limits] $run]
-    set partial $out.partial
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $out
+    page::write $out $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
