@@ -57,7 +57,12 @@ cdl:
 
 # netlists that the characteriser and signoff simulate, the kit
 # counterparts' from the kit's layouts
-extract: $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT:%=$(BUILD)/extracted/%.spice)
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT:%=$(BUILD)/extracted/%.spice) \
+         $(BUILD)/extracted/sumac_lf__rf16x16.spice
+
+# the macro's netlist, which the energy page's hand count reads
+$(BUILD)/extracted/sumac_lf__rf16x16.spice: $(BUILD)/gds/sumac_lf__rf16x16.gds macro/sumac_lf__rf16x16.spice
+	signoff extract signoff/macro.toml sumac_lf__rf16x16
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%.spice
 	signoff extract signoff/cells.toml $*

@@ -150,7 +150,10 @@ proc macro_sheet::shown {value format} {
         ns - pJ {
             return [format %.3f $value]
         }
-        nW - um2 {
+        nW {
+            return [format %.2f $value]
+        }
+        um2 {
             return [format %.1f $value]
         }
     }

@@ -271,4 +271,23 @@ test energy-page-unnamed "a run without a name is refused and writes nothing" -b
         [file join $energy_cases energy_values.csv] " " $out]} message] $message [file exists $out]
 } -result {1 {a run is not named} 0}
 
+# The page's netlist is the one that make extract writes from the tiled
+# macro, the same layout as the run that the page names.
+test energy-committed "the committed page is the generator's on the extracted macro and the run's values" -body {
+    set channel [open [file join $energy_root doc energy.rst]]
+    set committed [read $channel]
+    close $channel
+    if {![regexp {sumac_lf__rf16x16.spice from the run '([^']+)'} $committed -> netlist_run]
+        || ![regexp {The measured figures come from the run '([^']+)'} $committed -> values_run]} {
+        error "doc/energy.rst does not name its two runs"
+    }
+    set out [file join $energy_scratch energy.rst]
+    energy_doc::main [list [file join $energy_root build extracted sumac_lf__rf16x16.spice] $netlist_run \
+        [file join $energy_root tests fixtures macro_values.csv] $values_run $out]
+    set channel [open $out]
+    set made [read $channel]
+    close $channel
+    expr {$made eq $committed}
+} -result 1
+
 cleanupTests

@@ -48,10 +48,14 @@ proc leakage_write {name text} {
     return $path
 }
 
-test leakage-committed "the committed page is the generator's from the committed inputs" -body {
+test leakage-committed "the committed page is the generator's from the committed inputs and the run's values" -body {
+    set committed [leakage_read [file join $root doc leakage.rst]]
+    if {![regexp {The measured figure comes from the run '([^']+)'} $committed -> run]} {
+        error "doc/leakage.rst names no measured run"
+    }
     set out [file join $leakage_scratch leakage.rst]
-    lassign [leakage_run -out $out] status
-    list $status [expr {[leakage_read $out] eq [leakage_read [file join $root doc leakage.rst]]}]
+    lassign [leakage_run -values [file join $root tests fixtures macro_values.csv] -run $run -out $out] status
+    list $status [expr {[leakage_read $out] eq $committed}]
 } -result {0 1}
 
 # A case Liberty of the four cells with one state each where they rest

@@ -110,4 +110,15 @@ test macro_doc-command "the command refuses a run left unnamed and writes nothin
         $macro_doc_lef $out " "} message] [string match "*the run is not named*" $message] [file exists $out]
 } -result {1 1 0}
 
+test macro_doc-committed "the committed page is the generator's on the run's values" -body {
+    set committed [macro_doc_read [file join $root doc macro.rst]]
+    if {![regexp {from the run '([^']+)'} $committed -> run]} {
+        error "doc/macro.rst names no run"
+    }
+    set out [file join $macro_doc_scratch macro.rst]
+    macro_sheet::main [list [file join $root tests fixtures macro_values.csv] $macro_doc_limits \
+        $macro_doc_lef $out $run]
+    expr {[macro_doc_read $out] eq $committed}
+} -result 1
+
 cleanupTests

@@ -71,7 +71,7 @@ test slice_doc-committed "the committed page is the generator's on the run's val
         error "doc/slice.rst names no run"
     }
     set out [file join $slice_doc_scratch slice.rst]
-    slice::main [list [file join $root tests fixtures slice_values.csv] $slice_doc_limits $out $run]
+    slice::main [list [file join $root tests fixtures macro_values.csv] $slice_doc_limits $out $run]
     set channel [open $out]
     set made [read $channel]
     close $channel
