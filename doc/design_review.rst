@@ -47,8 +47,11 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
        3.5 minutes on eight cores and 5.5 minutes on two (taskset), with
        the characterisation of two cells the longest stage. At commit
        7a859f3 the macro's sign-off took 45.1 minutes beside the cells'
-       stages, over the 25 minutes of stage 4, its ff slice run alone 40
-       minutes of ngspice. The row ``plan:review:2`` stays open.
+       stages, its ff slice run alone 40 minutes of ngspice. With the full
+       macro's bench and the KLU solver, ``signoff run signoff/macro.toml``
+       at commit 8ef7931 took 27.6 minutes, with macro_readback 24.5
+       minutes and the ff slice run 20.5 minutes of ngspice, still over
+       the 25 minutes of stage 4. The row ``plan:review:2`` stays open.
    * - 3
      - One gated clock for 16 word gates and 16 drivers costs about 2.3 pJ
        a write.
