@@ -2,15 +2,18 @@
 # macro.tcl  Writes the register file macro's datasheet
 # ----------------------------------------------------------------------
 #
-# Usage: tclsh doc/macro.tcl VALUES LIMITS LEF OUT RUN
+# Usage: tclsh doc/macro.tcl VALUES LIMITS LEF OUT RUN [LIBERTY ...]
 # Reads the spec/values.csv that 'signoff run signoff/macro.toml' left,
-# the locked limits of its rows and the macro's LEF, and writes
-# doc/macro.rst. RUN names the run that made the values. A row without
-# its value, a pin that the LEF lacks or gives twice, or a LEF line that
-# does not parse stops the generator, which then writes nothing.
+# the locked limits of its rows, the macro's LEF and its Liberty at each
+# corner given, and writes doc/macro.rst. RUN names the run that made
+# the values, and each Liberty names its own run. A row without its
+# value, a pin that the LEF lacks or gives twice, a LEF line that does
+# not parse, or a Liberty without one of the figures stops the
+# generator, which then writes nothing.
 
 set macro_here [file dirname [file normalize [info script]]]
 source [file join $macro_here slice.tcl]
+source [file join [file dirname $macro_here] tools liberty.tcl]
 
 namespace eval macro_sheet {
     variable cell   sumac_lf__rf16x16
@@ -37,6 +40,12 @@ namespace eval macro_sheet {
         idle_energy           "Energy per idle cycle"                       pJ
         leakage               "Leakage, all inputs held"                    nW
     }
+
+    # corners of the timing table, and the point its delays are read at:
+    # input slew in ns and RD load in pF
+    variable corners {tt_025C_1v80 tt ss_100C_1v60 ss ff_n40C_1v95 ff}
+    variable slew    0.1224745
+    variable load    0.010
 
     # rows of the floorplan, bottom up
     variable floorplan {
@@ -197,6 +206,104 @@ proc macro_sheet::area {values} {
     lindex [dict values $found] 0 0
 }
 
+# ---------------- Liberty ----------------
+
+# worst_delay: the greater of cell_rise and cell_fall of RD from a pin
+proc macro_sheet::worst_delay {rd related type} {
+    variable slew
+    variable load
+    set timings [lmap timing [liberty::timings $rd "" $type] {
+        if {[lsearch -glob [liberty::attribute $timing related_pin] $related*] < 0} continue
+        set timing
+    }]
+    if {[llength $timings] != 1} {
+        error "[liberty::where $rd] has [llength $timings] $type arcs from $related, not one"
+    }
+    set timing [lindex $timings 0]
+    tcl::mathfunc::max [liberty::interpolate [liberty::table $timing cell_rise] $slew $load] \
+        [liberty::interpolate [liberty::table $timing cell_fall] $slew $load]
+}
+
+# worst_constraint: the greater of the rise and fall constraint of a pin
+proc macro_sheet::worst_constraint {group type} {
+    set timings [liberty::timings $group CLK $type]
+    if {[llength $timings] != 1} {
+        error "[liberty::where $group] has [llength $timings] $type checks, not one"
+    }
+    set timing [lindex $timings 0]
+    tcl::mathfunc::max [dict get [liberty::centre [liberty::table $timing rise_constraint]] value] \
+        [dict get [liberty::centre [liberty::table $timing fall_constraint]] value]
+}
+
+# timing: the corner, run and timing figures of one Liberty in ns and fF
+proc macro_sheet::timing {file} {
+    variable cell
+    set library [liberty::read $file]
+    if {[liberty::unit $library time] != 1e-9 || [liberty::unit $library capacitance] != 1e-12} {
+        error "$file: the units are not ns and pF"
+    }
+    if {![regexp {__([a-z]+_n?[0-9]+C_[0-9]v[0-9]+)$} [liberty::name $library] -> corner]} {
+        error "$file: library [liberty::name $library] names no corner"
+    }
+    if {![regexp -line {^\s*\*?\s*run: (.*\S)\s*$} [slice::read_text $file] -> run]} {
+        error "$file: names no run"
+    }
+    set macro [liberty::cell $library $cell]
+    set rd [liberty::child $macro bus RD]
+    set figures [dict create \
+        access  [worst_delay $rd RA combinational] \
+        through [worst_delay $rd CLK rising_edge]]
+    foreach {name kind} {WE pin WA bus WD bus} {
+        set group [liberty::child $macro $kind $name]
+        dict set figures setup_$name [worst_constraint $group setup_rising]
+        dict set figures hold_$name  [worst_constraint $group hold_rising]
+    }
+    dict set figures clock [expr {1e3 * [liberty::attribute [liberty::pin $macro CLK] capacitance]}]
+    list $corner $run $figures
+}
+
+proc macro_sheet::timing_rows {libraries} {
+    variable corners
+    set found [dict create]
+    set runs {}
+    foreach file $libraries {
+        lassign [timing $file] corner run figures
+        if {$corner ni $corners} {
+            error "$file: corner $corner is not one of [join [dict keys $corners] {, }]"
+        }
+        if {[dict exists $found $corner]} {
+            error "$file: a second Liberty at $corner"
+        }
+        dict set found $corner $figures
+        lappend runs [dict get $corners $corner] $run
+    }
+    set rows {}
+    foreach {key title unit} {
+        access   "Read access, RA to RD"           ns
+        through  "Write-through, CLK to RD"        ns
+        setup_WA "Setup of WA to CLK"              ns
+        setup_WE "Setup of WE to CLK"              ns
+        setup_WD "Setup of WD to CLK"              ns
+        hold_WA  "Hold of WA after CLK"            ns
+        hold_WE  "Hold of WE after CLK"            ns
+        hold_WD  "Hold of WD after CLK"            ns
+        clock    "CLK capacitance"                 fF
+    } {
+        set row [list $title]
+        foreach {corner short} $corners {
+            if {![dict exists $found $corner]} {
+                lappend row "not characterised"
+                continue
+            }
+            set value [dict get $found $corner $key]
+            lappend row [format [expr {$unit eq "fF" ? "%.1f" : "%.3f"}] $value]
+        }
+        lappend row $unit
+        lappend rows $row
+    }
+    list $rows $runs
+}
+
 # ---------------- Page ----------------
 
 proc macro_sheet::list_table {header rows} {
@@ -214,7 +321,7 @@ proc macro_sheet::heading {text mark} {
     list $text [string repeat $mark [string length $text]] ""
 }
 
-proc macro_sheet::page {values limits lef run} {
+proc macro_sheet::page {values limits lef run {libraries {}}} {
     variable cell
     lassign [dict get $lef size] width height
     set area [area $values]
@@ -242,7 +349,24 @@ proc macro_sheet::page {values limits lef run} {
         "and is given against the specification's maximum. An unmet figure" \
         "has its row in signoff/pending with its cause." ""
     lappend lines {*}[list_table {Figure Value Maximum Verdict} [figure_rows $values $limits]] ""
-    lappend lines {*}[heading "4. Area and floorplan" -] \
+    lappend lines {*}[heading "4. Timing" -]
+    if {[llength $libraries] == 0} {
+        lappend lines "No Liberty of the macro is given, so the timing is not tabulated." \
+            "Row plan:view:macro of signoff/pending holds it." ""
+    } else {
+        lassign [timing_rows $libraries] rows runs
+        variable slew
+        variable load
+        lappend lines "The table below gives the macro's timing from its Liberty at each" \
+            "corner, with delays read at an input slew of [format %.3f $slew] ns and" \
+            "[format %.0f [expr {$load * 1e3}]] fF on RD. Each is the worse of the rising and falling" \
+            "edge and the worst bit of the bus, and a negative hold allows the" \
+            "input to change before the edge." ""
+        lappend lines {*}[list_table {Figure tt ss ff Unit} $rows] ""
+        set named [lmap {short liberty_run} $runs {format "%s from '%s'" $short $liberty_run}]
+        lappend lines "The Liberty files come from the runs [join $named {, }]." ""
+    }
+    lappend lines {*}[heading "5. Area and floorplan" -] \
         "The macro's box is [format %.2f $width] um by [format %.2f $height] um, [shown $area um2] um2 against" \
         "the specification's $area_limit um2 ($area_verdict), in the same run. Its rows, from the bottom," \
         "are listed below. The tiling note, sections 8 to 10, gives the" \
@@ -253,7 +377,7 @@ proc macro_sheet::page {values limits lef run} {
         lappend plan [list $row $decoder $bits]
     }
     lappend lines {*}[list_table {Row "Decoder column" "Bit columns"} $plan] ""
-    lappend lines {*}[heading "5. Conditions" -] \
+    lappend lines {*}[heading "6. Conditions" -] \
         "The bench drives every input through sky130_fd_sc_hd__buf_2 and loads" \
         "each RD bit with 10 fF. It writes a distinct word at every address" \
         "with the write inputs held only from 1.0 ns before to 0.4 ns after" \
@@ -272,15 +396,16 @@ proc macro_sheet::page {values limits lef run} {
 
 proc macro_sheet::main {arguments} {
     variable cell
-    if {[llength $arguments] != 5} {
-        error "usage: tclsh doc/macro.tcl VALUES LIMITS LEF OUT RUN"
+    if {[llength $arguments] < 5} {
+        error "usage: tclsh doc/macro.tcl VALUES LIMITS LEF OUT RUN \[LIBERTY ...\]"
     }
     lassign $arguments values limits lef out run
+    set libraries [lrange $arguments 5 end]
     if {[string trim $run] eq ""} {
         error "the run is not named"
     }
     set text [page [slice::read_values $values] [slice::read_limits $limits] \
-        [read_lef $lef $cell] $run]
+        [read_lef $lef $cell] $run $libraries]
     page::write $out $text
 }
 

@@ -110,14 +110,71 @@ test macro_doc-command "the command refuses a run left unnamed and writes nothin
         $macro_doc_lef $out " "} message] [string match "*the run is not named*" $message] [file exists $out]
 } -result {1 1 0}
 
-test macro_doc-committed "the committed page is the generator's on the run's values" -body {
+# ---------------- Timing from Liberty ----------------
+
+# macro_doc_liberty: the case Liberty named for a corner, with a run line
+proc macro_doc_liberty {name corner {mapping {}}} {
+    set base [list "library (\"sumac_lf__rf16x16__case_tt\")" "library (\"sumac_lf__rf16x16__$corner\")" \
+        " * A made-up Liberty" " * run: case run at $corner\n * A made-up Liberty"]
+    macro_doc_variant [file join $::macro_doc_cases sumac_lf__rf16x16__case_tt.lib] $name \
+        [concat $base $mapping]
+}
+
+proc macro_doc_timing {libraries} {
+    lindex [macro_sheet::timing_rows $libraries] 0
+}
+
+# At a slew of 0.1224745 ns, a hair under the grid's 0.1225, and 10 fF,
+# RA to RD reads the fall table's 1.244 and CLK to RD its 2.644.
+test macro_doc-timing-hand "the delays are the worse edge at the table's point, the checks the worse constraint" -body {
+    set rows [macro_doc_timing [list [macro_doc_liberty tt.lib tt_025C_1v80]]]
+    lmap row $rows {list [lindex $row 0] [lindex $row 1] [lindex $row 2]}
+} -result {{{Read access, RA to RD} 1.244 {not characterised}} {{Write-through, CLK to RD} 2.644 {not characterised}} {{Setup of WA to CLK} 0.312 {not characterised}} {{Setup of WE to CLK} 0.722 {not characterised}} {{Setup of WD to CLK} 0.422 {not characterised}} {{Hold of WA after CLK} 0.352 {not characterised}} {{Hold of WE after CLK} 0.382 {not characterised}} {{Hold of WD after CLK} 0.392 {not characterised}} {{CLK capacitance} 12.0 {not characterised}}}
+
+test macro_doc-timing-order "the worse edge is found with the rise and fall tables in either order" -body {
+    set swapped [macro_doc_liberty swapped.lib tt_025C_1v80 {cell_rise cell_held cell_fall cell_rise}]
+    set swapped [macro_doc_variant $swapped swapped_again.lib {cell_held cell_fall}]
+    set rows [macro_doc_timing [list $swapped]]
+    list [lindex $rows 0 1] [lindex $rows 1 1]
+} -result {1.244 2.644}
+
+test macro_doc-timing-corners "three corners fill their columns in order, whatever the order given" -body {
+    set rows [macro_doc_timing [list [macro_doc_liberty ff.lib ff_n40C_1v95] \
+        [macro_doc_liberty tt.lib tt_025C_1v80] [macro_doc_liberty ss.lib ss_100C_1v60]]]
+    lrange [lindex $rows 0] 1 end
+} -result {1.244 1.244 1.244 ns}
+
+test macro_doc-timing-twice "two Liberty files at one corner fail" -body {
+    macro_doc_timing [list [macro_doc_liberty a.lib tt_025C_1v80] [macro_doc_liberty b.lib tt_025C_1v80]]
+} -returnCodes error -match glob -result "*a second Liberty at tt_025C_1v80"
+
+test macro_doc-timing-no-run "a Liberty that names no run fails" -body {
+    set path [macro_doc_variant [file join $macro_doc_cases sumac_lf__rf16x16__case_tt.lib] norun.lib \
+        [list "library (\"sumac_lf__rf16x16__case_tt\")" "library (\"sumac_lf__rf16x16__tt_025C_1v80\")"]]
+    macro_doc_timing [list $path]
+} -returnCodes error -match glob -result "*names no run"
+
+test macro_doc-timing-no-arc "a Liberty without the write-through arc fails" -body {
+    macro_doc_timing [list [macro_doc_liberty noarc.lib tt_025C_1v80 {rising_edge combinational_rise}]]
+} -returnCodes error -match glob -result "*has 0 rising_edge arcs from CLK, not one"
+
+test macro_doc-timing-missing "a missing Liberty fails" -body {
+    macro_doc_timing [list [file join $macro_doc_scratch none.lib]]
+} -returnCodes error -match glob -result "*no such file"
+
+test macro_doc-timing-page "without a Liberty the page says that the timing is not tabulated" -body {
+    string match "*No Liberty of the macro is given*" [macro_doc_page]
+} -result 1
+
+test macro_doc-committed "the committed page is the generator's on the run's values and the committed Liberty" -body {
     set committed [macro_doc_read [file join $root doc macro.rst]]
     if {![regexp {from the run '([^']+)'} $committed -> run]} {
         error "doc/macro.rst names no run"
     }
     set out [file join $macro_doc_scratch macro.rst]
+    set libraries [lsort [glob -nocomplain -directory [file join $root lib] sumac_lf__rf16x16__*.lib]]
     macro_sheet::main [list [file join $root tests fixtures macro_values.csv] $macro_doc_limits \
-        $macro_doc_lef $out $run]
+        $macro_doc_lef $out $run {*}$libraries]
     expr {[macro_doc_read $out] eq $committed}
 } -result 1
 

@@ -54,7 +54,7 @@ second and third write `doc/slice.rst` and `doc/macro.rst` from the
 
     tclsh macro/stimulus.tcl macro/benches
     tclsh doc/slice.tcl build/signoff/macro/spec/values.csv signoff/macro.limits.toml doc/slice.rst RUN
-    tclsh doc/macro.tcl build/signoff/macro/spec/values.csv signoff/macro.limits.toml lef/sumac_lf__rf16x16.lef doc/macro.rst RUN
+    tclsh doc/macro.tcl build/signoff/macro/spec/values.csv signoff/macro.limits.toml lef/sumac_lf__rf16x16.lef doc/macro.rst RUN lib/sumac_lf__rf16x16__*.lib
 
 `make cdl` rewrites the committed CDL in `cdl/` from the schematics, in
 the manner of the kit's own CDL. `cdl/sumac_lf.cdl` holds the four cells,
