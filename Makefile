@@ -30,7 +30,7 @@ TILER    := layout/macro/build.tcl layout/macro/run.tcl layout/macro/tiler.tcl m
             layout/lib/sumac.tcl
 
 .PHONY: all views extract characterise lef lib power tests signoff check clean tile \
-        schematics cdl signoff-macro check-cells kit-leakage
+        schematics cdl signoff-macro check-cells kit-leakage macro-netlist
 
 # ---------------- Views ----------------
 
@@ -57,10 +57,12 @@ cdl:
 
 # netlists that the characteriser and signoff simulate, the kit
 # counterparts' from the kit's layouts
-extract: $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT:%=$(BUILD)/extracted/%.spice) \
-         $(BUILD)/extracted/sumac_lf__rf16x16.spice
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT:%=$(BUILD)/extracted/%.spice)
 
-# the macro's netlist, which the energy page's hand count reads
+# The macro's netlist, which the energy page's hand count reads, stays
+# out of extract, whose cells' faults would tile a patched cell into it.
+macro-netlist: $(BUILD)/extracted/sumac_lf__rf16x16.spice
+
 $(BUILD)/extracted/sumac_lf__rf16x16.spice: $(BUILD)/gds/sumac_lf__rf16x16.gds macro/sumac_lf__rf16x16.spice
 	signoff extract signoff/macro.toml sumac_lf__rf16x16
 
@@ -104,7 +106,7 @@ power: extract
 	tclsh char/power_check.tcl -corners "$(CORNERS)" -cells "$(POWERED)" -libs lib \
 	    -netlists $(BUILD)/extracted -work $(BUILD)/power
 
-tests: views characterise
+tests: views characterise macro-netlist
 	$(STAGE) tests tclsh tests/all.tcl
 
 signoff: views characterise block tile
@@ -116,7 +118,7 @@ signoff-macro: views tile
 # The macro's sign-off needs only the drawn views, so it runs beside
 # the cells' characterisation, routed block, sign-off and tests.
 check:
-	$(STAGE) build $(MAKE) --no-print-directory views extract tile
+	$(STAGE) build $(MAKE) --no-print-directory views extract tile macro-netlist
 	$(MAKE) --no-print-directory -j2 --output-sync=recurse check-cells signoff-macro
 
 check-cells:
