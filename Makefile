@@ -30,7 +30,7 @@ TILER    := layout/macro/build.tcl layout/macro/run.tcl layout/macro/tiler.tcl m
             layout/lib/sumac.tcl
 
 .PHONY: all views extract characterise lef lib power tests signoff check clean tile \
-        schematics cdl signoff-macro check-cells kit-leakage macro-netlist
+        schematics cdl signoff-macro check-cells kit-leakage macro-netlist macro-lib
 
 # ---------------- Views ----------------
 
@@ -97,6 +97,21 @@ lib: characterise
 # committed for the leakage sum
 kit-leakage:
 	tclsh macro/kit_leakage.tcl $(BUILD)/kit_leakage macro/kit_leakage.csv "$(RUN)"
+
+# the macro's Liberty at three corners, from the extracted slice with
+# the macro's loads and the extracted macro, at most MACRO_JOBS ngspice
+# runs at a time; it takes too long for 'make check'
+MACRO_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+MACRO_JOBS    ?= 4
+MACRO_POINTS  ?= 5
+
+macro-lib: views tile extract
+	signoff extract signoff/macro.toml sumac_lf__rf16x1
+	signoff extract signoff/macro.toml sumac_lf__rf16x16
+	tclsh char/macro_lib.tcl -corners "$(MACRO_CORNERS)" -slice $(BUILD)/extracted/sumac_lf__rf16x1.spice \
+	    -macro $(BUILD)/extracted/sumac_lf__rf16x16.spice -work $(BUILD)/macro_lib -out $(BUILD)/lib \
+	    -run "$(RUN)" -jobs $(MACRO_JOBS) -points $(MACRO_POINTS)
+	cp $(MACRO_CORNERS:%=$(BUILD)/lib/sumac_lf__rf16x16__%.lib) lib/
 
 # ---------------- Checks ----------------
 

@@ -1,0 +1,697 @@
+# ----------------------------------------------------------------------
+# register.tcl  Experiments on the register file slice and macro
+# ----------------------------------------------------------------------
+#
+# Decks of the slice include its flattened netlist with the macro's
+# extra loads (char/loads.tcl) and drive its pins with the straight
+# ramps of char/deck.tcl. Every storage latch starts from a nodeset on
+# its two nodes, set by the parameters word_0 to word_15. Trials of the
+# setup and hold searches write one word and judge it by reading it
+# back on RD after the word's latches have closed. Decks of the full
+# macro give the energies per cycle and the leakage.
+
+namespace eval register {
+    variable words         16
+    variable start         5e-10
+    variable half          5e-9
+    variable settle        4e-9
+    variable settle_per    2e4
+    variable through_extra 1e-9
+    variable judged        5e-10
+    variable after         1.5e-9
+    variable reading       3e-9
+    variable band          0.1
+    variable lead          1e-9
+    variable change        4e-10
+    variable seed          2718
+    # Largest steps are powers of two, as char/gate.tcl explains.
+    variable step          [expr {pow(2, -35)}]
+    variable trial_step    [expr {pow(2, -34)}]
+    # a walk of RA from word 0 whose sixteen moves, with each word
+    # holding the parity of its address, make every RA bit rise and
+    # fall under both RD edges
+    variable walk          {0 0 1 0 0 1 2 1 1 2 3 2 3 3 2 3}
+}
+
+# ---------------- Pins ----------------
+
+# node: the deck node of a port, as WA3 for WA[3]
+proc register::node {port} {
+    string map {[ "" ] ""} $port
+}
+
+# names: the port-to-node map of a netlist's ports
+proc register::names {ports} {
+    set map [dict create]
+    foreach port $ports {
+        if {$port ni {VPWR VGND}} {
+            dict set map $port [node $port]
+        }
+    }
+    return $map
+}
+
+# parity: the read-back pattern of the access decks, each word holding
+# the parity of its address
+proc register::parity {word} {
+    set bits 0
+    for {set value $word} {$value} {set value [expr {$value >> 1}]} {
+        incr bits [expr {$value & 1}]
+    }
+    return [expr {$bits % 2}]
+}
+
+# coverage: the {bit ra_direction rd_direction} of each move of a walk
+# of RA from word 0 over the parity pattern
+proc register::coverage {walk} {
+    set address 0
+    set moves {}
+    foreach bit $walk {
+        set address [expr {$address ^ (1 << $bit)}]
+        set ra [expr {$address & (1 << $bit) ? "rise" : "fall"}]
+        set rd [expr {[parity $address] ? "rise" : "fall"}]
+        lappend moves [list $bit $ra $rd]
+    }
+    return $moves
+}
+
+# ---------------- Deck header ----------------
+
+# header: models, the flattened slice, supplies, one source of each
+# input, the load on RD0 and a nodeset on both nodes of each latch
+proc register::header {title models netlist corner inputs output} {
+    variable words
+    set lines [list "* $title" \
+        ".lib \"$models\" [dict get $corner process]" \
+        ".include \"$netlist\"" \
+        ".temp [dict get $corner temp]" \
+        ".options nopage klu" \
+        ".param vdd=[dict get $corner vdd] cload=1e-15"]
+    set stored {}
+    for {set word 0} {$word < $words} {incr word} {
+        lappend stored word_$word=0
+    }
+    lappend lines ".param [join $stored { }]"
+    foreach pin $inputs {
+        set params [list ${pin}_v=0 ${pin}_r=1e-10 ${pin}_pulse=0 \
+            ${pin}_p1=[deck::unused_time 1] ${pin}_p2=[deck::unused_time 2]]
+        for {set k 1} {$k <= $deck::ramps} {incr k} {
+            lappend params ${pin}_t$k=[deck::unused_time $k]
+        }
+        lappend lines ".param [join $params { }]"
+    }
+    lappend lines "VVPWR VPWR 0 {vdd}" "VVGND VGND 0 0"
+    foreach pin $inputs {
+        lappend lines {*}[deck::source $pin]
+    }
+    lappend lines "C$output $output 0 {cload}"
+    for {set word 0} {$word < $words} {incr word} {
+        lappend lines ".nodeset v(stored_${word}_0)={word_$word*vdd} v(xlatch_${word}_0_s)={(1-word_$word)*vdd}"
+    }
+    return [join $lines "\n"]
+}
+
+# contents: alterparam lines that store a value in each word
+proc register::contents {values} {
+    set lines {}
+    set word 0
+    foreach value $values {
+        lappend lines "alterparam word_$word = $value"
+        incr word
+    }
+    return $lines
+}
+
+# address: the levels of WA or RA for a word, as a dict of node and bit
+proc register::address {prefix word} {
+    set levels [dict create]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set levels $prefix$bit [expr {($word >> $bit) & 1}]
+    }
+    return $levels
+}
+
+# window: time from a ramp start until RD has settled
+proc register::window {ramp load} {
+    variable settle
+    variable settle_per
+    return [expr {$ramp + $settle + $settle_per * $load}]
+}
+
+# ---------------- Read access ----------------
+
+# access: one grid point of RA to RD, every move of the walk measured
+# as delay, slew and settled level under the key 'access I J MOVE'
+proc register::access {cell i j slew load} {
+    variable start
+    variable walk
+    set vdd   [dict get $cell vdd]
+    set ramp  [expr {$slew / 0.6}]
+    set span  [window $ramp $load]
+    set lines [list "* RA to RD, slew $i load $j" "alterparam cload = [deck::number $load]"]
+    set pattern {}
+    for {set word 0} {$word < 16} {incr word} {
+        lappend pattern [parity $word]
+    }
+    lappend lines {*}[contents $pattern]
+    foreach pin {CLK WE WD0} {
+        lappend lines {*}[deck::waveform $pin 0 $ramp {}]
+    }
+    foreach pin {WA0 WA1 WA2 WA3} {
+        lappend lines {*}[deck::waveform $pin 0 $ramp {}]
+    }
+    set events [dict create RA0 {} RA1 {} RA2 {} RA3 {}]
+    set at $start
+    set move 0
+    set measures {}
+    foreach {bit ra rd} [concat {*}[coverage $walk]] {
+        incr move
+        dict lappend events RA$bit $at
+        lappend measures {*}[deck::edge "access $i $j $move" move$move RD0 $rd $at $ramp $span $vdd]
+        set at [expr {$at + $span}]
+    }
+    dict for {pin times} $events {
+        lappend lines {*}[deck::waveform $pin 0 $ramp $times]
+    }
+    lappend lines {*}[deck::run $at [set register::step]]
+    lappend lines {*}$measures
+    lappend lines [deck::release]
+    return $lines
+}
+
+# ---------------- Write-through ----------------
+
+# through: one grid point of CLK to RD with RA equal to WA at word 15,
+# which holds 0; a write of 1 and a write of 0 are measured under the
+# key 'through I J rise|fall'
+proc register::through {cell i j slew load} {
+    variable start
+    set vdd   [dict get $cell vdd]
+    variable through_extra
+    set ramp  [expr {$slew / 0.6}]
+    set span  [expr {[window $ramp $load] + $through_extra}]
+    set low   [expr {2 * $ramp + 2e-9}]
+    set first  [expr {$start + $ramp + 1e-9}]
+    set fall_1 [expr {$first + $span}]
+    set second [expr {$fall_1 + $low}]
+    set stop   [expr {$second + $span}]
+    set lines [list "* CLK to RD, slew $i load $j" "alterparam cload = [deck::number $load]"]
+    lappend lines {*}[contents [lrepeat 16 0]]
+    lappend lines {*}[deck::waveform CLK 0 $ramp [list $first $fall_1 $second]]
+    lappend lines {*}[deck::waveform WE 1 $ramp {}]
+    lappend lines {*}[deck::waveform WD0 1 $ramp [list [expr {$fall_1 + $ramp + 1e-9}]]]
+    dict for {pin level} [dict merge [address WA 15] [address RA 15]] {
+        lappend lines {*}[deck::waveform $pin $level $ramp {}]
+    }
+    lappend lines {*}[deck::run $stop [set register::step]]
+    lappend lines {*}[deck::edge "through $i $j" through_rise RD0 rise $first $ramp $span $vdd]
+    lappend lines {*}[deck::edge "through $i $j" through_fall RD0 fall $second $ramp $span $vdd]
+    lappend lines [deck::release]
+    return $lines
+}
+
+# ---------------- Pin capacitance ----------------
+
+# capacitance: each input rises and falls once with the others still,
+# CLK twice, with WE high and then low; the charge of each edge is
+# printed under 'pins PIN rise|fall' and CLK's under 'pins CLK_write
+# rise|fall' and 'pins CLK_idle rise|fall'
+proc register::capacitance {cell slew} {
+    variable start
+    set ramp  [expr {$slew / 0.6}]
+    set span  [window $ramp 0]
+    set lines [list "* input pins" "alterparam cload = [deck::number 1e-15]"]
+    lappend lines {*}[contents [lrepeat 16 0]]
+    set at $start
+    set events {}
+    set measured {}
+    foreach pin {WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 WD0} {
+        lappend events $pin [list $at [expr {$at + $span}]]
+        lappend measured $pin $pin rise $at $pin $pin fall [expr {$at + $span}]
+        set at [expr {$at + 2 * $span}]
+    }
+    set we_fall $at
+    lappend measured WE WE fall $at WE WE rise [expr {$at + $span}]
+    set at [expr {$at + 2 * $span}]
+    set write $at
+    lappend measured CLK_write CLK rise $at CLK_write CLK fall [expr {$at + $span}]
+    set at [expr {$at + 2 * $span}]
+    set idle [expr {$at + $span}]
+    lappend measured CLK_idle CLK rise $idle CLK_idle CLK fall [expr {$idle + $span}]
+    lappend events WE [list $we_fall [expr {$we_fall + $span}] $at]
+    lappend events CLK [list $write [expr {$write + $span}] $idle [expr {$idle + $span}]]
+    set stop [expr {$idle + 2 * $span}]
+    foreach {pin times} $events {
+        lappend lines {*}[deck::waveform $pin [expr {$pin eq "WE"}] $ramp $times]
+    }
+    lappend lines {*}[deck::run $stop [set register::step]]
+    foreach {key pin direction at} $measured {
+        lappend lines {*}[deck::charge ${key}_$direction V$pin $at [expr {$at + $span}]]
+        lappend lines [deck::report "pins $key $direction" ${key}_$direction]
+    }
+    lappend lines [deck::release]
+    return $lines
+}
+
+# ---------------- Setup and hold trials ----------------
+
+# cases: the searched cases of one input, each {key pin kind direction
+# contents static moving start target victim}. The moving pins go from
+# their start level at the trial's data edge; WA cases also read the
+# victim word, which must keep its old value. A setup case's pin moves
+# before the clock edge to the value written, and a hold case's after
+# it away from that value.
+proc register::cases {} {
+    set cases {}
+    foreach kind {setup hold} {
+        foreach direction {rise fall} {
+            set up [expr {$direction eq "rise"}]
+            # WD: the word holds the opposite of what is written
+            set written [expr {$kind eq "setup" ? $up : !$up}]
+            lappend cases [list "$kind WD0 $direction" WD0 $kind $direction \
+                [lrepeat 16 [expr {!$written}]] [dict merge [address WA 15] [address RA 15] {WE 1}] \
+                WD0 [expr {!$up}] 15 $written ""]
+            # WE: a rising setup and a falling hold must write
+            set writes [expr {$kind eq "setup" ? $up : !$up}]
+            lappend cases [list "$kind WE $direction" WE $kind $direction \
+                [lrepeat 16 0] [dict merge [address WA 15] [address RA 15] {WD0 1}] \
+                WE [expr {!$up}] 15 $writes ""]
+            # WA: bit b moves between the target and its victim
+            for {set bit 0} {$bit < 4} {incr bit} {
+                set has_bit [expr {$kind eq "setup" ? $up : !$up}]
+                set target [expr {$has_bit ? 1 << $bit : 0}]
+                set victim [expr {$target ^ (1 << $bit)}]
+                set static [dict merge [address WA $target] [address RA $target] {WE 1 WD0 1}]
+                dict unset static WA$bit
+                lappend cases [list "$kind WA$bit $direction" WA$bit $kind $direction \
+                    [lrepeat 16 0] $static WA$bit [expr {!$up}] $target 1 $victim]
+            }
+        }
+    }
+    return $cases
+}
+
+# trial: control lines of one trial of a case; offset is a vector name.
+# Setup is from the data edge's middle to the clock edge's middle, and
+# hold the other way. A trial passes when RD lies within band of the
+# expected rail for the judged time after the latches have closed.
+proc register::trial {cell case clock_ramp data_ramp offset} {
+    variable start
+    variable half
+    variable judged
+    variable after
+    variable reading
+    variable band
+    variable trial_step
+    lassign $case key pin kind direction values static moving level target expected victim
+    set vdd    [dict get $cell vdd]
+    set clock  [expr {$start + 2e-9}]
+    set middle [expr {$clock + $clock_ramp / 2}]
+    set closed [expr {$clock + $half}]
+    set judge  [expr {$closed + $after}]
+    set lines  [contents $values]
+    if {$kind eq "setup"} {
+        lappend lines "let data_start = [deck::number [expr {$middle - $data_ramp / 2}]] - $offset"
+    } else {
+        lappend lines "let data_start = [deck::number [expr {$middle - $data_ramp / 2}]] + $offset"
+    }
+    lappend lines {*}[deck::waveform CLK 0 $clock_ramp [list $clock $closed]]
+    lappend lines {*}[deck::waveform $moving $level $data_ramp {data_start}]
+    set windows [list $judge $expected]
+    set stop [expr {$judge + $judged}]
+    set reads {}
+    if {$victim ne ""} {
+        set reads [expr {$judge + $judged}]
+        lappend windows [expr {$reads + $reading}] 0
+        set stop [expr {$reads + $reading + $judged}]
+    }
+    foreach {pin_ value} $static {
+        set events {}
+        if {$reads ne "" && [string match RA* $pin_] && [dict get [address RA $victim] $pin_] != $value} {
+            set events [list $reads]
+        }
+        lappend lines {*}[deck::waveform $pin_ $value $data_ramp $events]
+    }
+    lappend lines reset "tran [deck::exact $trial_step] [deck::number $stop]"
+    lappend lines "let trial_pass = 1"
+    set k 0
+    foreach {from rail} $windows {
+        incr k
+        set to [expr {$from + $judged}]
+        lappend lines "meas tran judge_min_$k min v(RD0) from=[deck::number $from] to=[deck::number $to]"
+        lappend lines "meas tran judge_max_$k max v(RD0) from=[deck::number $from] to=[deck::number $to]"
+        if {$rail} {
+            lappend lines "let trial_pass = trial_pass & (judge_min_$k ge [deck::number [expr {(1 - $band) * $vdd}]])"
+        } else {
+            lappend lines "let trial_pass = trial_pass & (judge_max_$k le [deck::number [expr {$band * $vdd}]])"
+        }
+    }
+    lappend lines [deck::release]
+    return $lines
+}
+
+# searches: the control lines of the setup and hold searches of the
+# given cases, each from a passing end at 1.5 ns to a failing end at
+# -1.0 ns
+proc register::searches {cell cases slew} {
+    set ramp  [expr {$slew / 0.6}]
+    set lines {}
+    foreach case $cases {
+        lappend lines {*}[deck::search [lindex $case 0] \
+            [list register::trial $cell $case $ramp $ramp] 1.5e-9 -1.0e-9]
+    }
+    return $lines
+}
+
+# ---------------- Results ----------------
+
+# worst: the largest of a list of {name value}, as {name value}
+proc register::worst {items} {
+    if {![llength $items]} {
+        error "register: no value to take the worst of"
+    }
+    set best [lindex $items 0]
+    foreach item [lrange $items 1 end] {
+        if {[lindex $item 1] > [lindex $best 1]} {
+            set best $item
+        }
+    }
+    return $best
+}
+
+# access_tables: the worst RD rise and fall delay and slew over the
+# walk's moves at each grid point, as rows in ns, and the RA bit of the
+# worst delay of each edge at each point
+proc register::access_tables {results size walk vdd context} {
+    set moves [coverage $walk]
+    set tables [dict create]
+    for {set i 1} {$i <= $size} {incr i} {
+        foreach name {rise_delay rise_slew fall_delay fall_slew} {
+            set row($name) {}
+        }
+        for {set j 1} {$j <= $size} {incr j} {
+            foreach rd {rise fall} {
+                set delays {}
+                set slews {}
+                set move 0
+                foreach item $moves {
+                    incr move
+                    lassign $item bit ra direction
+                    if {$direction ne $rd} {
+                        continue
+                    }
+                    set key "access $i $j $move $rd"
+                    deck::settled "$key end" [expr {[deck::result $results "$key end" $context] / $vdd}] \
+                        [expr {$rd eq "rise"}] $context
+                    lappend delays [list "RA$bit $ra" [expr {[deck::result $results "$key delay" $context] * 1e9}]]
+                    lappend slews  [list "RA$bit $ra" [expr {[deck::result $results "$key slew" $context] * 1e9}]]
+                }
+                lassign [worst $delays] which delay
+                lappend row(${rd}_delay) $delay
+                lappend row(${rd}_slew) [lindex [worst $slews] 1]
+                dict set tables worst,$i,$j,$rd $which
+            }
+        }
+        foreach name {rise_delay rise_slew fall_delay fall_slew} {
+            dict lappend tables $name $row($name)
+        }
+    }
+    return $tables
+}
+
+# through_tables: CLK to RD delay and slew rows in ns
+proc register::through_tables {results size vdd context} {
+    set tables [dict create]
+    for {set i 1} {$i <= $size} {incr i} {
+        foreach name {rise_delay rise_slew fall_delay fall_slew} {
+            set row($name) {}
+        }
+        for {set j 1} {$j <= $size} {incr j} {
+            foreach rd {rise fall} {
+                set key "through $i $j $rd"
+                deck::settled "$key end" [expr {[deck::result $results "$key end" $context] / $vdd}] \
+                    [expr {$rd eq "rise"}] $context
+                lappend row(${rd}_delay) [expr {[deck::result $results "$key delay" $context] * 1e9}]
+                lappend row(${rd}_slew)  [expr {[deck::result $results "$key slew" $context] * 1e9}]
+            }
+        }
+        foreach name {rise_delay rise_slew fall_delay fall_slew} {
+            dict lappend tables $name $row($name)
+        }
+    }
+    return $tables
+}
+
+# constraint: the worst bracketed value in ns of a kind and direction
+# over the given pins, as {pin value}
+proc register::constraint {results kind direction pins context} {
+    set items {}
+    foreach pin $pins {
+        lappend items [list $pin [deck::bracketed $results "$kind $pin $direction" $context]]
+    }
+    worst $items
+}
+
+# ---------------- Full macro ----------------
+
+# program: the energy run's cycles from a fixed seed, as a dict of the
+# initial contents (16 words of 16 bits), the writes {address data},
+# the read addresses and the measured cycle of each kind. Cycles 0 to
+# 2 write, 3 to 5 read and 6 and 7 idle, and the middle one of each
+# kind is measured, with a like cycle on either side.
+proc register::program {seed} {
+    expr {srand($seed)}
+    set contents {}
+    for {set word 0} {$word < 16} {incr word} {
+        lappend contents [expr {int(rand() * 65536)}]
+    }
+    set writes {}
+    set last -1
+    for {set k 0} {$k < 3} {incr k} {
+        while {[set address [expr {int(rand() * 16)}]] == $last} {}
+        lappend writes [list $address [expr {int(rand() * 65536)}]]
+        set last $address
+    }
+    set reads {}
+    for {set k 0} {$k < 3} {incr k} {
+        while {[set address [expr {int(rand() * 16)}]] == $last} {}
+        lappend reads $address
+        set last $address
+    }
+    return [dict create contents $contents writes $writes reads $reads \
+        measured {write 1 read 4 idle 6}]
+}
+
+# energy_deck: the whole deck of the full macro's energy and leakage.
+# Each input moves at most once a cycle, 0.4 ns after the rising edge;
+# RD carries no load, so the supply's charge is the internal energy.
+# The leakage is an operating point at the low gmin with the inputs
+# where the run starts, and every latch must hold a level there.
+proc register::energy_deck {title models netlist corner program ramp} {
+    variable lead
+    variable change
+    variable half
+    set vdd    [dict get $corner vdd]
+    set period [expr {2 * $half}]
+    set lines [list "* $title" \
+        ".lib \"$models\" [dict get $corner process]" \
+        ".include \"$netlist\"" \
+        ".temp [dict get $corner temp]" \
+        ".options nopage klu" \
+        ".param vdd=$vdd" \
+        "VVPWR VPWR 0 {vdd}" "VVGND VGND 0 0"]
+    # Initial conditions of every latch. The macro's operating point
+    # needs gmin stepping, which drops nodesets, while an .ic without
+    # uic holds its nodes through it.
+    set word 0
+    foreach value [dict get $program contents] {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            set level [expr {($value >> $bit) & 1}]
+            set pair "v(stored_${word}_$bit)=[expr {$level * $vdd}] v(xlatch_${word}_${bit}_s)=[expr {(1 - $level) * $vdd}]"
+            lappend lines ".ic $pair" ".nodeset $pair"
+        }
+        incr word
+    }
+    # levels of each input before each cycle's edge
+    set cycles 8
+    set writes [dict get $program writes]
+    set reads  [dict get $program reads]
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set levels [dict create WE [expr {$cycle < 3}]]
+        set write [lindex $writes [expr {min($cycle, 2)}]]
+        set levels [dict merge $levels [address WA [lindex $write 0]]]
+        for {set bit 0} {$bit < 16} {incr bit} {
+            dict set levels WD$bit [expr {([lindex $write 1] >> $bit) & 1}]
+        }
+        set read [expr {$cycle < 3 ? [lindex $reads 0] : [lindex $reads [expr {min($cycle - 3, 2)}]]}]
+        set levels [dict merge $levels [address RA $read]]
+        lappend plan $levels
+    }
+    # one PWL source a pin
+    set pins [dict keys [lindex $plan 0]]
+    foreach pin $pins {
+        set level [dict get [lindex $plan 0] $pin]
+        set points [list 0 [expr {$level * $vdd}]]
+        for {set cycle 1} {$cycle < $cycles} {incr cycle} {
+            set next [dict get [lindex $plan $cycle] $pin]
+            if {$next != $level} {
+                set at [expr {$lead + ($cycle - 1) * $period + $change}]
+                lappend points [deck::number $at] [expr {$level * $vdd}] \
+                    [deck::number [expr {$at + $ramp}]] [expr {$next * $vdd}]
+                set level $next
+            }
+        }
+        lappend lines "V$pin $pin 0 PWL([join $points { }])"
+    }
+    set stop [expr {$lead + $cycles * $period}]
+    lappend lines "VCLK CLK 0 PULSE(0 [deck::number $vdd] [deck::number $lead] [deck::number $ramp]\
+        [deck::number $ramp] [deck::number [expr {$half - $ramp}]] [deck::number $period])"
+    lappend lines ".control" "set noaskquit"
+    lappend lines "tran [deck::exact [set register::trial_step]] [deck::number $stop]"
+    dict for {kind cycle} [dict get $program measured] {
+        set from [expr {$lead + $cycle * $period}]
+        lappend lines {*}[deck::charge ${kind}_charge VVPWR $from [expr {$from + $period}]]
+        lappend lines [deck::report "energy $kind" ${kind}_charge]
+    }
+    lappend lines {*}[energy_checks $program $vdd]
+    # reset restores the netlist's options, so gmin is set after it
+    lappend lines reset "option gmin=[deck::number $deck::gmin]" op
+    set terms [list "[deck::number $vdd] * i(VVPWR)"]
+    foreach pin [concat CLK $pins] {
+        lappend terms "v($pin) * i(V$pin)"
+    }
+    lappend lines "let leakage_power = -([join $terms { + }])"
+    lappend lines [deck::report "leakage" leakage_power]
+    for {set word 0} {$word < 16} {incr word} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend lines "let held_${word}_$bit = v(stored_${word}_$bit)"
+            lappend lines [deck::report "leakage stored $word $bit" held_${word}_$bit]
+        }
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# energy_checks: the word at each read address, read on RD just before
+# the edge of its cycle, one bit a line, under 'read CYCLE BIT'
+proc register::energy_checks {program vdd} {
+    variable lead
+    variable half
+    set lines {}
+    set period [expr {2 * $half}]
+    foreach cycle {3 4 5} {
+        set at [expr {$lead + $cycle * $period - 1e-10}]
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend lines [deck::value_at read_${cycle}_$bit RD$bit $at]
+            lappend lines [deck::report "read $cycle $bit" read_${cycle}_$bit]
+        }
+    }
+    return $lines
+}
+
+# expected_reads: the value that each read cycle's address holds after
+# the writes, as {cycle value}
+proc register::expected_reads {program} {
+    set contents [dict get $program contents]
+    foreach write [dict get $program writes] {
+        lset contents [lindex $write 0] [lindex $write 1]
+    }
+    set result {}
+    foreach cycle {3 4 5} read [dict get $program reads] {
+        lappend result $cycle [lindex $contents $read]
+    }
+    return $result
+}
+
+# ---------------- Liberty ----------------
+
+# types: the bus types of the library
+proc register::types {} {
+    set lines {}
+    foreach width {4 16} {
+        lappend lines {*}[writer::group "type (\"bus_$width\")" [list "base_type : array;" "data_type : bit;" \
+            "bit_width : $width;" "bit_from : [expr {$width - 1}];" "bit_to : 0;" "downto : true;"]]
+    }
+    return $lines
+}
+
+# input: the lines of an input pin or bus, its capacitances in pF
+# {rise fall}, its constraint groups and energies
+proc register::input {head capacitance extra} {
+    lassign $capacitance rise fall
+    set lines [list "direction : \"input\";" \
+        "capacitance : [writer::number [expr {max($rise, $fall)}]];" \
+        "rise_capacitance : [writer::number $rise];" \
+        "fall_capacitance : [writer::number $fall];" \
+        "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
+    writer::group $head [concat $lines $extra]
+}
+
+# checks: setup and hold groups against CLK rising at one point of
+# the constraint grid; values is a dict of kind,direction in ns
+proc register::checks {slew values} {
+    set lines {}
+    foreach kind {setup hold} {
+        set timing [list "related_pin : \"CLK\";" "timing_type : \"${kind}_rising\";"]
+        foreach direction {rise fall} {
+            lappend timing {*}[writer::table ${direction}_constraint constraint [list $slew] \
+                [list [list [dict get $values $kind,$direction]]] [list $slew]]
+        }
+        lappend lines {*}[writer::group "timing ()" $timing]
+    }
+    return $lines
+}
+
+# energy: an internal_power group of one-point tables in pJ
+proc register::energy {when slew rise fall} {
+    set lines {}
+    if {$when ne ""} {
+        lappend lines "when : \"$when\";"
+    }
+    lappend lines {*}[writer::table rise_power power_input [list $slew] [list $rise]]
+    lappend lines {*}[writer::table fall_power power_input [list $slew] [list $fall]]
+    writer::group "internal_power ()" $lines
+}
+
+# cell: the macro's cell group. figures holds area, leakage, the pin
+# capacitances (capacitance,PIN as {rise fall}), the constraints
+# (PIN,KIND,DIRECTION), the energies per cycle, the RA edges of the
+# measured read, and the access and write-through tables.
+proc register::cell {name figures slews loads constraint_slew} {
+    set get [list dict get $figures]
+    set body [writer::leakage [{*}$get area] {} [{*}$get leakage]]
+    foreach {pin type} {VGND primary_ground VPWR primary_power} {
+        lappend body {*}[writer::group "pg_pin (\"$pin\")" [list "pg_type : \"$type\";" "voltage_name : \"$pin\";"]]
+    }
+    set write [{*}$get energy,write]
+    set idle  [{*}$get energy,idle]
+    set read  [expr {([{*}$get energy,read] - $idle) / [{*}$get read_edges]}]
+    lappend body {*}[input "pin (\"CLK\")" [{*}$get capacitance,CLK] \
+        [concat [list "clock : \"true\";"] \
+            [energy WE $constraint_slew $write 0.0] [energy !WE $constraint_slew $idle 0.0]]]
+    foreach {pin head} {WE "pin (\"WE\")" WA "bus (\"WA\")" WD "bus (\"WD\")"} {
+        set values [dict create]
+        foreach kind {setup hold} {
+            foreach direction {rise fall} {
+                dict set values $kind,$direction [{*}$get $pin,$kind,$direction]
+            }
+        }
+        set extra {}
+        if {$pin ne "WE"} {
+            lappend extra "bus_type : \"bus_[expr {$pin eq "WA" ? 4 : 16}]\";"
+        }
+        lappend body {*}[input $head [{*}$get capacitance,$pin] [concat $extra [checks $constraint_slew $values]]]
+    }
+    lappend body {*}[input "bus (\"RA\")" [{*}$get capacitance,RA] \
+        [concat [list "bus_type : \"bus_4\";"] [energy "" $constraint_slew $read $read]]]
+    set output [list "bus_type : \"bus_16\";" "direction : \"output\";" \
+        "max_capacitance : [writer::number [lindex $loads end]];" \
+        "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
+    # OpenSTA pairs a related bus of another width bit by bit, and only
+    # as far as the narrower, so each RA bit is named
+    lappend output {*}[writer::arc "RA\[0\] RA\[1\] RA\[2\] RA\[3\]" non_unate combinational \
+        $slews $loads [{*}$get access]]
+    lappend output {*}[writer::arc CLK non_unate rising_edge $slews $loads [{*}$get through]]
+    lappend body {*}[writer::group "bus (\"RD\")" $output]
+    writer::group "cell (\"$name\")" $body
+}
