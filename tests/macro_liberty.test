@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# macro_liberty.test  Macro loads, searches and worst picks of the macro Liberty
+# macro_liberty.test  Macro Liberty loads, searches and worst picks
 # ----------------------------------------------------------------------
 
 package require tcltest

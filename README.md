@@ -37,6 +37,11 @@ The three commands below are the whole interface.
 | `make power` | compares the leakage states and one input energy of each cell in `lib/` with ngspice decks of its own, in `build/power` |
 | `make check` | builds and tiles, then runs `signoff run signoff/macro.toml` beside the power check, `signoff run signoff/cells.toml` and the tcltest suites |
 
+`make macro-lib` characterises the register file macro at tt, ss and ff
+and writes `lib/sumac_lf__rf16x16__CORNER.lib`, as `doc/macro_liberty.rst`
+describes. It runs for over half an hour a corner and is not part of
+`make check`.
+
 `make lef` and `make lib` copy the LEF and Liberty just built over the
 committed files in `lef/`, `lib/` and `lib/counterparts/`. The last holds
 each cell's kit counterpart, characterised by the cell's own decks at the
@@ -119,7 +124,7 @@ The folders follow the flow from source to sign-off.
 | `macro/`        | the designs' parameters, the schematic generator and schematics, the designs' Verilog models, the stimulus generator, the behavioural model, the read-back measurement and the benches |
 | `cells/`        | schematics, Verilog models and the specify generator       |
 | `char/`         | the characteriser, its plan of each cell and its counterpart, and the power check |
-| `lib/`          | committed Liberty at tt and ss, written by the characteriser, with the counterparts' in `lib/counterparts/` |
+| `lib/`          | committed Liberty at tt and ss, written by the characteriser, with the counterparts' in `lib/counterparts/`, and the macro's at tt, ss and ff |
 | `block/`        | the routed block's netlist generator, SDC and flow set-up  |
 | `lef/`          | committed LEF, written by Magic                            |
 | `cdl/`          | committed CDL and its generator                            |
