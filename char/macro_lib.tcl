@@ -177,12 +177,23 @@ proc corner_decks {corner} {
     set vectors [deck::vectors {pass_end fail_end middle pass_ok fail_ok bracket trial_pass data_start}]
     set decks {}
 
-    # energy and leakage of the full macro first, the longest run
+    # the longest runs first, the full macro's energy and leakage, then
+    # the searches
     set ramp [expr {$constraint_slew * 1e-9 / 0.6}]
     set energy_folder [file join $folder energy]
     pool::folder $energy_folder [register::energy_deck "$macro_name at $name, written by char/macro_lib.tcl" \
         $models $macro_flat $corner $program $ramp]
     lappend decks $energy_folder
+
+    # setup and hold searches, a few cases a deck
+    set slew [expr {$constraint_slew * 1e-9}]
+    for {set first 0} {$first < [llength $cases]} {incr first $cases_per_deck} {
+        set part [lrange $cases $first [expr {$first + $cases_per_deck - 1}]]
+        set lines $vectors
+        lappend lines {*}[register::searches $cell $part $slew]
+        lappend decks [write_deck [file join $folder constraints_[expr {$first / $cases_per_deck + 1}]] \
+            $title $corner $lines]
+    }
 
     # access and write-through, a deck a slew, the slowest first
     set tables {access {} through {}}
@@ -198,18 +209,7 @@ proc corner_decks {corner} {
             dict lappend tables $kind [write_deck [file join $folder ${kind}_$i] $title $corner $lines]
         }
     }
-    lappend decks {*}[dict get $tables access]
-
-    # setup and hold searches, a few cases a deck
-    set slew [expr {$constraint_slew * 1e-9}]
-    for {set first 0} {$first < [llength $cases]} {incr first $cases_per_deck} {
-        set part [lrange $cases $first [expr {$first + $cases_per_deck - 1}]]
-        set lines $vectors
-        lappend lines {*}[register::searches $cell $part $slew]
-        lappend decks [write_deck [file join $folder constraints_[expr {$first / $cases_per_deck + 1}]] \
-            $title $corner $lines]
-    }
-    lappend decks {*}[dict get $tables through]
+    lappend decks {*}[dict get $tables access] {*}[dict get $tables through]
 
     # input pins
     lappend decks [write_deck [file join $folder pins] $title $corner \

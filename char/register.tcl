@@ -19,7 +19,7 @@ namespace eval register {
     variable through_extra 1e-9
     variable judged        5e-10
     variable after         1.5e-9
-    variable reading       3e-9
+    variable reading       5e-9
     variable band          0.1
     variable lead          1e-9
     variable change        4e-10
@@ -78,7 +78,8 @@ proc register::coverage {walk} {
 # ---------------- Deck header ----------------
 
 # header: models, the flattened slice, supplies, one source of each
-# input, the load on RD0 and a nodeset on both nodes of each latch
+# input, the load on RD0 and an initial condition and a nodeset on both
+# nodes of each latch
 proc register::header {title models netlist corner inputs output} {
     variable words
     set lines [list "* $title" \
@@ -105,8 +106,11 @@ proc register::header {title models netlist corner inputs output} {
         lappend lines {*}[deck::source $pin]
     }
     lappend lines "C$output $output 0 {cload}"
+    # An .ic without uic holds its nodes through the gmin stepping that
+    # some operating points need, which drops nodesets.
     for {set word 0} {$word < $words} {incr word} {
-        lappend lines ".nodeset v(stored_${word}_0)={word_$word*vdd} v(xlatch_${word}_0_s)={(1-word_$word)*vdd}"
+        set pair "v(stored_${word}_0)={word_$word*vdd} v(xlatch_${word}_0_s)={(1-word_$word)*vdd}"
+        lappend lines ".ic $pair" ".nodeset $pair"
     }
     return [join $lines "\n"]
 }

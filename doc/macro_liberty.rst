@@ -227,6 +227,13 @@ without the input drivers and the 10 fF on RD of the specification's
 bench.
 
 WD is measured on the slice's one bit, and the other fifteen bits of the
-macro are taken to be alike. CLK to RD is measured on word 15 alone. The
+macro are taken to be alike. CLK to RD is measured on word 15 alone, and
+the RA walk reaches 8 of the 16 words, 0, 1, 2, 3, 4, 6, 8 and 12. The
 delay tables have 5 points a side, not the characteriser's 7. Setup and
-hold hold one point, at one slew of CLK and the pin.
+hold hold one point, at one slew of CLK and the pin. RD carries no
+capacitance attribute. Leakage is given for one state, the inputs and
+contents where the energy run starts.
+
+The order of the slice's unlabelled write clocks rests on the names that
+``signoff extract`` gives them. If it named them otherwise, the run would
+stop at that net rather than load the wrong one.
