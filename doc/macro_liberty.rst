@@ -43,7 +43,7 @@ kit's, delay at 50% and slew from 20% to 80%.
 --------------
 
 The slice holds every word, the decoder column, the clock tree and the
-four write drivers of group 0, but one bit column. Each net that in the
+four write drivers of group 0, and only one of the sixteen bit columns. Each net that in the
 macro reaches all sixteen columns gets a grounded capacitor in the
 slice's decks, and the slice's netlist is flattened into the deck so that
 the capacitor reaches the net. The capacitor is the macro's extra load.
@@ -56,11 +56,11 @@ the slice lacks on the net. C(pin) is the pin's capacitance in the cell
 Liberty ``lib/sumac_lf__CORNER.lib``, and at ff, where no cell Liberty
 exists, the tt figure. C(pin wire) is the pin's own wire in the cell's
 extracted netlist. The macro's extraction already holds that wire, and
-adding the whole pin capacitance would count it twice, 0.25 fF of the
-read select's 0.61 fF on S and 3.04 fF of the write driver's 6.54 fF on
-CLK. The gates that each net drives in the macro, less those in the
-slice, must equal n times the pin's gates in the cell's schematic, or
-the run stops.
+adding the whole pin capacitance would count it twice. The wire is
+0.25 fF of the read select's 0.61 fF on S and 3.04 fF of the write
+driver's 6.54 fF on CLK at tt. The gates that each net drives in the
+macro, less those in the slice, must equal n times the pin's gates in
+the cell's schematic, or the run stops.
 
 The nets and their extra loads at tt are listed below.
 
@@ -127,8 +127,11 @@ until the bracket is 2 ps or less. The two ends run first, and a search
 whose ends do not bracket its answer stops the run. A trial writes a
 word, closes its latches at the falling edge 5 ns later, and passes when
 RD shows the written value within 10% of its rail 1.5 ns after the
-close. A WA trial also reads the victim word, which must keep its old
-value. The cases are listed below.
+close. A WA trial then moves RA to the victim word, which must still
+show its old value 5 ns later. The latches start from initial
+conditions, which hold through the gmin stepping that some operating
+points at ss need, where nodesets alone are dropped. The cases are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -180,51 +183,70 @@ setup and hold is the worse of its rising and falling constraint.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 40 30 30
 
    * - Figure
      - tt_025C_1v80
+     - ss_100C_1v60
    * - RA to RD (ns)
      - 1.941
+     - 3.089
    * - CLK to RD (ns)
      - 2.225
+     - 3.785
    * - WA setup (ns)
      - 0.560
+     - 1.133
    * - WA hold (ns)
      - 0.066
+     - 0.094
    * - WE setup (ns)
      - 0.294
+     - 0.541
    * - WE hold (ns)
      - -0.066
+     - -0.399
    * - WD setup (ns)
      - 0.047
+     - 0.157
    * - WD hold (ns)
      - -0.028
+     - -0.111
    * - CLK capacitance (fF)
      - 62.3
+     - 61.3
    * - WE capacitance (fF)
      - 56.1
+     - 55.7
    * - WA capacitance (fF)
      - 24.4
+     - 24.2
    * - WD capacitance (fF)
      - 5.8
+     - 5.7
    * - RA capacitance (fF)
      - 12.4
+     - 12.3
    * - CLK energy, WE high (pJ)
      - 2.662
+     - 2.083
    * - CLK energy, WE low (pJ)
      - 0.091
+     - 0.069
    * - RA energy a edge (pJ)
      - 0.280
+     - 0.223
    * - Leakage (nW)
      - 3.50
+     - 4.51
 
 7. Limits
 ---------
 
-The write cycle at tt is over the specification's limit of 1.5 pJ, even
-without the input drivers and the 10 fF on RD of the specification's
-bench.
+Three figures are over the specification. The write cycle at tt is over
+its 1.5 pJ, even without the input drivers and the 10 fF on RD of the
+specification's bench. At ss, RA to RD is over its 3.0 ns of read access
+and the setup of WA over the 1.0 ns that the read-back stimulus applies.
 
 WD is measured on the slice's one bit, and the other fifteen bits of the
 macro are taken to be alike. CLK to RD is measured on word 15 alone, and
