@@ -274,8 +274,13 @@ proc macro_sheet::timing_rows {libraries} {
         if {[dict exists $found $corner]} {
             error "$file: a second Liberty at $corner"
         }
-        dict set found $corner $figures
-        lappend runs [dict get $corners $corner] $run
+        dict set found $corner [dict create figures $figures run $run]
+    }
+    set runs {}
+    foreach {corner short} $corners {
+        if {[dict exists $found $corner]} {
+            lappend runs $short [dict get $found $corner run]
+        }
     }
     set rows {}
     foreach {key title unit} {
@@ -295,7 +300,7 @@ proc macro_sheet::timing_rows {libraries} {
                 lappend row "not characterised"
                 continue
             }
-            set value [dict get $found $corner $key]
+            set value [dict get $found $corner figures $key]
             lappend row [format [expr {$unit eq "fF" ? "%.1f" : "%.3f"}] $value]
         }
         lappend row $unit

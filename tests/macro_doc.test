@@ -166,6 +166,20 @@ test macro_doc-timing-page "without a Liberty the page says that the timing is n
     string match "*No Liberty of the macro is given*" [macro_doc_page]
 } -result 1
 
+# Second method for the macro's access: the Liberty at tt, from the slice
+# with the macro's loads, against macro_readback on the whole extracted
+# macro in the run of the fixture. The bench drives RA through buf_2 at
+# about 0.08 ns and times the slowest read, so the two agree within 20%,
+# and a factor of 2 or an arc read from the wrong table lands outside.
+test macro_doc-access-agrees "the Liberty's RA to RD at tt agrees with macro_readback's access within 20%" -body {
+    set file [file join $root lib sumac_lf__rf16x16__tt_025C_1v80.lib]
+    lassign [macro_sheet::timing $file] corner run figures
+    set values [slice::read_values [file join $root tests fixtures macro_values.csv]]
+    set measured [lindex [dict get $values macro_access tt_025C_1v80] 0]
+    set ratio [expr {[dict get $figures access] / $measured}]
+    list $corner [expr {$ratio > 0.8 && $ratio < 1.25}]
+} -result {tt_025C_1v80 1}
+
 test macro_doc-committed "the committed page is the generator's on the run's values and the committed Liberty" -body {
     set committed [macro_doc_read [file join $root doc macro.rst]]
     if {![regexp {from the run '([^']+)'} $committed -> run]} {

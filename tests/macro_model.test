@@ -121,11 +121,13 @@ test macro-model-compiles "both committed models compile, with and without power
     return $results
 } -result {{0 0} {0 0} {0 0} {0 0}}
 
-# Words power up unknown, every written word reads back, the cycle
-# with WE low writes nothing, and a model without a block has no delay.
-test macro-model-behaves "the macro writes and reads back all 16 words" -body {
+# Words power up unknown, every written word reads back and the cycle
+# with WE low writes nothing. RD follows RA and CLK by the delays of the
+# committed block, the tt Liberty's cell_rise at its middle grid point,
+# 1.6471 ns from RA and 1.9330 ns from CLK.
+test macro-model-behaves "the macro writes and reads back all 16 words with its Liberty's delays" -body {
     macro_model::bench $macro_model::macro sumac_lf__rf16x16 16
-} -result {{unknown 1} {errors 0} {read 0.000} {write 0.000}}
+} -result {{unknown 1} {errors 0} {read 1.647} {write 1.933}}
 
 test macro-model-slice-behaves "the slice writes and reads back all 16 words of its bit" -body {
     macro_model::bench $macro_model::slice sumac_lf__rf16x1 1
