@@ -85,8 +85,10 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
        nfets in series as well as two pfets. The same probe then found
        GCLK_W at 0.32 ns at tt and 0.54 ns at ss, and fault_readback gives
        0 errors at tt (``signoff run signoff/macro.toml`` at commit
-       eba2c3c). The row ``plan:review:4`` stays open for the macro
-       Liberty's hold.
+       eba2c3c). The macro's Liberty, characterised on the slice with the
+       macro's loads, gives the hold of WA, WE and WD at most 0.066 ns at
+       tt and 0.094 ns at ss (``make macro-lib``, ``doc/macro.rst``),
+       within the 0.4 ns of the specification.
    * - 5
      - Random single-bit data lets both planted faults escape for some seeds.
      - major
