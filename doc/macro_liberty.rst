@@ -9,10 +9,11 @@ Liberty of the register file macro
 ----------
 
 This note gives how the Liberty of the macro ``sumac_lf__rf16x16`` is made
-and what it holds. The files are ``lib/sumac_lf__rf16x16__CORNER.lib`` at
-tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. They are written by
-``char/macro_lib.tcl``, and ``make macro-lib`` remakes all three. The run
-takes too long for ``make check``, which does not call it.
+and what it holds. The files are ``lib/sumac_lf__rf16x16__CORNER.lib``,
+written by ``char/macro_lib.tcl``. ``make macro-lib`` makes them at
+tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and the files at tt and ss
+are committed. The run takes too long for ``make check``, which does not
+call it.
 
 2. Sources
 ----------
@@ -110,9 +111,8 @@ same four drivers in both netlists and gets no load.
 
 The delay tables take 5 of the 7 points of the characteriser's slew
 index, from 0.01 ns to 1.5 ns, and of the word gate's load index, from
-0.5 fF to 80 fF, so that the three corners run within the time set for
-this Liberty. ``make macro-lib MACRO_POINTS=7`` makes the full 7 by 7
-tables.
+0.5 fF to 80 fF, which halves the run time of the tables.
+``make macro-lib MACRO_POINTS=7`` makes the full 7 by 7 tables.
 
 RA to RD is measured over a walk of sixteen RA moves from word 0, with
 each word holding the parity of its address, so that every move changes
@@ -176,10 +176,15 @@ there.
 6. Figures
 ----------
 
-The figures of the run are listed below for each corner written so far.
+The figures of the runs are listed below for the two committed corners.
+The run at ff_n40C_1v95 takes about twice as long as the one at tt, and
+its file is not yet committed.
 The delays are the worst of the rising and falling tables at an input
 slew of 0.122 ns and 10 fF on RD, interpolated in the tables, and each
-setup and hold is the worse of its rising and falling constraint.
+setup and hold is the worse of its rising and falling constraint. The
+tt file comes from the sources at commit 730a0cb, before the slice's
+initial conditions and the later victim read of section 4. No slice
+deck at tt needed gmin stepping, so every latch there kept its nodeset.
 
 .. list-table::
    :header-rows: 1

@@ -124,7 +124,7 @@ The folders follow the flow from source to sign-off.
 | `macro/`        | the designs' parameters, the schematic generator and schematics, the designs' Verilog models, the stimulus generator, the behavioural model, the read-back measurement and the benches |
 | `cells/`        | schematics, Verilog models and the specify generator       |
 | `char/`         | the characteriser, its plan of each cell and its counterpart, and the power check |
-| `lib/`          | committed Liberty at tt and ss, written by the characteriser, with the counterparts' in `lib/counterparts/`, and the macro's at tt, ss and ff |
+| `lib/`          | committed Liberty at tt and ss, written by the characteriser, with the counterparts' in `lib/counterparts/`, and the macro's, one a corner |
 | `block/`        | the routed block's netlist generator, SDC and flow set-up  |
 | `lef/`          | committed LEF, written by Magic                            |
 | `cdl/`          | committed CDL and its generator                            |
