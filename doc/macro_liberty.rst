@@ -111,7 +111,7 @@ same four drivers in both netlists and gets no load.
 
 The delay tables take 5 of the 7 points of the characteriser's slew
 index, from 0.01 ns to 1.5 ns, and of the word gate's load index, from
-0.5 fF to 80 fF, which halves the run time of the tables.
+0.5 fF to 80 fF, which about halves the run time of the tables.
 ``make macro-lib MACRO_POINTS=7`` makes the full 7 by 7 tables.
 
 RA to RD is measured over a walk of sixteen RA moves from word 0, with
