@@ -59,12 +59,13 @@ cdl:
 # counterparts' from the kit's layouts
 extract: $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT:%=$(BUILD)/extracted/%.spice)
 
-# The macro's netlist, which the energy page's hand count reads, stays
-# out of extract, whose cells' faults would tile a patched cell into it.
+# The designs' netlists, which the energy page's hand count and the
+# macro's Liberty read, stay out of extract, whose cells' faults would
+# tile a patched cell into them.
 macro-netlist: $(BUILD)/extracted/sumac_lf__rf16x16.spice
 
-$(BUILD)/extracted/sumac_lf__rf16x16.spice: $(BUILD)/gds/sumac_lf__rf16x16.gds macro/sumac_lf__rf16x16.spice
-	signoff extract signoff/macro.toml sumac_lf__rf16x16
+$(BUILD)/extracted/sumac_lf__rf%.spice: $(BUILD)/gds/sumac_lf__rf%.gds macro/sumac_lf__rf%.spice
+	signoff extract signoff/macro.toml sumac_lf__rf$*
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%.spice
 	signoff extract signoff/cells.toml $*
@@ -105,9 +106,7 @@ MACRO_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 MACRO_JOBS    ?= 4
 MACRO_POINTS  ?= 5
 
-macro-lib: views tile extract
-	signoff extract signoff/macro.toml sumac_lf__rf16x1
-	signoff extract signoff/macro.toml sumac_lf__rf16x16
+macro-lib: views tile extract macro-netlist $(BUILD)/extracted/sumac_lf__rf16x1.spice
 	tclsh char/macro_lib.tcl -corners "$(MACRO_CORNERS)" -slice $(BUILD)/extracted/sumac_lf__rf16x1.spice \
 	    -macro $(BUILD)/extracted/sumac_lf__rf16x16.spice -work $(BUILD)/macro_lib -out $(BUILD)/lib \
 	    -run "$(RUN)" -jobs $(MACRO_JOBS) -points $(MACRO_POINTS)

@@ -22,6 +22,7 @@
 # unit suffix would be scaled twice, so it is refused.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools text.tcl]
 
 proc fail {message} {
     puts stderr "cdl.tcl: $message"
@@ -43,18 +44,6 @@ set supply_pins {VPWR VGND VPB VNB}
 set directions {input I output O inout B}
 
 set library_name sumac_lf
-
-# ---------------- Reading ----------------
-
-proc slurp {file} {
-    if {![file isfile $file]} {
-        error "$file: no such file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # shown: a path as the banner names it, from the project root
 proc shown {file} {
@@ -107,7 +96,7 @@ proc size {text where} {
 # schematic: the subcircuits of a SPICE schematic, each a dict of its
 # pins, its statements and where it opens
 proc schematic {file} {
-    set text [slurp $file]
+    set text [text::read $file]
     set circuits [dict create]
     set open ""
     set section ""
@@ -184,7 +173,7 @@ proc schematic {file} {
 
 # ports: the directions of a Verilog model's ports, bus ports by bit
 proc ports {file} {
-    set text [slurp $file]
+    set text [text::read $file]
     if {![regexp {\ymodule\s+(\w+)\s*\((.*?)\);} $text -> module header]} {
         error "$file: no module header"
     }
@@ -208,7 +197,7 @@ proc ports {file} {
 # kit_cells: the pins of every subcircuit of the kit's CDL
 proc kit_cells {file} {
     set found [dict create]
-    foreach {- name pins} [regexp -all -inline -line {^\.SUBCKT\s+(\S+)\s+(.*)$} [slurp $file]] {
+    foreach {- name pins} [regexp -all -inline -line {^\.SUBCKT\s+(\S+)\s+(.*)$} [text::read $file]] {
         dict set found $name [regexp -all -inline {\S+} $pins]
     }
     if {[dict size $found] == 0} {

@@ -67,7 +67,7 @@ namespace eval leakage {
 # instances: dict of instance name to cell from a schematic's lines
 proc leakage::instances {path} {
     set found [dict create]
-    foreach line [split [slice::read_text $path] \n] {
+    foreach line [split [text::read $path] \n] {
         if {[string match X* $line]} {
             dict set found [lindex $line 0] [lindex $line end]
         }
@@ -98,7 +98,7 @@ proc leakage::read_kit {path} {
     set states [dict create]
     set header 0
     set number 0
-    foreach line [split [slice::read_text $path] \n] {
+    foreach line [split [text::read $path] \n] {
         incr number
         if {[regexp {^#\s*run:\s*(.*\S)\s*$} $line -> run]} {
             continue
@@ -233,7 +233,7 @@ proc leakage::page {settings} {
     set library_file [dict get $settings -liberty]
     set library [liberty::read $library_file]
     set scale [expr {[liberty::unit $library leakage] * 1e12}]
-    if {![regexp -line {^\s*\*?\s*run: (.*\S)\s*$} [slice::read_text $library_file] -> liberty_run]} {
+    if {![regexp -line {^\s*\*?\s*run: (.*\S)\s*$} [text::read $library_file] -> liberty_run]} {
         error "$library_file names no run in its header"
     }
     lassign [read_kit [dict get $settings -kit]] kit_run kit_states

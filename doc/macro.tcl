@@ -61,7 +61,7 @@ namespace eval macro_sheet {
 
 # read_lef: size and each pin's direction and layers of one macro
 proc macro_sheet::read_lef {path name} {
-    set text [slice::read_text $path]
+    set text [text::read $path]
     set size ""
     set pins [dict create]
     set inside 0
@@ -245,7 +245,7 @@ proc macro_sheet::timing {file} {
     if {![regexp {__([a-z]+_n?[0-9]+C_[0-9]v[0-9]+)$} [liberty::name $library] -> corner]} {
         error "$file: library [liberty::name $library] names no corner"
     }
-    if {![regexp -line {^\s*\*?\s*run: (.*\S)\s*$} [slice::read_text $file] -> run]} {
+    if {![regexp -line {^\s*\*?\s*run: (.*\S)\s*$} [text::read $file] -> run]} {
         error "$file: names no run"
     }
     set macro [liberty::cell $library $cell]

@@ -11,6 +11,7 @@
 # writes nothing.
 
 source [file join [file dirname [file normalize [info script]]] page.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools text.tcl]
 
 namespace eval slice {
     variable corners {tt_025C_1v80 tt ss_100C_1v60 ss ff_n40C_1v95 ff}
@@ -23,22 +24,12 @@ namespace eval slice {
     variable header {row where value unit netlist}
 }
 
-proc slice::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ---------------- Values ----------------
 
 # read_values: dict of row, then corner, to value and unit
 proc slice::read_values {path} {
     variable header
-    set lines [split [string trimright [read_text $path] "\n"] "\n"]
+    set lines [split [string trimright [text::read $path] "\n"] "\n"]
     if {[split [string trimright [lindex $lines 0] "\r"] ,] ne $header} {
         error "$path: line 1 is not the header '[join $header ,]'"
     }
@@ -71,7 +62,7 @@ proc slice::read_values {path} {
 proc slice::read_limits {path} {
     set limits [dict create]
     set name ""
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [text::read $path] "\n"] {
         if {[regexp {^\s*\[\[spec\]\]} $line]} {
             set name ""
         } elseif {[regexp {^\s*name\s*=\s*"([^"]+)"} $line -> found]} {

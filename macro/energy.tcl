@@ -20,6 +20,8 @@
 # expects, an unknown device, or a line that does not parse stops the
 # count.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools text.tcl]
+
 namespace eval energy {
     variable vdd      1.8
     variable epsilon0 8.8541878e-12
@@ -128,17 +130,6 @@ namespace eval energy {
 
 # ---------------- Netlist ----------------
 
-# read_text: a file's text, or an error naming it
-proc energy::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # read_netlist: the devices and capacitors of a flat extracted netlist.
 # A device is {model drain gate source width length ad as pd ps} in um,
 # a capacitor {first second farads}.
@@ -146,7 +137,7 @@ proc energy::read_netlist {path} {
     variable devices
     set lines {}
     set number 0
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [split [text::read $path] "\n"] {
         incr number
         if {[string match "+*" $line] && [llength $lines]} {
             lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"

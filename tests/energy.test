@@ -33,7 +33,7 @@ set energy_sets {
 
 # energy_case: a netlist made from the case by a string map
 proc energy_case {name map} {
-    set text [energy::read_text [file join $::energy_cases energy_case.spice]]
+    set text [text::read [file join $::energy_cases energy_case.spice]]
     set path [file join $::energy_scratch $name.spice]
     set channel [open $path w]
     puts -nonewline $channel [string map $map $text]
@@ -64,7 +64,7 @@ proc energy_values {name lines} {
 }
 
 proc energy_clean_values {} {
-    split [string trimright [energy::read_text [file join $::energy_cases energy_values.csv]] \n] \n
+    split [string trimright [text::read [file join $::energy_cases energy_values.csv]] \n] \n
 }
 
 # ---------------- Hand result ----------------
@@ -111,7 +111,7 @@ test energy-junction-short "a perimeter shorter than the gate edge adds no sidew
 # energy_kit_values: every value of a parameter in a file's lines from
 # first to last, each its leading number or its expression
 proc energy_kit_values {path first last parameter} {
-    set lines [lrange [split [energy::read_text $path] \n] $first-1 $last-1]
+    set lines [lrange [split [text::read $path] \n] $first-1 $last-1]
     set found {}
     foreach line $lines {
         foreach {- value} [regexp -all -inline "\\m$parameter\\s*=\\s*(\\S+)" $line] {
@@ -125,7 +125,7 @@ proc energy_kit_values {path first last parameter} {
 proc energy_kit_range {path name} {
     set number 0
     set first 0
-    foreach line [split [energy::read_text $path] \n] {
+    foreach line [split [text::read $path] \n] {
         incr number
         if {[regexp "^\\.subckt\\s+$name\\s" $line]} {
             set first $number
@@ -140,7 +140,7 @@ test energy-kit-figures "the count's device figures are the kit's tt models'" -b
     set kit [file join $::env(PDK_ROOT) sky130A]
     set fets [file join $kit libs.tech combined continuous models_fet.spice]
     set special [file join $kit libs.ref sky130_fd_pr spice sky130_fd_pr__special_nfet_01v8__tt.pm3.spice]
-    set corner [energy::read_text [file join $kit libs.tech combined continuous parameters_fet_tt.spice]]
+    set corner [text::read [file join $kit libs.tech combined continuous parameters_fet_tt.spice]]
     foreach name {sw_nsd_pw_cj sw_psd_nw_cj} {
         if {![regexp "$name = \\x7b(\[0-9.eE-\]+)" $corner -> tt($name)]} {
             error "parameters_fet_tt.spice holds no $name"

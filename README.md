@@ -131,4 +131,4 @@ The folders follow the flow from source to sign-off.
 | `signoff/`      | sign-off configuration, locked limits and the pending list |
 | `tests/`        | tcltest suites and their cases                             |
 | `doc/`          | tiling tracks, the design review table, the datasheets and their generator |
-| `tools/`        | the Liberty reader and the CI stage timer                  |
+| `tools/`        | the Liberty reader, the file reader and the CI stage timer |
