@@ -269,7 +269,7 @@ dummy clock loads.
 -----------------------
 
 Sixteen vertical met2 lines run in the decoder column, at the x given
-below from the macro's left edge. Each one ends at its source in the
+below from the rows' left end. Each one ends at its source in the
 periphery and at the highest word row that uses it.
 
 .. list-table::
@@ -316,6 +316,37 @@ carried about 105 fF, and its slower write clock captured data changed
 0.4 ns after CLK, as the design review's finding 4 foresaw.
 
 The supply straps are met3 over rails 4, 5, 8, 9, 12, 13, 16, 17 and
-the top rail, and join met2 supply columns at the taps. The inputs are
-met3 pins at the left edge, and WD and RD are met2 pins at the bottom
-edge.
+the top rail, and join met2 supply columns at the taps.
+
+11. Pins and supply straps
+--------------------------
+
+The pins are drawn for a block that places the macro with its LEF alone.
+The inputs are met3 pins at the left edge, on the met3 lines at y 0.34 +
+0.68 j. Each input's line is 0.33 um wide from the edge to its last via,
+as wide as the via2 landing. WD and RD are met2 pins at the bottom edge.
+Each is a wire 0.26 um wide, as wide as a via1 pad, from the edge to the
+top of its via1. It stands on the first of the platform's met2 tracks
+right of the write driver's D or of the output inverter's Y, and the Y
+reaches it along T1.
+
+Four met4 straps 1.60 um wide run over the whole height of the macro.
+Each joins the met3 straps of its net through via3, VPWR at a quarter
+and VGND at three quarters of each half of the word rows' width. The
+straps are the supply pins, which the platform's macro grid joins to its
+met5 stripes. The slice has one pair.
+
+Magic writes a pin as one rectangle grown from its label along the wire
+and leaves contacts out of pins and obstructions. The tiler therefore
+draws every pin as a single rectangle and writes the LEF twice, its
+shapes from a view with the tiler's vias painted as their two metals and
+its antenna areas from the layout itself.
+
+12. Frame
+---------
+
+The coordinates of this note are in the row frame, whose origin is the
+lowest rail's centre at the left end of the rows. The n-well overhangs
+the rows by 0.19 um and the lowest rail reaches 0.24 um below them. The
+tiler draws every shape shifted by that corner, so that the layout's
+lower left corner, the GDS origin and the LEF ORIGIN all stand at 0 0.

@@ -28,15 +28,31 @@ if {[catch {
     select top cell
 
     # Magic names the cell and the LEF macro after the file written,
-    # so each view is written from inside its own folder.
+    # so each view is written from inside its own folder. The LEF is
+    # written twice, for its antenna areas from the layout and for its
+    # shapes from a view with the tiler's vias painted as metal, which
+    # is never saved.
     set start [pwd]
     foreach {sub command} [list mag [list save $design] gds [list gds write $design] \
+                               antenna [list lef write $design -hide] \
                                lef [list lef write $design -hide]] {
+        if {$sub eq "lef"} {
+            tiler::contacts_as_metal
+        }
         file mkdir [file join $env(SUMAC_OUT) $sub]
         cd [file join $env(SUMAC_OUT) $sub]
         {*}$command
         cd $start
     }
+    set texts {}
+    foreach sub {antenna lef} {
+        set channel [open [file join $env(SUMAC_OUT) $sub $design.lef]]
+        dict set texts $sub [read $channel]
+        close $channel
+    }
+    set channel [open [file join $env(SUMAC_OUT) lef $design.lef] w]
+    puts -nonewline $channel [tiler::with_antennas [dict get $texts lef] [dict get $texts antenna]]
+    close $channel
 } message]} {
     puts stderr "tiler error: $message\n$::errorInfo"
     exit 1

@@ -5,8 +5,9 @@
 # Sourced inside Magic after layout/lib/sumac.tcl and macro/params.tcl.
 # The slice and the full macro come from the one procedure tiler::build,
 # which reads the bits of the design from macro/params.tcl. Coordinates
-# are in um from the macro's lower left corner. Rows 0 to 3 hold the
-# periphery and row 4 + w holds word w. Odd rows are flipped, so each
+# are in um in the row frame, whose origin is the lowest rail's centre
+# at the left end of the rows. Rows 0 to 3 hold the periphery and row
+# 4 + w holds word w. Odd rows are flipped, so each
 # row shares its lower rail with the row below. The strap tracks T1 to
 # T6 and the pin positions are those of the project's tiling note.
 
@@ -38,6 +39,24 @@ namespace eval tiler {
     variable wire         0.14
     variable met3_wire    0.30
     variable rail         0.24
+
+    # ---------------- Layout corner ----------------
+
+    # The n-well overhangs the rows by 0.19 um and the lowest rail by
+    # 0.24 um. Every shape is drawn shifted by this corner, so that the
+    # layout starts at 0 0 and its GDS lands where a LEF placement puts it.
+    variable corner       {-0.19 -0.24}
+
+    # ---------------- Pin tracks and supply straps ----------------
+
+    # the platform's met2 tracks in the layout, offset and pitch
+    variable met2_tracks  {0.23 0.46}
+    # Magic writes a pin as one rectangle grown from its label along
+    # the wire, so a pin wire is as wide as the via pad it ends in
+    variable pin_wire     {met2 0.26 met3 0.33}
+    # met4 supply straps as wide as the platform's stripes, which takes
+    # the via4 array of a met5 stripe that crosses them
+    variable strap        1.60
 
     variable design ""
     variable bits   0
@@ -77,12 +96,20 @@ proc tiler::snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
+# layout_x, layout_y: a row frame coordinate in the layout, on the grid
+proc tiler::layout_x {x} {
+    variable corner
+    return [snap [expr {$x - [lindex $corner 0]}]]
+}
+
+proc tiler::layout_y {y} {
+    variable corner
+    return [snap [expr {$y - [lindex $corner 1]}]]
+}
+
 proc tiler::rect {layer x1 y1 x2 y2} {
-    set xa [snap [expr {min($x1, $x2)}]]
-    set xb [snap [expr {max($x1, $x2)}]]
-    set ya [snap [expr {min($y1, $y2)}]]
-    set yb [snap [expr {max($y1, $y2)}]]
-    sumac::draw $layer $xa $ya $xb $yb
+    sumac::draw $layer [layout_x [expr {min($x1, $x2)}]] [layout_y [expr {min($y1, $y2)}]] \
+        [layout_x [expr {max($x1, $x2)}]] [layout_y [expr {max($y1, $y2)}]]
 }
 
 # ---------------- Wires and vias ----------------
@@ -116,21 +143,51 @@ proc tiler::vline {layer x y1 y2} {
 
 # mcon: li1 to met1 at x on a track
 proc tiler::mcon {x row name} {
-    sumac::mcon [snap $x] [snap [track $row $name]]
+    sumac::mcon [layout_x $x] [layout_y [track $row $name]]
+}
+
+# contact: a via of the tiler's own, recorded for the LEF's view
+proc tiler::contact {layer x1 y1 x2 y2} {
+    variable contacts
+    rect $layer $x1 $y1 $x2 $y2
+    lappend contacts [list $layer [layout_x $x1] [layout_y $y1] [layout_x $x2] [layout_y $y2]]
 }
 
 # via1: met1 to met2, the met1 pad long in x and the met2 pad long in y
 proc tiler::via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    contact via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # via2: met2 to met3, the met2 pad long in y
 proc tiler::via2 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    contact via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# via3: met3 to met4 from x1 to x2 across a met3 strap at y
+proc tiler::via3 {x1 x2 y} {
+    contact via3 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+}
+
+# contacts_as_metal: each recorded via painted as its two metals.
+# Magic 8.3.629 leaves contacts out of a LEF's pins and obstructions,
+# so a via beside a pin would lie under neither. The LEF's shapes are
+# written from this view, after the layout and its GDS are saved, and
+# its antenna areas from the layout, where the vias still connect.
+proc tiler::contacts_as_metal {} {
+    variable contacts
+    set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
+    foreach item $contacts {
+        lassign $item layer x1 y1 x2 y2
+        sumac::area $x1 $y1 $x2 $y2
+        erase $layer
+        foreach metal [dict get $metals $layer] {
+            paint $metal
+        }
+    }
 }
 
 # drop: a met2 line at x from a track of a row, with its via1 there
@@ -195,8 +252,8 @@ proc tiler::place {cell name x row {mirror 0}} {
     set width [cell_width $cell]
     set origin_x [expr {$mirror ? $x + $width : $x}]
     set origin_y [expr {$flip ? [row_bottom $row] + $row_height : [row_bottom $row]}]
-    set ix [sumac::internal [snap $origin_x]]
-    set iy [sumac::internal [snap $origin_y]]
+    set ix [sumac::internal [layout_x $origin_x]]
+    set iy [sumac::internal [layout_y $origin_y]]
     box values $ix $iy $ix $iy
     getcell $cell $orientation child 0 0 parent $ix $iy
     identify $name
@@ -215,6 +272,57 @@ proc tiler::cell_width {cell} {
 # pin_x: an x in a placed cell's own frame, in the macro
 proc tiler::pin_x {x width local mirror} {
     return [expr {$mirror ? $x + $width - $local : $x + $local}]
+}
+
+# met2_track: the first of the platform's met2 tracks at or right of x
+proc tiler::met2_track {x} {
+    variable met2_tracks
+    variable corner
+    lassign $met2_tracks offset pitch
+    set steps [expr {ceil(([layout_x $x] - $offset) / $pitch - 1e-6)}]
+    return [snap [expr {$offset + $steps * $pitch + [lindex $corner 0]}]]
+}
+
+# ---------------- LEF antenna areas ----------------
+
+# antenna_lines: each PIN's ANTENNA statements in a LEF text, by pin
+proc tiler::antenna_lines {text} {
+    set lines [dict create]
+    set pin ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
+            dict set lines $pin {}
+        } elseif {[regexp {^\s*END\s+(\S+)} $line -> name] && $name eq $pin} {
+            set pin ""
+        } elseif {$pin ne "" && [regexp {^\s*ANTENNA} $line]} {
+            dict lappend lines $pin $line
+        }
+    }
+    return $lines
+}
+
+# with_antennas: a LEF text whose pins take the ANTENNA statements of
+# another LEF text of the same pins, after each pin's USE line
+proc tiler::with_antennas {text source} {
+    set antennas [antenna_lines $source]
+    set pins [antenna_lines $text]
+    if {[lsort [dict keys $pins]] ne [lsort [dict keys $antennas]]} {
+        error "the two LEF texts name different pins"
+    }
+    set out {}
+    set pin ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
+        } elseif {[regexp {^\s*ANTENNA} $line]} {
+            continue
+        }
+        lappend out $line
+        if {$pin ne "" && [regexp {^\s*USE\s} $line]} {
+            lappend out {*}[dict get $antennas $pin]
+            set pin ""
+        }
+    }
+    return [join $out "\n"]
 }
 
 # ---------------- Columns ----------------
@@ -410,14 +518,6 @@ proc tiler::met3_track {index} {
     return [expr {0.34 + 0.68 * $index}]
 }
 
-# met3_line: a met3 wire at y from x1 to x2
-proc tiler::met3_line {y x1 x2} {
-    variable met3_wire
-    set half [expr {$met3_wire / 2.0}]
-    rect metal3 [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
 # riser: met2 from a via1 on a row's track up or down to a via2 on
 # the met3 line of an input, whose length it records
 proc tiler::riser {x row name input} {
@@ -514,6 +614,7 @@ proc tiler::predecoder {row name placements} {
 # design's bits is a dummy clock load with D tied to its own ground rail
 proc tiler::drivers {} {
     variable bits
+    variable data_pins
     foreach row {3 2} parity {0 1} {
         for {set pair 0} {$pair < [macro::driver_count $bits] / 2} {incr pair} {
             set px [bit_x [expr {2 * $pair}]]
@@ -531,8 +632,10 @@ proc tiler::drivers {} {
             reach_clock $row [expr {$driver * 4 / $macro::drivers}] $jumper
             mcon $d_x $row T1
             if {$driver < $bits} {
-                drop $d_x $row T1
-                vline metal2 $d_x 0.07 [track $row T1]
+                # the data pin's line on the met2 track right of D
+                set line [met2_track $d_x]
+                dict set data_pins WD\[$driver\] $line
+                pin_line $line [drop $line $row T1]
                 mcon $q_x $row T1
                 hline $row T1 $q_x $bitline
                 reach write_bitline_$driver $bitline [drop $bitline $row T1]
@@ -547,6 +650,7 @@ proc tiler::drivers {} {
 
 proc tiler::outputs {} {
     variable bits
+    variable data_pins
     for {set bit 0} {$bit < $bits} {incr bit} {
         set x [expr {[bit_x $bit] + 3.22}]
         place $macro::output output_$bit $x 0
@@ -554,10 +658,13 @@ proc tiler::outputs {} {
         mcon [expr {$x + 0.27}] 0 T3
         hline 0 T3 [expr {$x + 0.27}] $read
         reach read_bitline_$bit $read [drop $read 0 T3]
+        # Y along T1 to the met2 track of the data pin's line
         set out [expr {$x + 0.69}]
+        set line [met2_track $out]
+        dict set data_pins RD\[$bit\] $line
         mcon $out 0 T1
-        drop $out 0 T1
-        vline metal2 $out 0.07 [track 0 T1]
+        hline 0 T1 $out $line
+        pin_line $line [drop $line 0 T1]
     }
 }
 
@@ -608,10 +715,11 @@ proc tiler::gates {} {
         # enable inputs, each dropped to its met3 line
         switch -- $group {
             0 {
-                # A_N WA[3] on T5, B_N WA[2] jogged on T2, C and D WE on T1
-                lappend drops [enable_pin $row [expr {$decode_x + 0.60}] T5 "WA\[3\]"]
-                lappend drops [enable_pin $row [expr {$decode_x + 0.71}] T2 "WA\[2\]" \
-                                   [expr {$decode_x + 0.96}]]
+                # A_N WA[3] jogged left on T5, B_N WA[2] on T2, C and D WE
+                # on T1; the WA drops keep two spacings from the WD[1] pin
+                lappend drops [enable_pin $row [expr {$decode_x + 0.60}] T5 "WA\[3\]" \
+                                   [expr {$decode_x + 0.32}]]
+                lappend drops [enable_pin $row [expr {$decode_x + 0.71}] T2 "WA\[2\]"]
                 mcon [expr {$decode_x + 3.45}] $row T1
                 hline $row T1 [expr {$decode_x + 2.99}] [expr {$decode_x + 3.45}]
                 lappend drops [enable_pin $row [expr {$decode_x + 2.99}] T1 WE [expr {$decode_x + 3.22}]]
@@ -728,13 +836,17 @@ proc tiler::column {x net first last} {
     }
 }
 
-# power: supply columns at the taps, and met3 straps over every fourth
-# rail of each net from rail 4 up, labelled as the supply pins
+# power: supply columns at the taps, met3 straps over every fourth rail
+# of each net from rail 4 up, and met4 straps over the whole height
+# that join the met3 straps of their net and are the supply pins. A
+# stock macro grid joins met5 stripes to met4 pins, never to met3.
 proc tiler::power {periphery_width word_width} {
     variable periphery
     variable row_height
     variable bits
     variable site
+    variable strap
+    variable corner
     set rows [expr {$periphery + $macro::words}]
     set columns [list 0.23 VGND 0 $rows]
     set nets {VPWR VGND}
@@ -754,6 +866,7 @@ proc tiler::power {periphery_width word_width} {
     foreach {x net first last} $columns {
         column $x $net $first $last
     }
+    set straps {}
     for {set rail 4} {$rail <= $rows} {incr rail} {
         if {$rail % 4 > 1 && $rail != $rows} {
             continue
@@ -767,7 +880,25 @@ proc tiler::power {periphery_width word_width} {
                 via2 $x $y
             }
         }
-        supply_pin $net 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}]
+        dict lappend straps $net $y
+    }
+
+    # a VPWR and a VGND strap in each half of the word rows, one pair
+    # in a slice, from the lower edge to the upper
+    set pairs  [expr {max(1, $bits / 8)}]
+    set span   [expr {$word_width / $pairs}]
+    set half   [expr {$strap / 2.0}]
+    set bottom [lindex $corner 1]
+    set top    [expr {$rows * $row_height - $bottom}]
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        foreach net {VPWR VGND} quarter {1 3} {
+            set x [snap [expr {($pair + $quarter / 4.0) * $span}]]
+            rect metal4 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+            foreach y [dict get $straps $net] {
+                via3 [expr {$x - $half + 0.10}] [expr {$x + $half - 0.10}] $y
+            }
+            supply_pin $net [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+        }
     }
 }
 
@@ -776,12 +907,23 @@ proc tiler::power {periphery_width word_width} {
 namespace eval tiler {
     variable port_index {}
     variable input_ends {}
+    variable data_pins  {}
+    variable contacts   {}
+}
+
+# pin_line: a data pin's met2 wire at x from the lower edge to the top
+# of the via1 pad at y
+proc tiler::pin_line {x y} {
+    variable corner
+    variable pin_wire
+    set half [expr {[dict get $pin_wire met2] / 2.0}]
+    rect metal2 [expr {$x - $half}] [lindex $corner 1] [expr {$x + $half}] [expr {$y + 0.16}]
 }
 
 # signal_pin: a port label on a layer, numbered in the order given
 proc tiler::signal_pin {name layer direction x1 y1 x2 y2} {
     variable port_index
-    sumac::area [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    sumac::area [layout_x $x1] [layout_y $y1] [layout_x $x2] [layout_y $y2]
     label $name FreeSans 0.2um 0 0 0 c $layer
     dict set port_index $name [expr {[dict size $port_index] + 1}]
     port make [dict get $port_index $name]
@@ -789,11 +931,11 @@ proc tiler::signal_pin {name layer direction x1 y1 x2 y2} {
     port use signal
 }
 
-# supply_pin: every strap of a supply is one port
+# supply_pin: every met4 strap of a supply is one port
 proc tiler::supply_pin {net x1 y1 x2 y2} {
     variable port_index
-    sumac::area [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $net FreeSans 0.2um 0 0 0 c metal3
+    sumac::area [layout_x $x1] [layout_y $y1] [layout_x $x2] [layout_y $y2]
+    label $net FreeSans 0.2um 0 0 0 c metal4
     if {![dict exists $port_index $net]} {
         dict set port_index $net [expr {[dict size $port_index] + 1}]
     }
@@ -803,26 +945,27 @@ proc tiler::supply_pin {net x1 y1 x2 y2} {
 }
 
 # pins: in the schematic's port order, the inputs on met3 at the left
-# edge and the data on met2 at the bottom edge
+# edge and the data on met2 at the bottom edge, each from the edge
 proc tiler::pins {} {
     variable input_tracks
     variable input_ends
+    variable data_pins
     variable bits
-    set data_x {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend data_x [list [pin_x [bit_x [expr {$bit - $bit % 2}]] 9.2 1.36 [expr {$bit % 2 == 0}]] \
-                            [expr {[bit_x $bit] + 3.91}]]
-    }
+    variable corner
+    variable pin_wire
+    lassign $corner left bottom
+    set across [expr {[dict get $pin_wire met3] / 2.0}]
+    set wide   [expr {[dict get $pin_wire met2] / 2.0}]
     foreach {inputs data direction} {{CLK WE WA[0] WA[1] WA[2] WA[3]} WD input {RA[0] RA[1] RA[2] RA[3]} RD output} {
         foreach name $inputs {
             set y [met3_track [dict get $input_tracks $name]]
-            met3_line $y 0.15 [dict get $input_ends $name]
-            signal_pin $name metal3 input 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+            rect metal3 $left [expr {$y - $across}] [expr {[dict get $input_ends $name] + $across}] \
+                [expr {$y + $across}]
+            signal_pin $name metal3 input $left [expr {$y - $across}] 0.6 [expr {$y + $across}]
         }
-        set column [expr {$data eq "WD" ? 0 : 1}]
         for {set bit 0} {$bit < $bits} {incr bit} {
-            set x [lindex $data_x $bit $column]
-            signal_pin $data\[$bit\] metal2 $direction [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 0.3
+            set x [dict get $data_pins $data\[$bit\]]
+            signal_pin $data\[$bit\] metal2 $direction [expr {$x - $wide}] $bottom [expr {$x + $wide}] 0.3
         }
     }
 }
@@ -839,12 +982,16 @@ proc tiler::build {name} {
     variable clock_spans
     variable port_index
     variable input_ends
+    variable data_pins
+    variable contacts
     set design $name
     set bits [macro::bits $name]
     array unset spans
     array unset clock_spans
     set port_index {}
     set input_ends {}
+    set data_pins  {}
+    set contacts   {}
     set periphery_width [expr {[lindex [group_taps $macro::drivers] end] + 0.46}]
     set word_width [expr {[lindex [group_taps $bits] end] + 0.46}]
 
