@@ -130,7 +130,8 @@ signoff-macro: views tile
 	$(STAGE) signoff-macro signoff run signoff/macro.toml
 
 # The macro's sign-off needs only the drawn views, so it runs beside
-# the cells' characterisation, routed block, sign-off and tests.
+# the cells' characterisation, routed block, sign-off, the descriptor
+# queue around the macro and the tests.
 check:
 	$(STAGE) build $(MAKE) --no-print-directory views extract tile macro-netlist
 	$(MAKE) --no-print-directory -j2 --output-sync=recurse check-cells signoff-macro
@@ -141,6 +142,8 @@ check-cells:
 	$(STAGE) power $(MAKE) --no-print-directory power
 	$(STAGE) block $(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory signoff
+	$(STAGE) queue $(MAKE) --no-print-directory queue
+	$(MAKE) --no-print-directory signoff-queue
 	$(MAKE) --no-print-directory tests
 
 clean:
@@ -149,3 +152,7 @@ clean:
 # ---------------- Routed block ----------------
 
 include block/block.mk
+
+# ---------------- Descriptor queue ----------------
+
+include queue/queue.mk

@@ -264,3 +264,74 @@ The table gives each with its fix and the test that covers it.
        extracts them and as the kit's hd netlists name them.
      - ``tests/schematic.test`` simulates each schematic at tt and compares
        one delay with the extracted netlist.
+
+4. Faults found integrating the macro in a block
+------------------------------------------------
+
+The macro of commit 58565c6 was put into a descriptor queue and run
+through the stock OpenROAD flow for sky130hd outside the project. The
+table below gives the five faults that kept that block from sign-off,
+with the fix and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - The LEF's ORIGIN was 0.19 0.24 while the stream-out placed the GDS
+       by its own origin, so the routed block broke met2 and met3 spacing
+       in Magic and KLayout and LVS left the RD nets unmatched.
+     - The tiler draws every shape shifted by the layout's corner, the
+       n-well's and the lowest rail's overhang, so the layout, the GDS
+       origin and the LEF ORIGIN all stand at 0 0.
+     - ``tests/tiler.test`` reads ORIGIN 0 0 in the built LEF, and the
+       cover count fails a LEF moved back to 0.19 0.24.
+       ``signoff run signoff/queue.toml`` passes drc in KLayout and Magic
+       and lvs, and its fault macro_origin, the old corner planted back,
+       must fail its drc.
+   * - 2
+     - 43 pieces of pin metal lay under no PIN or OBS shape, 33 on met2 and
+       10 on met3, and signoff's lef check passed the LEF.
+     - Each pin is one rectangle as wide as the via it ends in, the LEF's
+       shapes come from a view with the tiler's vias painted as metal,
+       since Magic 8.3.629 leaves contacts out of LEF shapes, and two
+       address drops keep two spacings from the WD[1] pin.
+     - ``layout/macro/lef_cover.py`` counts 43 pieces on the LEF and GDS of
+       commit 58565c6 and none on the built macro and slice.
+       ``tests/tiler.test`` holds the count at none, and at one for a
+       supply strap 0.005 um short, and refuses a garbled, missing or
+       foreign LEF. The lef check's tolerance is row
+       ``plan:tool:lef_cover`` of ``signoff/pending``.
+   * - 3
+     - The supply pins lay on met3, which the platform's macro grid does
+       not reach, so the flow's final report stopped with PSM-0069 on VDD
+       and VSS.
+     - Four met4 straps 1.60 um wide over the macro's whole height join the
+       met3 straps of their net and are the supply pins. They cost no
+       area.
+     - ``tests/tiler.test`` finds VPWR and VGND as two met4 straps each
+       over the whole height. In the queue's flow the macro grid is
+       inserted over the macro and PSM-0040 finds every shape of VDD and
+       VSS connected, and signoff's grid, ir and lvs pass.
+   * - 4
+     - The met2 pin centres lay at three offsets from the platform's met2
+       tracks, so the placer aligned 16 of 32 pins and the router could
+       not reach up to 16 WD pins on a track.
+     - Each data pin stands on the first met2 track at or right of its
+       wire, and the met3 pins keep one offset on their 0.68 um pitch.
+     - ``tests/tiler.test`` finds every met2 pin centre on the platform's
+       tracks and every met3 pin centre at one offset. A run of the
+       queue's flow in which the macro placer placed the macro gave no
+       MPL-0002, and the committed flow, which places it by
+       ``queue/macro_place.tcl``, gives no DRT-0419.
+   * - 5
+     - The macro's Liberty had no min_pulse_width on CLK, so no tool
+       checked the clock's pulse at the macro.
+     - The macro's characteriser searches the high and the low pulse of
+       CLK on the slice with the macro's loads, judged by the stored word.
+     - ``tests/macro_liberty.test`` and the pulse width check of the
+       queue's sign-off.

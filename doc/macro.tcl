@@ -382,7 +382,27 @@ proc macro_sheet::page {values limits lef run {libraries {}}} {
         lappend plan [list $row $decoder $bits]
     }
     lappend lines {*}[list_table {Row "Decoder column" "Bit columns"} $plan] ""
-    lappend lines {*}[heading "6. Conditions" -] \
+    lappend lines {*}[heading "6. Use in a block" -] \
+        "The macro drops into the stock OpenROAD flow for sky130hd with its LEF," \
+        "Liberty and GDS, given as ADDITIONAL_LEFS, ADDITIONAL_LIBS and" \
+        "ADDITIONAL_GDS. Its LEF is CLASS BLOCK with its ORIGIN at the layout's" \
+        "lower left corner, and every piece of its metal lies under a PIN or OBS" \
+        "shape. The LEF's pins and supplies are laid out for the flow as below." "" \
+        "- The met3 pins lie on one grid of the platform's 0.68 um met3 pitch," \
+        "  and the met2 pins on the platform's met2 tracks at 0.23 um plus a" \
+        "  multiple of 0.46 um, so the macro placer puts every pin on a track." \
+        "- VPWR and VGND are met4 straps over the macro's whole height. The" \
+        "  platform's macro grid joins them to its met5 stripes, with no" \
+        "  PDN script of the user's own and no cost in area." \
+        "- The grid keeps a halo of 2 um. The platform's MACRO_PLACE_HALO of" \
+        "  40 um suits large memories, and 5 um serves this macro." \
+        "- The Liberty covers tt and ss. Until an ff view exists, a block" \
+        "  times the fast corner with the typical view derated by 10%." "" \
+        "The descriptor queue in ``queue/`` is such a block, signed off whole" \
+        "by ``signoff run signoff/queue.toml``. Its floorplan places the macro" \
+        "mirrored at the core's edge, so that no row beside it is too short for" \
+        "a tap." ""
+    lappend lines {*}[heading "7. Conditions" -] \
         "The bench drives every input through sky130_fd_sc_hd__buf_2 and loads" \
         "each RD bit with 10 fF. It writes a distinct word at every address" \
         "with the write inputs held only from 1.0 ns before to 0.4 ns after" \

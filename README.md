@@ -27,6 +27,13 @@ energy per write, per read and per idle cycle, and leakage at tt. The kit's
 cells stand in for the decoder gates, the output inverters and the taps
 until the project's own exist.
 
+The macro is shown in a user's block by the descriptor queue in `queue/`,
+a 16-entry queue of 15-bit descriptors with a parity bit, a registered
+output and a checksum around one macro, built from the kit's cells by the
+stock OpenROAD flow for sky130hd with the macro's LEF, Liberty and GDS.
+`signoff/queue.toml` signs it off whole, from its RTL and bench to its
+routed layout.
+
 ## 2. Commands
 
 The three commands below are the whole interface.
@@ -35,7 +42,7 @@ The three commands below are the whole interface.
 |--------------|------------------------------------------------------------------------|
 | `make`       | draws every cell, extracts and characterises it and its kit counterpart, and routes the block, all into `build/` |
 | `make power` | compares the leakage states and one input energy of each cell in `lib/` with ngspice decks of its own, in `build/power` |
-| `make check` | builds and tiles, then runs `signoff run signoff/macro.toml` beside the power check, `signoff run signoff/cells.toml` and the tcltest suites |
+| `make check` | builds and tiles, then runs `signoff run signoff/macro.toml` beside the power check, `signoff run signoff/cells.toml`, the descriptor queue's flow and `signoff run signoff/queue.toml`, and the tcltest suites |
 
 `make macro-lib` characterises the register file macro at tt, ss and ff
 and writes `lib/sumac_lf__rf16x16__CORNER.lib`, as `doc/macro_liberty.rst`
@@ -120,12 +127,14 @@ The folders follow the flow from source to sign-off.
 |-----------------|-----------------------------------------------------------|
 | `layout/lib/`   | the row-cell procedures, the Magic entry and a GDS reader  |
 | `layout/cells/` | one Magic Tcl script per cell                              |
-| `layout/macro/` | the tiler and its Magic entry and driver                   |
+| `layout/macro/` | the tiler and its Magic entry and driver, and the count of metal under no LEF shape (`lef_cover.py`) |
 | `macro/`        | the designs' parameters, the schematic generator and schematics, the designs' Verilog models, the stimulus generator, the behavioural model, the read-back measurement and the benches |
 | `cells/`        | schematics, Verilog models and the specify generator       |
 | `char/`         | the characteriser, its plan of each cell and its counterpart, and the power check |
 | `lib/`          | committed Liberty at tt and ss, written by the characteriser, with the counterparts' in `lib/counterparts/`, and the macro's, one a corner |
 | `block/`        | the routed block's netlist generator, SDC and flow set-up  |
+| `queue/`        | the descriptor queue's RTL, bench, design description, SDC and flow set-up, whose `make queue` routes it into `build/queue` |
+| `runs/`         | the main figures of the last recorded `signoff run signoff/queue.toml` |
 | `lef/`          | committed LEF, written by Magic                            |
 | `cdl/`          | committed CDL and its generator                            |
 | `signoff/`      | sign-off configuration, locked limits and the pending list |
