@@ -11,12 +11,21 @@
 # weak, so each window allows 250 ps a femtofarad for the output to
 # settle. Time steps are powers of two, as in the clock gate kind, so
 # that no sliver of a step is left before a run's stop.
+#
+# An enabling edge is timed from its slowest history. The data pin
+# changes while the cell is off, at the tables' fastest slew, and the
+# cell stays off for a long rest. Through its gate the change pushes
+# the inner node of the stack that stays off past its rail, below
+# ground or above vdd. The node does not recover within the rest, and
+# the enabled output must charge it as well as its load.
 
 namespace eval tristate {
-    variable start      2e-10
-    variable settle     1e-9
-    variable settle_per 2.5e5
-    variable step       [expr {pow(2, -39)}]
+    variable start       2e-10
+    variable settle      1e-9
+    variable settle_per  2.5e5
+    variable step        [expr {pow(2, -39)}]
+    variable change_slew 1e-11
+    variable rest        1e-8
 }
 
 # ---------------- Names ----------------
@@ -78,11 +87,15 @@ proc tristate::data {cell i j slew load} {
     return $lines
 }
 
-# enable: for one data level, the output held at the other rail while
-# disabled, released, and enabled; one full enable cycle comes first
+# enable: for one data level, the cell enabled with the other data
+# level drives the other rail and is disabled. The data pin changes
+# while the cell is off, the holder keeps the output at the other rail
+# through the rest and lets go, and the measured enable follows.
 proc tristate::enable {level cell i j slew load} {
     variable start
     variable step
+    variable change_slew
+    variable rest
     names $cell
     set ramp  [expr {$slew / 0.6}]
     set span  [window $ramp $load]
@@ -90,12 +103,12 @@ proc tristate::enable {level cell i j slew load} {
     set key   "enable $i $j $level"
     set rail  [driven $cell $level]
 
-    # enable and disable with no hold, hold the other rail, release it,
-    # then the measured enable
-    deck::times at $start [list $span $quiet $quiet $quiet $span]
+    # enable with the other data level, disable, change the data, rest
+    # with the other rail held, release it, then the measured enable
+    deck::times at $start [list $span $quiet $rest $quiet $span]
     set lines [list "* enable to output, slew $i load $j, data $level" "alterparam cload = [deck::number $load]"]
-    lappend lines {*}[deck::holder [expr {!$rail}] $at(2) [expr {$at(3) - $ramp}]]
-    lappend lines {*}[deck::waveform $data $level $ramp {}]
+    lappend lines {*}[deck::holder [expr {!$rail}] $at(1) $at(3)]
+    lappend lines {*}[deck::waveform $data [expr {!$level}] [expr {$change_slew / 0.6}] [list $at(2)]]
     lappend lines {*}[deck::waveform $enable 0 $ramp [list $at(0) $at(1) $at(4)]]
     lappend lines {*}[deck::run $at(5) $step]
     set direction [expr {$rail ? "rise" : "fall"}]
