@@ -68,6 +68,85 @@ test holder-deck "the holder holds the output inside its window and lets go afte
          [expr {[dict get $found after] < 0.1}]
 } -result {1 1 1}
 
+# ---------------- Enabling history ----------------
+
+# tristate_ramps: a pin's starting level, full ramp and the ramp starts
+# that it uses, from the alterparam lines of an experiment
+proc tristate_ramps {lines pin} {
+    set starts {}
+    foreach line $lines {
+        regexp "^alterparam ${pin}_v = (\\S+)\$" $line -> level
+        regexp "^alterparam ${pin}_r = (\\S+)\$" $line -> ramp
+        if {[regexp "^alterparam ${pin}_t\\d = (\\S+)\$" $line -> time] && $time < $deck::unused} {
+            lappend starts $time
+        }
+    }
+    list $level $ramp $starts
+}
+
+# tristate_setting: the value of one alterparam line
+proc tristate_setting {lines parameter} {
+    regexp -line "^alterparam $parameter = (\\S+)\$" [join $lines \n] -> value
+    return $value
+}
+
+# The enabling edge is timed after A has changed to its level while S
+# was off, at the tables' fastest slew of 10 ps, with the output held
+# at the other rail through at least 10 ns of rest.
+foreach {level direction held} {0 rise 0 1 fall 1} {
+    test tristate-enable-history-$direction "the Z $direction deck changes A while S is off, long before the timed S edge" -body {
+        set lines [tristate::enable $level $tristate_plan 4 4 1.224745e-10 6.3246e-15]
+        lassign [tristate_ramps $lines A] a_level a_ramp a_starts
+        lassign [tristate_ramps $lines S] s_level s_ramp s_starts
+        lassign $s_starts on off enable
+        set change [lindex $a_starts 0]
+        regexp {from=(\S+)} [lsearch -inline $lines "meas tran enable_middle *"] -> timed
+        list $a_level [llength $a_starts] [format %.1f [expr {$a_ramp * 0.6e12}]] $s_level [llength $s_starts] \
+            [expr {$change >= $off + $s_ramp}] [expr {$enable - ($change + $a_ramp) >= 1e-8}] \
+            [expr {$timed == $enable}] [tristate_setting $lines hold_v] \
+            [expr {[tristate_setting $lines holder_from] <= $change && [tristate_setting $lines holder_to] < $enable}]
+    } -result [list [expr {!$level}] 1 10.0 0 3 1 1 1 $held 1]
+}
+
+# tristate_trial: the enable experiment at tt, slew 4 and load 4, run
+# on the extracted read select, with the inner nodes of both stacks and
+# Z printed at the start of the timed S edge
+proc tristate_trial {level} {
+    set netlist [file join $::root build extracted sumac_lf__readsel_1.spice]
+    set text [deck::header "enabling trial" [corner::models] $netlist $::tristate_corner sumac_lf__readsel_1 \
+        [dict get $::tristate_plan ports] {A S} {S_N S} {Z} {} z]
+    set lines [tristate::enable $level $::tristate_plan 4 4 1.224745e-10 6.3246e-15]
+    lassign [tristate_ramps $lines S] - - starts
+    foreach node {xdut.midn xdut.midp z} {
+        set name [string map {xdut. ""} $node]
+        lappend probes [deck::value_at start_$name $node [lindex $starts 2]] [deck::report "$name at start" start_$name]
+    }
+    set folder [file join $::tristate_scratch trial_$level]
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel "$text\n.control\n[join [linsert $lines end-1 {*}$probes] \n]\nquit\n.endc\n.end"
+    close $channel
+    exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1"
+    deck::parse [file join $folder run.log] "enabling trial"
+}
+
+# The trial must start from the stack's inner node past its rail, to
+# -0.22 V or 2.10 V at least, and the committed Liberty's S to Z delay
+# at the same point must be the trial's within 0.5 ps.
+set tristate_library [liberty::read [file join $root lib sumac_lf__tt_025C_1v80.lib]]
+set tristate_enabling [lindex [liberty::timings [liberty::pin [liberty::cell $tristate_library sumac_lf__readsel_1] Z] \
+    S three_state_enable] 0]
+foreach {level direction node limit} {0 rise midn -0.22 1 fall midp 2.10} {
+    test tristate-enable-trial-$direction "the Z $direction trial starts with $node past its rail, as the Liberty's delay does" -body {
+        set found [tristate_trial $level]
+        set volts [dict get $found "$node at start"]
+        set delay [dict get $found "enable 4 4 $level $direction delay"]
+        set table [liberty::point [liberty::table $tristate_enabling cell_$direction] 4 4]
+        list [expr {$level ? $volts > $limit : $volts < $limit}] \
+            [expr {abs([dict get $found "z at start"] - 1.8 * $level) < 0.01}] [expr {abs($delay * 1e9 - $table) < 5e-4}]
+    } -result {1 1 1}
+}
+
 # ---------------- The cell group from a stub set of results ----------------
 
 # tristate_stub: every key the kind's control loop prints, with stub values
