@@ -38,10 +38,11 @@ set macro_liberty_gates {sumac_lf__readsel_1,S 1}
 
 # ---------------- Load arithmetic ----------------
 
-# 12 fF in the macro less 1.5 fF in the slice, plus two lacking pins of
-# 0.6 fF: 11.7 fF. Coupling counted twice would give 14 fF, and the
-# pins doubled 12.9 fF.
-test macro_liberty-load-hand "the extra load on a select line is worked by hand" -body {
+# The case netlists' capacitors give select_0 12 fF in the macro, 10 fF
+# to ground and 2 fF of coupling, and 1.5 fF in the slice. Two lacking
+# pins of 0.6 fF add 1.2 fF, so the extra load is 11.7 fF. Coupling
+# counted twice would give 14 fF, and the pins doubled 12.9 fF.
+test macro_liberty-load-sum "the extra load on a select line is the sum of the case netlists' capacitors" -body {
     set rows [loads::extra [macro_liberty_read macro_loads_slice.spice] \
         [macro_liberty_read macro_loads_macro.spice case_macro] \
         {{select_0 select_0 sumac_lf__readsel_1 S 2}} $macro_liberty_pins $macro_liberty_gates]

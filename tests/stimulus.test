@@ -625,8 +625,8 @@ test stimulus-sample-list "each sample line has seven columns that read back as 
     return $result
 } -result {160 1 32 1}
 
-# The slice_readback deck on the stand-in took 38.5 s by hand, so the
-# suite runs the fault_readback deck, 255 ns from the same generator.
+# The slice_readback deck simulates 1175 ns, so the suite runs the
+# fault_readback deck from the same generator, which simulates 255 ns.
 test stimulus-standin-run "the fault deck runs in ngspice on a stand-in slice and its wrdata holds the stimulus" -body {
     set folder [file join $stimulus_scratch standin]
     file mkdir $folder
