@@ -335,3 +335,100 @@ with the fix and the test or run that covers each.
        CLK on the slice with the macro's loads, judged by the stored word.
      - ``tests/macro_liberty.test`` and the pulse width check of the
        queue's sign-off.
+
+5. Findings on the clock tree note
+----------------------------------
+
+One reviewer, who had no part in the clock tree note and read only the
+specification and the note's first version, tried to break it. The
+table gives each finding with its severity, the failing case and what
+the note's present version does about it. The tree itself is not built,
+so no finding has a covering run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 50
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+   * - 1
+     - minor
+     - The CLK net was 61.6 fF in one place and 68 fF in the energy.
+     - The note takes the hand count's 68.1 fF throughout.
+   * - 2
+     - minor
+     - Five gates were said to meet the idle limit only under 15 fF of
+       wire, where they meet it under 23.2 fF and the budget under 13.9.
+     - The note gives both bounds.
+   * - 3
+     - minor
+     - The wire of the new trees was a guess, and the first macro's rate
+       of 4.1 fF a gate puts five gates at 0.192 pJ.
+     - The note counts the wire at that rate.
+   * - 4
+     - major
+     - The WA[1:0] holds used the upper bound of the deselecting path and
+       the middle of the capture, so they were not bounds, and the delay
+       window of 0.05 ns did not exist.
+     - The holds take the latest capture and are stated as lower bounds,
+       and the note finds that no delay serves.
+   * - 5
+     - major
+     - The note said no delay serves the single write gate, but the
+       aperture is the same in both trees.
+     - The note states the span of at least 1.26 ns in either tree, set
+       by the predecoder's skew.
+   * - 6
+     - major
+     - The five-gate tree keeps the first macro's WA setup of 1.133 ns,
+       and the single gate's gain there was left out.
+     - The fault is listed for the first tree, and the findings credit
+       the single write gate.
+   * - 7
+     - major
+     - Summed from cell delays, the first macro's WA setup is 0.23 ns
+       below its Liberty's.
+     - Every setup summed from cell delays carries the 0.23 ns.
+   * - 8
+     - minor
+     - The capture offset and and4bb_1's fastest arc were used unevenly.
+     - WA[3:2]'s hold under the single gate is 0.35 ns with both.
+   * - 9
+     - major
+     - A clock modelled late is pessimistic for the hold of what it
+       clocks, not optimistic, and the tree delays rest on an unstated
+       GCLK_N load.
+     - The note gives both directions, the 26 ps a fF of GCLK_N and the
+       5 fF taken in every tree gate.
+   * - 10
+     - major
+     - The write-through under five gates was not checked.
+     - Section 6 finds it 0.015 ns past the limit if the drivers' path
+       sets it. No bench has run it.
+   * - 11
+     - major
+     - The write energy of the buffers was missing.
+     - Section 6 estimates 0.15 pJ more a write, and 0.19 pJ more under
+       the single write gate.
+   * - 12
+     - minor
+     - The idle stimulus was assumed.
+     - The note says that the other inputs are taken as held.
+   * - 13
+     - minor
+     - A claim that ss binds every budget included WD at ff, which the
+       note cannot give, and the driver's hold was taken at one slew.
+     - The claim is gone, and the note says that it takes the driver's
+       largest hold.
+   * - 14
+     - minor
+     - Estimates read as results in the findings.
+     - The findings state the direction of each budget without new
+       numbers, and section 1 marks the sums as estimates.
+   * - 15
+     - minor
+     - The wording "hand count" was read as a claim of work done by hand.
+     - The note keeps the project's name for the count of switched
+       capacitance from the extracted netlist, ``macro/energy.tcl``.

@@ -11,7 +11,9 @@
 *     ngspice -b doc/gate_delay.sp
 *
 * It prints clk_to_gclk in seconds for loads of 10, 20, 30, 45 and 60
-* fF, from CLK's to GCLK's middle crossing on the rising edge. The deck
+* fF, from CLK's to GCLK's middle crossing on the rising edge, and then
+* clk_to_gclk_34 for 34 fF on GCLK with 34 fF and with 0.5 fF on GCLK_N.
+* The deck
 * is set for ss_100C_1v60. For tt_025C_1v80 the .lib section is tt,
 * .temp 25 and vdd 1.8, and for ff_n40C_1v95 ff, -40 and 1.95.
 
@@ -34,6 +36,15 @@ foreach load 10f 20f 30f 45f 60f
     tran 5p 15n
     let half = v(vpwr)[0] / 2
     meas tran clk_to_gclk trig v(clk) val=$&half rise=2 targ v(gclk) val=$&half rise=2
+end
+* both outputs at 34 fF, as the cell's Liberty loads them, then GCLK
+* at 34 fF with GCLK_N at 0.5 fF
+foreach other 34f 0.5f
+    alter cgclk 34f
+    alter cgclkn $other
+    tran 5p 15n
+    let half = v(vpwr)[0] / 2
+    meas tran clk_to_gclk_34 trig v(clk) val=$&half rise=2 targ v(gclk) val=$&half rise=2
 end
 .endc
 .end
