@@ -139,5 +139,5 @@ The folders follow the flow from source to sign-off.
 | `cdl/`          | committed CDL and its generator                            |
 | `signoff/`      | sign-off configuration, locked limits and the pending list |
 | `tests/`        | tcltest suites and their cases                             |
-| `doc/`          | tiling tracks, the design review table, the datasheets and their generator |
+| `doc/`          | tiling tracks, the design review table, the datasheets and their generator, and the clock tree note with its bench `gate_delay.sp` |
 | `tools/`        | the Liberty reader, the file reader and the CI stage timer |
