@@ -352,7 +352,9 @@ proc macro_sheet::page {values limits lef run {libraries {}}} {
         "The figures below come from the run '$run'. Each was measured" \
         "by the macro_readback bench on the extracted layout at tt_025C_1v80" \
         "and is given against the specification's maximum. An unmet figure" \
-        "has its row in signoff/pending with its cause." ""
+        "has its row in signoff/pending with its cause. Each energy counts the" \
+        "charge that the input pins draw from their drivers as well as the" \
+        "macro's own supply, as section 7 gives." ""
     lappend lines {*}[list_table {Figure Value Maximum Verdict} [figure_rows $values $limits]] ""
     lappend lines {*}[heading "4. Timing" -]
     if {[llength $libraries] == 0} {
@@ -411,8 +413,11 @@ proc macro_sheet::page {values limits lef run {libraries {}}} {
         "0.4 ns after the edge. An energy is the charge of the macro's supply" \
         "and of the drivers' supply, less that of unloaded copies of the" \
         "drivers, times the supply voltage, over the operations of its kind." \
-        "The leakage is the supply current with every input held, at gmin" \
-        "1e-15 S. Read access is the greatest delay from an RA pin to an RD" \
+        "The leakage is the supply current at the operating point that starts" \
+        "the run, with every input held and gmin at 1e-15 S, and with each" \
+        "storage latch held at the data that the run leaves. The bench gives no" \
+        "leakage when a storage node is off that data at either end of the run." \
+        "Read access is the greatest delay from an RA pin to an RD" \
         "bit among the reads that ended right."
     return "[join $lines \n]\n"
 }

@@ -28,13 +28,18 @@
 # write's falling edge as well, so it holds one falling edge of a read
 # cycle more than its eight writes.
 #
-# Leakage. After the transient the deck runs an operating point with
-# the sources at their first values, CLK low and WE low, and prints
-# leakage_nw, the power of vpwr in nW. Subthreshold currents settle
-# inner nodes over microseconds, so the end of the transient is not yet
-# at rest. A .nodeset on every storage node and write bitline leads the
-# solution to the data that the transient left, since a latch left to
-# the solver can come to rest at its midpoint.
+# Leakage. The transient starts from an operating point with the
+# sources at their first values, CLK low and WE low, and the deck
+# prints leakage_nw, the power of vpwr in nW at that point. An .ic on
+# both nodes of every storage latch holds it at the data that the
+# transient leaves, and one on every wordline pair holds the pair off,
+# while the solver finds the point. ngspice drops a .nodeset when it
+# falls back to gmin stepping, which it does on this circuit, and the
+# latches then come to rest at data of the solver's choosing. The deck
+# counts each storage node off its data at the start and at the end of
+# the transient in state_errors, and prints leakage_nw only when none
+# is, so that signoff finds no leakage figure otherwise. A write
+# bitline is left free, since its driver's state is the solver's.
 #
 # Window and poison. WE, WA and WD carry their real value from 1.0 ns
 # before an edge to 0.4 ns after it. From then on to the next window
@@ -772,9 +777,9 @@ proc stimulus::deck {name sequence} {
         lappend vectors i(vpwr) i(vdrv) i(vfree)
         lappend lines "* Leakage is read at gmin 1e-15 S, as the cells' operating points are." \
             ".option gmin=1e-15" "" \
-            "* Storage nodes and write bitlines as the transient leaves them" ""
-        lappend lines {*}[nodesets $sequence] ""
-        set leakage [list "op" "let leakage_nw = -i(vpwr) * v(vpwr) * 1e9" "print leakage_nw"]
+            "* Storage latches as the transient leaves them, wordline pairs off" ""
+        lappend lines {*}[initial_state $sequence] ""
+        set leakage [leakage_lines $sequence]
     }
     lappend lines \
         ".tran $max_step [nanoseconds $stop] 0 $max_step" \
@@ -789,15 +794,14 @@ proc stimulus::deck {name sequence} {
     return "[join $lines \n]\n"
 }
 
-# nodesets: each storage node at its word's last data and each write
-# bitline at the complement of the last data written, which the four
-# inversions from WD to RD give
-proc stimulus::nodesets {sequence} {
+# final_data: the level of each storage node as the transient leaves
+# it, a list of word, bit and level; the storage node is the latch's
+# Q_N, which the four inversions from WD to RD make the data itself
+proc stimulus::final_data {sequence} {
     variable words
     set bits   [dict get $sequence bits]
     set stored [dict get $sequence stored]
-    set last   [dict get $sequence last]
-    set lines {}
+    set found {}
     for {set word 0} {$word < $words} {incr word} {
         set data [dict get $stored $word]
         for {set bit 0} {$bit < $bits} {incr bit} {
@@ -805,14 +809,48 @@ proc stimulus::nodesets {sequence} {
             if {$level ni {0 1}} {
                 error "stimulus: word $word bit $bit is not known at the end"
             }
-            lappend lines [format ".nodeset v(xslice.stored_%d_%d)=%s" $word $bit \
-                [expr {$level ? "{vdd}" : "0"}]]
+            lappend found [list $word $bit $level]
         }
     }
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend lines [format ".nodeset v(xslice.write_bitline_%d)=%s" $bit \
-            [expr {[string index $last end-$bit] ? "0" : "{vdd}"}]]
+    return $found
+}
+
+# initial_state: an .ic on both nodes of each storage latch at its
+# final data, and on each wordline pair, off
+proc stimulus::initial_state {sequence} {
+    variable words
+    set lines {}
+    foreach item [final_data $sequence] {
+        lassign $item word bit level
+        lappend lines [format ".ic v(xslice.stored_%d_%d)=%s v(xslice.xlatch_%d_%d_s)=%s" \
+            $word $bit [expr {$level ? "{vdd}" : "0"}] $word $bit [expr {$level ? "0" : "{vdd}"}]]
     }
+    for {set word 0} {$word < $words} {incr word} {
+        lappend lines [format ".ic v(xslice.word_clock_%d)=0 v(xslice.word_clock_n_%d)={vdd}" $word $word]
+    }
+    return $lines
+}
+
+# leakage_lines: control lines that count in state_errors each storage
+# node on the wrong side of half the supply at the first and the last
+# point of the transient, and print leakage_nw at the first point only
+# when there is none. A node that ngspice cannot read fails its two
+# lines, so checked then falls short of the count and withholds the
+# leakage too.
+proc stimulus::leakage_lines {sequence} {
+    set lines [list "let half = v(vpwr)\[0\] / 2" "let last = length(time) - 1" \
+                    "let state_errors = 0" "let checked = 0"]
+    set nodes [final_data $sequence]
+    foreach item $nodes {
+        lassign $item word bit level
+        set node v(xslice.stored_${word}_$bit)
+        set wrong [expr {$level ? "lt" : "gt"}]
+        lappend lines "let state_errors = state_errors + ($node\[0\] $wrong half) + ($node\[last\] $wrong half)" \
+                      "let checked = checked + 1 + 0 * $node\[0\] + 0 * $node\[last\]"
+    }
+    lappend lines "print state_errors checked" \
+        "if (state_errors eq 0) & (checked eq [llength $nodes])" \
+        "let leakage_nw = -i(vpwr)\[0\] * v(vpwr)\[0\] * 1e9" "print leakage_nw" "end"
     return $lines
 }
 

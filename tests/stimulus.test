@@ -880,30 +880,84 @@ test stimulus-model-macro "the clean model reads every sample of the macro's ben
     slice_model::count $stimulus_macro clean
 } -result {errors 0 unknown 0 samples 40}
 
-test stimulus-macro-deck "the macro's deck has the unloaded drivers, gmin, the supply currents and the operating point" -body {
+test stimulus-macro-deck "the macro's deck has the unloaded drivers, gmin, the supply currents and the checked leakage" -body {
     set text [stimulus_read [file join $stimulus_root macro benches macro_readback.sp]]
     set free [regexp -all -line {^Xfree_(\S+)\s+in_\1\s+0 0 vfree vfree free_\1\s+sky130_fd_sc_hd__buf_2$} $text]
     set drivers [regexp -all -line {^Xdrv_(\S+)\s+in_\1\s+0 0 vdrv vdrv\s+\1\s+sky130_fd_sc_hd__buf_2$} $text]
     list $free $drivers [regexp -line {^Vfree\s+vfree\s+0 \{vdd\}$} $text] \
         [regexp -line {^\.option gmin=1e-15$} $text] [regexp -line {i\(vpwr\) i\(vdrv\) i\(vfree\)$} $text] \
         [regexp {gmin} [stimulus_read [file join $stimulus_root macro benches slice_readback.sp]]] \
-        [regexp {\nop\nlet leakage_nw = -i\(vpwr\) \* v\(vpwr\) \* 1e9\nprint leakage_nw\n\.endc} $text]
-} -result {26 26 1 1 1 0 1}
+        [regexp {\nprint state_errors checked\nif \(state_errors eq 0\) & \(checked eq 256\)\nlet leakage_nw = -i\(vpwr\)\[0\] \* v\(vpwr\)\[0\] \* 1e9\nprint leakage_nw\nend\n\.endc} $text] \
+        [regexp -line {^op$} $text] [regexp -line {^\.nodeset } $text]
+} -result {26 26 1 1 1 0 1 0 0}
 
 # Word 1 is written twice among the energy writes, last with
-# 1000011110100101, so its bit 15 rests high and bit 1 low. The last word
-# written is 13 with 0000011010010001, so write bitline 0 rests low and
-# bitline 1 high.
-test stimulus-nodesets "each storage node rests at its word's data and each write bitline at the last data's complement" -body {
-    set lines [stimulus::nodesets $stimulus_macro]
+# 1000011110100101, so its bit 15 rests high and bit 1 low.
+test stimulus-initial-state "each latch starts at its word's final data on both nodes, each wordline pair off" -body {
+    set lines [stimulus::initial_state $stimulus_macro]
     list [llength $lines] [lsearch -inline $lines "*stored_1_15)*"] [lsearch -inline $lines "*stored_1_1)*"] \
-        [lsearch -inline $lines "*write_bitline_0)*"] [lsearch -inline $lines "*write_bitline_1)*"]
-} -result {272 {.nodeset v(xslice.stored_1_15)={vdd}} {.nodeset v(xslice.stored_1_1)=0} {.nodeset v(xslice.write_bitline_0)=0} {.nodeset v(xslice.write_bitline_1)={vdd}}}
+        [lsearch -inline $lines "*word_clock_7)*"]
+} -result {272 {.ic v(xslice.stored_1_15)={vdd} v(xslice.xlatch_1_15_s)=0} {.ic v(xslice.stored_1_1)=0 v(xslice.xlatch_1_1_s)={vdd}} {.ic v(xslice.word_clock_7)=0 v(xslice.word_clock_n_7)={vdd}}}
 
-test stimulus-nodesets-unknown "a word left unknown at the end fails" -body {
+test stimulus-initial-state-unknown "a word left unknown at the end fails" -body {
     set sequence $stimulus_macro
     dict set sequence stored 4 [string repeat - 16]
-    stimulus::nodesets $sequence
+    stimulus::initial_state $sequence
 } -returnCodes error -result "stimulus: word 4 bit 0 is not known at the end"
+
+test stimulus-state-check "a high bit counts when low and a low bit when high, at both ends" -body {
+    set lines [stimulus::leakage_lines $stimulus_macro]
+    list [llength $lines] [lsearch -inline $lines "*state_errors + (v(xslice.stored_1_15)*"] \
+        [lsearch -inline $lines "*state_errors + (v(xslice.stored_1_1)*"] [lindex $lines end-3]
+} -result {521 {let state_errors = state_errors + (v(xslice.stored_1_15)[0] lt half) + (v(xslice.stored_1_15)[last] lt half)} {let state_errors = state_errors + (v(xslice.stored_1_1)[0] gt half) + (v(xslice.stored_1_1)[last] gt half)} {if (state_errors eq 0) & (checked eq 256)}}
+
+# stimulus_state_run: ngspice on a stand-in of the slice whose storage
+# nodes sit at the levels of a one-bit sequence, words 0 to 15 from
+# bit 0 of the macro's final data, with the given node moved to level,
+# and the leakage lines of that sequence; a node of skip has no source
+proc stimulus_state_run {moved level {skip ""}} {
+    global stimulus_macro
+    set sequence $stimulus_macro
+    dict set sequence bits 1
+    set sources {}
+    foreach item [stimulus::final_data $sequence] {
+        lassign $item word bit data
+        if {"stored_${word}_0" eq $skip} {
+            continue
+        }
+        set volts [expr {"stored_${word}_0" eq $moved ? $level : ($data ? 1.8 : 0)}]
+        lappend sources "v$word stored_${word}_0 0 $volts"
+    }
+    set deck [join [list "* state check case" ".subckt standin vpwr" {*}$sources \
+        "rload vpwr 0 1meg" ".ends" "vpwr vpwr 0 1.8" "xslice vpwr standin" \
+        ".control" "tran 1n 2n" {*}[stimulus::leakage_lines $sequence] ".endc" ".end"] \n]
+    set path [file join $::stimulus_scratch state_check.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    set output [exec ngspice -b $path 2>@1]
+    lmap pattern {{state_errors = \S+} {checked = \S+} {leakage_nw = \S+}} {
+        lindex [regexp -inline $pattern $output] 0
+    }
+}
+
+# In the macro's final data bit 0 of word 1 is 1 and of word 2 is 0.
+# Half the supply is 0.9 V, and each moved node lies 1 mV to one side.
+test stimulus-state-check-right "every node on its side of half the supply gives the leakage" -body {
+    list [lindex [stimulus::final_data $stimulus_macro] 16] [lindex [stimulus::final_data $stimulus_macro] 32] \
+        [stimulus_state_run stored_1_0 0.901] [stimulus_state_run stored_2_0 0.899]
+} -result {{1 0 1} {2 0 0} {{state_errors = 0.000000e+00} {checked = 1.600000e+01} {leakage_nw = 3.240000e+03}} {{state_errors = 0.000000e+00} {checked = 1.600000e+01} {leakage_nw = 3.240000e+03}}}
+
+test stimulus-state-check-high-wrong "a high node 1 mV under half the supply withholds the leakage" -body {
+    stimulus_state_run stored_1_0 0.899
+} -result {{state_errors = 2.000000e+00} {checked = 1.600000e+01} {}}
+
+test stimulus-state-check-low-wrong "a low node 1 mV over half the supply withholds the leakage" -body {
+    stimulus_state_run stored_2_0 0.901
+} -result {{state_errors = 2.000000e+00} {checked = 1.600000e+01} {}}
+
+test stimulus-state-check-missing "a storage node that ngspice cannot read withholds the leakage" -body {
+    stimulus_state_run "" 0 stored_5_0
+} -result {{state_errors = 0.000000e+00} {checked = 1.500000e+01} {}}
 
 cleanupTests
