@@ -413,7 +413,7 @@ proc macro_sheet::page {values limits lef run {libraries {}}} {
         "drivers, times the supply voltage, over the operations of its kind." \
         "The leakage is the supply current with every input held, at gmin" \
         "1e-15 S. Read access is the greatest delay from an RA pin to an RD" \
-        "bit among the reads that ended right."
+        "bit over every read, a read that missed its sample counted as late."
     return "[join $lines \n]\n"
 }
 

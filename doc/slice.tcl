@@ -151,8 +151,9 @@ proc slice::page {values limits run} {
         "The measurement in macro/readback.tcl refuses a run whose inputs kept a" \
         "looser window at the pins. The read-back error rows count the samples" \
         "whose RD is not within 20% of the expected rail. Read access is the" \
-        "greatest delay among the reads that ended right, so a read still moving" \
-        "at its sample counts as an error and not as a delay."
+        "greatest delay over every read whose RD changes. A read still moving at" \
+        "its sample counts as an error and as late, timed to its crossing after" \
+        "the sample or, failing that, to the next sample."
     return "[join $lines \n]\n"
 }
 

@@ -17,9 +17,13 @@
 # for a 0 at the sample time. A delay runs from the first vdd/2 crossing
 # of a reference node, at or after 0.2 ns before the reference's source
 # time, to the RD bit's last vdd/2 crossing at or before the sample
-# time. Only bits that change from before to expected and end right are
-# timed. A read is timed from any crossing of its RA bits and a write
-# from the rising crossing of clk.
+# time. Every bit that changes from before to expected is timed. A bit
+# that misses its sample is late and is never left out: it is timed to
+# its first vdd/2 crossing the right way after the sample and before the
+# next sample, or to the next sample, or to the end of the data, when it
+# has none, so its delay is at least the sample's own. A read is timed
+# from any crossing of its RA bits and a write from the rising crossing
+# of clk.
 #
 # An energy is the charge that vpwr and vdrv deliver less vfree's, over
 # its window in the sample list, times vdd and divided by the window's
@@ -506,7 +510,10 @@ proc readback::measure {samples dataName vdd figures {windows {}}} {
 
     set errors 0
     set delays [dict create access_ns {} write_through_ns {}]
-    foreach sample $samples {
+    set count [llength $samples]
+    for {set index 0} {$index < $count} {incr index} {
+        set sample [lindex $samples $index]
+        set bound [expr {$index + 1 < $count ? [dict get [lindex $samples $index+1] time] : $last}]
         set where [dict get $sample where]
         set time [dict get $sample time]
         if {$time < $first || $time > $last} {
@@ -517,24 +524,25 @@ proc readback::measure {samples dataName vdd figures {windows {}}} {
         # levels at the sample time
         set expected [dict get $sample expected]
         set width [string length $expected]
+        set before [dict get $sample before]
         set timed {}
+        set late {}
         for {set k 0} {$k < $width} {incr k} {
             set node rd[expr {$width - 1 - $k}]
             set bit [string index $expected $k]
             set volts [value_at $times [column data $node] $time]
-            if {$bit ? $volts > $high : $volts < $low} {
-                set before [dict get $sample before]
-                if {$before ne "-" && [string index $before $k] ne $bit} {
-                    lappend timed $node
-                }
-            } else {
+            set right [expr {$bit ? $volts > $high : $volts < $low}]
+            if {!$right} {
                 incr errors
+            }
+            if {$before ne "-" && [string index $before $k] ne $bit} {
+                lappend [expr {$right ? "timed" : "late"}] $node
             }
         }
 
         # delays of the bits that changed
         set figure [dict get $delay_figure [dict get $sample kind]]
-        if {$figure ni $figures || [llength $timed] == 0} {
+        if {$figure ni $figures || [llength $timed] + [llength $late] == 0} {
             continue
         }
         set instant [reference_instant $sample data $level]
@@ -552,6 +560,17 @@ proc readback::measure {samples dataName vdd figures {windows {}}} {
                     [format %.3f $instant] ns to the sample"
             }
             dict lappend delays $figure [expr {[lindex $passes end-1] - $instant}]
+        }
+        foreach node $late {
+            set bit [string index $expected [expr {$width - 1 - [string range $node 2 end]}]]
+            set arrival $bound
+            foreach {t direction} [crossings $times [column data $node] $level $time $bound] {
+                if {$direction eq ($bit ? "rise" : "fall")} {
+                    set arrival $t
+                    break
+                }
+            }
+            dict lappend delays $figure [expr {$arrival - $instant}]
         }
     }
 
@@ -578,8 +597,7 @@ proc readback::measure {samples dataName vdd figures {windows {}}} {
         set found [dict get $delays $figure]
         if {[llength $found] == 0} {
             set kind [expr {$figure eq "access_ns" ? "read" : "write"}]
-            error "$figure: no $kind sample has an RD bit that changes and ends right\
-                (errors = $errors)"
+            error "$figure: no $kind sample has an RD bit that changes (errors = $errors)"
         }
         dict set values $figure [tcl::mathfunc::max {*}$found]
     }

@@ -141,19 +141,37 @@ test readback-levels-count "the errors of all samples are summed" -body {
 
 # ---------------- Stuck bit ----------------
 
-test readback-stuck "a bit that does not change is an error and is left out of access" -body {
+# rd0 misses the second read, whose ra1 crosses at 40.070 ns, and next
+# rises at 51.700 ns, before the end of the data: 11.630 ns late.
+test readback-stuck "a bit that misses its sample is an error and is timed to its late rise" -body {
     readback_run [readback_case readback_stuck.samples] $readback_clean_data {errors access_ns}
-} -result [list 0 "errors = 1\naccess_ns = 1.2200" ""]
+} -result [list 0 "errors = 1\naccess_ns = 11.6300" ""]
 
 test readback-settled "a read already on its expected side at the reference is right and not timed" -body {
     readback_run [readback_case readback_settled.samples] $readback_clean_data {errors access_ns}
 } -result {0 {errors = 0
 access_ns = 1.2200} {}}
 
-test readback-stuck-alone "access with only a stuck bit to time fails" -body {
+test readback-stuck-alone "access with only a missed read is that read's late delay" -body {
     set samples [lrange [readback::read_samples [readback_case readback_stuck.samples]] 1 1]
-    list [catch {readback_measure $samples $readback_clean_data {errors access_ns}} message] $message
-} -result {1 {access_ns: no read sample has an RD bit that changes and ends right (errors = 1)}}
+    set values [readback_measure $samples $readback_clean_data {errors access_ns}]
+    list [dict get $values errors] [format %.3f [dict get $values access_ns]]
+} -result {1 11.630}
+
+# rd0 of the first read crosses at 21.300 ns. Sampled 0.1 ns before it,
+# at 1.2 V, the read is one error and keeps its delay of 1.220 ns.
+test readback-missed-by-step "a read sampled before its crossing is an error and keeps its delay" -body {
+    set sample [lindex $readback_clean_samples 1]
+    dict set sample time 21.2
+    set values [readback_measure [list $sample] $readback_clean_data {errors access_ns}]
+    list [dict get $values errors] [format %.3f [dict get $values access_ns]]
+} -result {1 1.220}
+
+# The missed read is bounded by the next sample at 48.000 ns, before
+# rd0's late rise: 48.000 - 40.070 = 7.930 ns.
+test readback-missed-bound "a read that never ends right is timed to the next sample" -body {
+    readback_run [readback_case readback_missed.samples] $readback_clean_data {errors access_ns}
+} -result [list 0 "errors = 1\naccess_ns = 7.9300" ""]
 
 # ---------------- Reference window ----------------
 
@@ -222,13 +240,13 @@ test readback-no-read "access with no read sample fails" -body {
     set path [readback_variant readback_clean.samples writes.samples \
         [list "read    " "# read  "]]
     readback_run $path $readback_clean_data {errors access_ns}
-} -result {1 {} {readback.tcl: access_ns: no read sample has an RD bit that changes and ends right (errors = 0)}}
+} -result {1 {} {readback.tcl: access_ns: no read sample has an RD bit that changes (errors = 0)}}
 
 test readback-no-write "write-through with no write sample fails" -body {
     set path [readback_variant readback_clean.samples reads.samples \
         [list "write   " "# write "]]
     readback_run $path $readback_clean_data {errors write_through_ns}
-} -result {1 {} {readback.tcl: write_through_ns: no write sample has an RD bit that changes and ends right (errors = 0)}}
+} -result {1 {} {readback.tcl: write_through_ns: no write sample has an RD bit that changes (errors = 0)}}
 
 # ---------------- Refused files ----------------
 
