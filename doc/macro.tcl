@@ -417,8 +417,8 @@ proc macro_sheet::page {values limits lef run {libraries {}}} {
         "the run, with every input held and gmin at 1e-15 S, and with each" \
         "storage latch held at the data that the run leaves. The bench gives no" \
         "leakage when a storage node is off that data at either end of the run." \
-        "Read access is the greatest delay from an RA pin to an RD" \
-        "bit among the reads that ended right."
+        "Read access is the greatest delay from an RA pin to an RD bit over" \
+        "every read, a read that missed its sample counted as late."
     return "[join $lines \n]\n"
 }
 
