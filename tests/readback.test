@@ -468,10 +468,10 @@ test readback-window-no-clock "waveforms whose clk never rises fail" -body {
 # readback_leakage_lines: the operating point lines of a deck's control block
 proc readback_leakage_lines {deck} {
     set text [readback_read $deck]
-    set start [string first "\nop\n" $text]
+    set start [string first "\nlet leakage_nw = " $text]
     set stop [string first "print leakage_nw\n" $text]
     if {$start < 0 || $stop < 0} {
-        error "readback_leakage_lines: $deck has no operating point lines"
+        error "readback_leakage_lines: $deck has no leakage lines"
     }
     string range $text $start [expr {$stop + [string length "print leakage_nw\n"] - 1}]
 }
@@ -570,8 +570,8 @@ test readback-window-in-samples "a garbled window line fails the sample list as 
 
 # ngspice runs readback_energy.sp, whose supplies each charge one
 # capacitor, C V squared in all. Halving, doubling or a wrong sign of
-# one supply lands far outside 1%. Its operating point prints the
-# leakage with the macro deck's own lines.
+# one supply lands far outside 1%. Its first point prints the leakage
+# with the macro deck's own lines.
 test readback-energy-ngspice "energies and leakage agree with C V squared and V squared over R within 1%" -body {
     set folder [file join $readback_scratch energy]
     file mkdir $folder

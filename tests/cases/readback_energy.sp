@@ -8,8 +8,8 @@
 * C V, so over the write window, count 1, the energy is (100 + 50 - 20)
 * fF times 1.8 V squared, 0.4212 pJ. The read window holds the same
 * charge over a count of 2, 0.2106 pJ. 1 GOhm on vpwr draws 1.8 nA,
-* 3.24 nW, which the operating point after the transient prints with
-* the lines of the macro's deck, the switches open. clk rises once at
+* 3.24 nW, which the transient's first point, the operating point with
+* the switches open, gives by the macro deck's lines. clk rises once at
 * 28 ns, so that the window at the pins has an edge. Halving, doubling
 * or a wrong sign of one supply lands far off.
 
@@ -38,8 +38,7 @@ tran 10p 30n
 set wr_singlescale
 set wr_vecnames
 wrdata readback_energy.dat v(clk) v(we) v(rd0) i(vpwr) i(vdrv) i(vfree)
-op
-let leakage_nw = -i(vpwr) * v(vpwr) * 1e9
+let leakage_nw = -i(vpwr)[0] * v(vpwr)[0] * 1e9
 print leakage_nw
 quit
 .endc
