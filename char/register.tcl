@@ -79,14 +79,16 @@ proc register::coverage {walk} {
 
 # header: models, the flattened slice, supplies, one source of each
 # input, the load on RD0 and an initial condition and a nodeset on both
-# nodes of each latch
+# nodes of each latch. The slice's decks keep ngspice's default sparse
+# solver, since under KLU the transients of the slice drawn from its
+# corner stop in their first steps with a timestep too small.
 proc register::header {title models netlist corner inputs output} {
     variable words
     set lines [list "* $title" \
         ".lib \"$models\" [dict get $corner process]" \
         ".include \"$netlist\"" \
         ".temp [dict get $corner temp]" \
-        ".options nopage klu" \
+        ".options nopage" \
         ".param vdd=[dict get $corner vdd] cload=1e-15"]
     set stored {}
     for {set word 0} {$word < $words} {incr word} {
