@@ -148,12 +148,13 @@ close $channel
 set program [register::program $register::seed]
 set inputs  {CLK WE WA0 WA1 WA2 WA3 WD0 RA0 RA1 RA2 RA3}
 set cases   [register::cases]
+set pulses  [register::pulse_cases]
 
 # corner_decks: write every deck of one corner, return their folders
 # and the extra loads
 proc corner_decks {corner} {
     global work root plan slice macro gates lacking slice_name macro_name models inputs cases
-    global slews loads constraint_slew cases_per_deck program macro_flat options cell_netlists
+    global slews loads constraint_slew cases_per_deck program macro_flat options cell_netlists pulses
     set name [dict get $corner name]
     set folder [file join $work $name]
     file mkdir $folder
@@ -174,7 +175,8 @@ proc corner_decks {corner} {
 
     set cell [dict create vdd [dict get $corner vdd]]
     set title "$slice_name with the macro's loads at $name, written by char/macro_lib.tcl"
-    set vectors [deck::vectors {pass_end fail_end middle pass_ok fail_ok bracket trial_pass data_start}]
+    set vectors [deck::vectors {pass_end fail_end middle pass_ok fail_ok bracket trial_pass data_start
+                                clock_stop}]
     set decks {}
 
     # the longest runs first, the full macro's energy and leakage, then
@@ -185,8 +187,16 @@ proc corner_decks {corner} {
         $models $macro_flat $corner $program $ramp]
     lappend decks $energy_folder
 
-    # setup and hold searches, a few cases a deck
+    # CLK pulse searches, whose trials are the longest, then setup
+    # and hold searches, a few cases a deck
     set slew [expr {$constraint_slew * 1e-9}]
+    for {set first 0} {$first < [llength $pulses]} {incr first $cases_per_deck} {
+        set part [lrange $pulses $first [expr {$first + $cases_per_deck - 1}]]
+        set lines $vectors
+        lappend lines {*}[register::pulse_searches $cell $part $slew]
+        lappend decks [write_deck [file join $folder pulses_[expr {$first / $cases_per_deck + 1}]] \
+            $title $corner $lines]
+    }
     for {set first 0} {$first < [llength $cases]} {incr first $cases_per_deck} {
         set part [lrange $cases $first [expr {$first + $cases_per_deck - 1}]]
         set lines $vectors
@@ -231,13 +241,16 @@ proc write_deck {folder title corner lines} {
 
 # figures: the Liberty figures of one corner from its runs' logs
 proc figures {corner folders} {
-    global slice macro area slews loads program cases
+    global slice macro area slews loads program cases pulses
     set vdd [dict get $corner vdd]
     set name [dict get $corner name]
     set results [dict create]
+    set decks {}
     foreach folder $folders {
         set context "$name, deck [file join $folder deck.sp]"
-        set results [dict merge $results [deck::parse [file join $folder run.log] $context]]
+        set parsed [deck::parse [file join $folder run.log] $context]
+        lappend decks $context $parsed
+        set results [dict merge $results $parsed]
     }
     set context "$name, decks under [file dirname [lindex $folders 0]]"
     set figures [dict create area $area]
@@ -291,6 +304,14 @@ proc figures {corner folders} {
         }
     }
 
+    # CLK pulse widths, the worst case of each, the deck of each
+    # search named where it fails
+    dict for {kind found} [register::pulse_widths $decks $pulses $context] {
+        lassign $found worst value
+        dict set figures pulse,$kind $value
+        dict set figures which,pulse,$kind $worst
+    }
+
     # RA to RD and CLK to RD
     set access [register::access_tables $results [llength $slews] $register::walk $vdd $context]
     dict set figures access [dict filter $access key *_delay *_slew]
@@ -302,7 +323,7 @@ proc figures {corner folders} {
 
 # write_liberty: one corner's Liberty from its figures and extra loads
 proc write_liberty {corner figures extra seconds} {
-    global macro_name slice_name bits options out slews loads constraint_slew
+    global macro_name slice_name bits options out slews loads constraint_slew pulses
     set name [dict get $corner name]
     set library "${macro_name}__$name"
     set pin_source [expr {[dict get $corner process] eq "ff" ? "tt_025C_1v80" : $name}]
@@ -330,6 +351,11 @@ proc write_liberty {corner figures extra seconds} {
         "hold are searched by bisection to 2 ps at a slew of $constraint_slew ns on" \
         "CLK and the pin, judged by reading the word back after its latches" \
         "have closed, the worst bit of each bus. WD is the slice's one bit." \
+        "CLK's high and low pulse widths are searched by bisection to 2 ps" \
+        "at the same slew, the worst of [llength [lsearch -all -index 1 $pulses high]] high and [llength [lsearch -all -index 1 $pulses low]] low cases," \
+        "judged by reading the written word and a victim word back. The" \
+        "worst high case is '[dict get $figures which,pulse,high]' and the worst low case" \
+        "'[dict get $figures which,pulse,low]'." \
         "Pin capacitance is the charge over a swing, the worst bit and edge," \
         "plus the macro's extra wire on the port." \
         "" \
@@ -352,6 +378,10 @@ proc write_liberty {corner figures extra seconds} {
                     [dict get $figures $pin,$kind,$direction] [dict get $figures which,$pin,$kind,$direction]]
             }
         }
+    }
+    foreach kind {high low} {
+        puts [format "%s CLK %-4s pulse %7.4f ns, worst %s" $name $kind \
+            [dict get $figures pulse,$kind] [dict get $figures which,pulse,$kind]]
     }
     foreach kind {write read idle} value $energy {
         puts "$name energy per $kind cycle $value pJ"

@@ -23,6 +23,10 @@ namespace eval register {
     variable band          0.1
     variable lead          1e-9
     variable change        4e-10
+    # The read-back stimulus holds each write input 0.4 ns after the
+    # edge; pulse trials move WA away from the written word then.
+    variable held          4e-10
+    variable pulse_pass    3e-9
     variable seed          2718
     # Largest steps are powers of two, as char/gate.tcl explains.
     variable step          [expr {pow(2, -35)}]
@@ -307,7 +311,6 @@ proc register::trial {cell case clock_ramp data_ramp offset} {
     variable judged
     variable after
     variable reading
-    variable band
     variable trial_step
     lassign $case key pin kind direction values static moving level target expected victim
     set vdd    [dict get $cell vdd]
@@ -339,7 +342,18 @@ proc register::trial {cell case clock_ramp data_ramp offset} {
         lappend lines {*}[deck::waveform $pin_ $value $data_ramp $events]
     }
     lappend lines reset "tran [deck::exact $trial_step] [deck::number $stop]"
-    lappend lines "let trial_pass = 1"
+    lappend lines {*}[verdict $vdd $windows]
+    lappend lines [deck::release]
+    return $lines
+}
+
+# verdict: lines that leave trial_pass at 1 where RD lies within band
+# of each window's rail for the judged time; windows is a list of
+# start and rail
+proc register::verdict {vdd windows} {
+    variable judged
+    variable band
+    set lines [list "let trial_pass = 1"]
     set k 0
     foreach {from rail} $windows {
         incr k
@@ -352,7 +366,6 @@ proc register::trial {cell case clock_ramp data_ramp offset} {
             lappend lines "let trial_pass = trial_pass & (judge_max_$k le [deck::number [expr {$band * $vdd}]])"
         }
     }
-    lappend lines [deck::release]
     return $lines
 }
 
@@ -365,6 +378,113 @@ proc register::searches {cell cases slew} {
     foreach case $cases {
         lappend lines {*}[deck::search [lindex $case 0] \
             [list register::trial $cell $case $ramp $ramp] 1.5e-9 -1.0e-9]
+    }
+    return $lines
+}
+
+# ---------------- Clock pulse trials ----------------
+
+# pulse_cases: the searched cases of CLK's pulse widths, each {key kind
+# direction contents target written victim}. A high case writes one
+# word of each group with a high pulse of CLK, over the opposite value,
+# and moves WA to the victim, one WA0 step away, when the read-back
+# stimulus's hold ends. A low case writes the victim, one WA bit away, at a first
+# edge with long pulses, then moves WA to the target and WD to the
+# opposite value when the hold ends, and writes the target at the edge
+# that ends the low pulse. The direction is that of the written data,
+# and in a low case also that of the WA bit from the victim to the
+# target.
+proc register::pulse_cases {} {
+    set cases {}
+    foreach target {0 5 10 15} {
+        foreach direction {rise fall} {
+            set written [expr {$direction eq "rise"}]
+            lappend cases [list "pulse high word$target $direction" high $direction \
+                [lrepeat 16 [expr {!$written}]] $target $written [expr {$target ^ 1}]]
+        }
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        foreach direction {rise fall} {
+            set written [expr {$direction eq "rise"}]
+            set target  [expr {$written ? 1 << $bit : 0}]
+            set victim  [expr {$target ^ (1 << $bit)}]
+            set values  [lrepeat 16 $written]
+            lset values $target [expr {!$written}]
+            lappend cases [list "pulse low WA$bit $direction" low $direction $values $target $written $victim]
+        }
+    }
+    return $cases
+}
+
+# pulse_trial: control lines of one pulse trial; offset is a vector
+# name. The pulse is the deck's behavioural one, from the 50% point of
+# its first ramp to that of its second, and may be a runt. A trial
+# passes when RD shows the written value after the latches have
+# closed, and the victim's old value once RA has moved to it.
+proc register::pulse_trial {cell case ramp offset} {
+    variable start
+    variable half
+    variable judged
+    variable after
+    variable reading
+    variable held
+    variable pulse_pass
+    variable trial_step
+    lassign $case key kind direction values target written victim
+    set vdd   [dict get $cell vdd]
+    set edge  [expr {$start + 2e-9}]
+    set moved [expr {$edge + $ramp / 2 + $held}]
+    set lines [contents $values]
+    if {$kind eq "high"} {
+        set closed [expr {$edge + $half}]
+        set from   $target
+        set to     $victim
+        set data   $written
+        set change {}
+        lappend lines "let clock_stop = [deck::number $edge] + $offset"
+        lappend lines {*}[deck::waveform CLK 0 $ramp {}]
+        lappend lines "alterparam CLK_pulse = 1" "alterparam CLK_p1 = [deck::number $edge]" \
+                      "alterparam CLK_p2 = \$&clock_stop"
+    } else {
+        set fall   [expr {$edge + $half}]
+        set closed [expr {$fall + $ramp + $pulse_pass + $half}]
+        set from   $victim
+        set to     $target
+        set data   [expr {!$written}]
+        set change [list $moved]
+        lappend lines "let clock_stop = [deck::number $fall] + $offset"
+        lappend lines {*}[deck::waveform CLK 0 $ramp [list $edge $closed]]
+        lappend lines "alterparam CLK_pulse = -1" "alterparam CLK_p1 = [deck::number $fall]" \
+                      "alterparam CLK_p2 = \$&clock_stop"
+    }
+    set judge [expr {$closed + $after}]
+    set reads [expr {$judge + $judged}]
+    set stop  [expr {$reads + $reading + $judged}]
+    lappend lines {*}[deck::waveform WE 1 $ramp {}]
+    lappend lines {*}[deck::waveform WD0 $data $ramp $change]
+    foreach {prefix first last at} [list WA $from $to $moved RA $target $victim $reads] {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set level [expr {($first >> $bit) & 1}]
+            set events [expr {$level != (($last >> $bit) & 1) ? [list $at] : {}}]
+            lappend lines {*}[deck::waveform $prefix$bit $level $ramp $events]
+        }
+    }
+    lappend lines reset "tran [deck::exact $trial_step] [deck::number $stop]"
+    lappend lines {*}[verdict $vdd [list $judge $written [expr {$reads + $reading}] [expr {!$written}]]]
+    lappend lines [deck::release]
+    return $lines
+}
+
+# pulse_searches: the control lines of the pulse searches of the given
+# cases, each from a passing end of the ramp and pulse_pass to a
+# failing end of no pulse
+proc register::pulse_searches {cell cases slew} {
+    variable pulse_pass
+    set ramp  [expr {$slew / 0.6}]
+    set lines {}
+    foreach case $cases {
+        lappend lines {*}[deck::search [lindex $case 0] \
+            [list register::pulse_trial $cell $case $ramp] [expr {$ramp + $pulse_pass}] 0]
     }
     return $lines
 }
@@ -456,6 +576,28 @@ proc register::constraint {results kind direction pins context} {
         lappend items [list $pin [deck::bracketed $results "$kind $pin $direction" $context]]
     }
     worst $items
+}
+
+# pulse_widths: the worst bracketed high and low pulse width in ns
+# over the cases, as a dict of kind and {key value}. decks is a list of
+# a context and the results of each deck, and each search is read from
+# the one deck that printed it, so that a failure names that deck.
+proc register::pulse_widths {decks cases context} {
+    set widths [dict create high {} low {}]
+    foreach case $cases {
+        lassign $case key kind
+        set found {}
+        foreach {where results} $decks {
+            if {[dict exists $results "$key pass_end_passes"]} {
+                lappend found $where $results
+            }
+        }
+        if {[llength $found] != 2} {
+            error "$context: search '$key' is printed by [expr {[llength $found] / 2}] decks, not one"
+        }
+        dict lappend widths $kind [list $key [deck::bracketed [lindex $found 1] $key [lindex $found 0]]]
+    }
+    dict map {kind items} $widths {worst $items}
 }
 
 # ---------------- Full macro ----------------
@@ -661,8 +803,9 @@ proc register::energy {when slew rise fall} {
 
 # cell: the macro's cell group. figures holds area, leakage, the pin
 # capacitances (capacitance,PIN as {rise fall}), the constraints
-# (PIN,KIND,DIRECTION), the energies per cycle, the RA edges of the
-# measured read, and the access and write-through tables.
+# (PIN,KIND,DIRECTION), CLK's pulse widths (pulse,high and pulse,low),
+# the energies per cycle, the RA edges of the measured read, and the
+# access and write-through tables.
 proc register::cell {name figures slews loads constraint_slew} {
     set get [list dict get $figures]
     set body [writer::leakage [{*}$get area] {} [{*}$get leakage]]
@@ -672,9 +815,14 @@ proc register::cell {name figures slews loads constraint_slew} {
     set write [{*}$get energy,write]
     set idle  [{*}$get energy,idle]
     set read  [expr {([{*}$get energy,read] - $idle) / [{*}$get read_edges]}]
+    set pulse [list "related_pin : \"CLK\";" "timing_type : \"min_pulse_width\";"]
+    foreach {group kind} {rise_constraint high fall_constraint low} {
+        lappend pulse {*}[writer::table $group pulse [list $constraint_slew] [list [{*}$get pulse,$kind]]]
+    }
     lappend body {*}[input "pin (\"CLK\")" [{*}$get capacitance,CLK] \
         [concat [list "clock : \"true\";"] \
-            [energy WE $constraint_slew $write 0.0] [energy !WE $constraint_slew $idle 0.0]]]
+            [energy WE $constraint_slew $write 0.0] [energy !WE $constraint_slew $idle 0.0] \
+            [writer::group "timing ()" $pulse]]]
     foreach {pin head} {WE "pin (\"WE\")" WA "bus (\"WA\")" WD "bus (\"WD\")"} {
         set values [dict create]
         foreach kind {setup hold} {

@@ -170,6 +170,196 @@ test macro_liberty-bracket-missing "a search that printed nothing fails" -body {
     deck::bracketed {} "setup WD0 rise" case
 } -returnCodes error -result {case: no measurement 'setup WD0 rise pass_end_passes'}
 
+# ---------------- Clock pulse searches ----------------
+
+set macro_liberty_cell  {vdd 1.8}
+set macro_liberty_slew  0.1224745e-9
+set macro_liberty_ramp  [expr {$macro_liberty_slew / 0.6}]
+
+# macro_liberty_pulse_case: one case of register::pulse_cases by key
+proc macro_liberty_pulse_case {key} {
+    foreach case [register::pulse_cases] {
+        if {[lindex $case 0] eq $key} {
+            return $case
+        }
+    }
+    error "no pulse case '$key'"
+}
+
+# macro_liberty_pulse_lines: the lines of one trial at offset off
+# that set a parameter, start a run or judge RD
+proc macro_liberty_pulse_lines {key} {
+    set lines [register::pulse_trial $::macro_liberty_cell [macro_liberty_pulse_case $key] \
+        $::macro_liberty_ramp off]
+    lsearch -all -inline -regexp $lines {^(let clock_stop|alterparam CLK_p[12]|alterparam CLK_pulse = -?1|alterparam \w+_t1 = (?!1\.01)|tran|let trial_pass = trial)}
+}
+
+# The pulse ranges run from the ramp of 0.204 ns and 3 ns to no pulse.
+# Eleven halvings of 3.204 ns leave 1.56 ps, and ten 3.13 ps.
+test macro_liberty-pulse-steps "a pulse search of 3.204 ns halves eleven times to its 2 ps bracket" -body {
+    set lines [register::pulse_searches $macro_liberty_cell [list [macro_liberty_pulse_case "pulse low WA2 rise"]] \
+        $macro_liberty_slew]
+    list [lindex [lsearch -inline -glob $lines "repeat *"] 1] [lsearch -inline -glob $lines "let pass_end = *"] \
+        [lsearch -inline -glob $lines "let fail_end = *"]
+} -result {11 {let pass_end = 3.204124e-09} {let fail_end = 0.000000e+00}}
+
+# A high pulse starts at 2.5 ns. WA moves from word 15 to word 14 at
+# the hold's end, 2.5 + 0.102 + 0.4 ns; RD is judged 1.5 ns after the
+# 5 ns half period for the written 1 and 5 ns later, with RA on the
+# victim, for its 0.
+test macro_liberty-pulse-high-deck "a high trial pulses CLK from 2.5 ns and reads the word and its victim" -body {
+    macro_liberty_pulse_lines "pulse high word15 rise"
+} -result [list {let clock_stop = 2.500000e-09 + off} {alterparam CLK_pulse = 1} \
+    {alterparam CLK_p1 = 2.500000e-09} {alterparam CLK_p2 = $&clock_stop} \
+    {alterparam WA0_t1 = 3.002062e-9} {alterparam RA0_t1 = 9.5e-9} \
+    {tran 5.8207660913467407e-11 1.500000e-08} \
+    {let trial_pass = trial_pass & (judge_min_1 ge 1.620000e+00)} \
+    {let trial_pass = trial_pass & (judge_max_2 le 1.800000e-01)}]
+
+# A low pulse starts at the first edge's fall, 7.5 ns, and CLK falls
+# again 5 ns after the longest pulse ends, at 15.704 ns. WA0 moves
+# from the victim, word 0, to the target, word 1, and WD from 0 to 1,
+# at the first edge's hold end.
+test macro_liberty-pulse-low-deck "a low trial writes the victim, then the target at the edge that ends the pulse" -body {
+    macro_liberty_pulse_lines "pulse low WA0 rise"
+} -result [list {let clock_stop = 7.500000e-09 + off} {alterparam CLK_t1 = 2.5e-9} \
+    {alterparam CLK_pulse = -1} {alterparam CLK_p1 = 7.500000e-09} {alterparam CLK_p2 = $&clock_stop} \
+    {alterparam WD0_t1 = 3.002062e-9} {alterparam WA0_t1 = 3.002062e-9} {alterparam RA0_t1 = 1.770412e-8} \
+    {tran 5.8207660913467407e-11 2.320412e-08} \
+    {let trial_pass = trial_pass & (judge_min_1 ge 1.620000e+00)} \
+    {let trial_pass = trial_pass & (judge_max_2 le 1.800000e-01)}]
+
+test macro_liberty-pulse-low-contents "a low trial's target holds the opposite of the write, its victim the written value" -body {
+    lassign [macro_liberty_pulse_case "pulse low WA3 fall"] key kind direction values target written victim
+    list $target $victim $written [lindex $values $target] [lindex $values $victim] [lsort -unique [lreplace $values 0 0]]
+} -result {0 8 0 1 0 0}
+
+test macro_liberty-pulse-cases "eight high and eight low cases, each key once" -body {
+    set cases [register::pulse_cases]
+    list [llength [lsearch -all -index 1 $cases high]] [llength [lsearch -all -index 1 $cases low]] \
+        [llength [lsort -unique [lmap case $cases {lindex $case 0}]]]
+} -result {8 8 16}
+
+# macro_liberty_pulse_results: the printed results of a pulse search
+proc macro_liberty_pulse_results {key value {bracket 1.5e-12} {passes 1} {fails 0}} {
+    dict create "$key pass_end_passes" $passes "$key fail_end_passes" $fails \
+        "$key bracket" $bracket "$key value" $value
+}
+
+# macro_liberty_pulse_decks: two decks, high cases in the first and low
+# ones in the second, each case given as {key value}
+proc macro_liberty_pulse_decks {high low} {
+    set decks {}
+    foreach {name items} [list pulses_1 $high pulses_2 $low] {
+        set results [dict create]
+        foreach item $items {
+            set results [dict merge $results [macro_liberty_pulse_results {*}$item]]
+        }
+        lappend decks "case, deck $name" $results
+    }
+    return $decks
+}
+
+proc macro_liberty_pulse_pair {high low} {
+    set cases [list [list "pulse high word0 rise" high] [list "pulse high word15 rise" high] \
+        [list "pulse low WA0 rise" low] [list "pulse low WA3 fall" low]]
+    register::pulse_widths [macro_liberty_pulse_decks $high $low] $cases case
+}
+
+test macro_liberty-pulse-orders "the worst high and low case is found in either order" -body {
+    list [macro_liberty_pulse_pair {{"pulse high word0 rise" 4e-10} {"pulse high word15 rise" 5e-10}} \
+                                   {{"pulse low WA0 rise" 7e-10} {"pulse low WA3 fall" 6e-10}}] \
+         [macro_liberty_pulse_pair {{"pulse high word0 rise" 5e-10} {"pulse high word15 rise" 4e-10}} \
+                                   {{"pulse low WA0 rise" 6e-10} {"pulse low WA3 fall" 7e-10}}]
+} -result {{high {{pulse high word15 rise} 0.5} low {{pulse low WA0 rise} 0.7}} {high {{pulse high word0 rise} 0.5} low {{pulse low WA3 fall} 0.7}}}
+
+test macro_liberty-pulse-bracket-at "a pulse bracket of exactly 2 ps is kept" -body {
+    dict get [macro_liberty_pulse_pair {{"pulse high word0 rise" 4e-10 2e-12} {"pulse high word15 rise" 5e-10}} \
+        {{"pulse low WA0 rise" 7e-10} {"pulse low WA3 fall" 6e-10}}] high
+} -result {{pulse high word15 rise} 0.5}
+
+test macro_liberty-pulse-bracket-past "a pulse bracket of 2.01 ps fails with its deck named" -body {
+    macro_liberty_pulse_pair {{"pulse high word0 rise" 4e-10} {"pulse high word15 rise" 5e-10}} \
+        {{"pulse low WA0 rise" 7e-10} {"pulse low WA3 fall" 6e-10 2.01e-12}}
+} -returnCodes error -result {case, deck pulses_2: search 'pulse low WA3 fall' ended with a bracket of 2.010 ps, wider than 2.0 ps}
+
+test macro_liberty-pulse-open "a pulse search whose passing end fails stops with its deck named" -body {
+    macro_liberty_pulse_pair {{"pulse high word0 rise" 4e-10 1e-12 0 0} {"pulse high word15 rise" 5e-10}} \
+        {{"pulse low WA0 rise" 7e-10} {"pulse low WA3 fall" 6e-10}}
+} -returnCodes error -result {case, deck pulses_1: search 'pulse high word0 rise' does not bracket its answer (passing end fails, failing end fails)}
+
+test macro_liberty-pulse-missing "a pulse search that no deck printed fails" -body {
+    macro_liberty_pulse_pair {{"pulse high word0 rise" 4e-10}} \
+        {{"pulse low WA0 rise" 7e-10} {"pulse low WA3 fall" 6e-10}}
+} -returnCodes error -result {case: search 'pulse high word15 rise' is printed by 0 decks, not one}
+
+test macro_liberty-pulse-twice "a pulse search that two decks printed fails" -body {
+    macro_liberty_pulse_pair {{"pulse high word0 rise" 4e-10} {"pulse high word15 rise" 5e-10}} \
+        {{"pulse low WA0 rise" 7e-10} {"pulse low WA3 fall" 6e-10} {"pulse high word0 rise" 4e-10}}
+} -returnCodes error -result {case: search 'pulse high word0 rise' is printed by 2 decks, not one}
+
+test macro_liberty-pulse-no-value "a pulse search cut off before its value fails" -body {
+    set decks [macro_liberty_pulse_decks {{"pulse high word0 rise" 4e-10}} {}]
+    lset decks 1 [dict remove [lindex $decks 1] "pulse high word0 rise value"]
+    register::pulse_widths $decks [list [list "pulse high word0 rise" high]] case
+} -returnCodes error -result {case, deck pulses_1: no measurement 'pulse high word0 rise value'}
+
+test macro_liberty-pulse-garbled "a garbled pulse result in a log fails" -body {
+    set log [file join $macro_liberty_scratch garbled.log]
+    set channel [open $log w]
+    puts $channel "@ pulse low WA1 rise pass_end_passes = 1\n@ pulse low WA1 rise value = 6.1e-10s"
+    close $channel
+    deck::parse $log case
+} -returnCodes error -match glob -result {case: unparsed line '@ pulse low WA1 rise value = 6.1e-10s' in *garbled.log}
+
+# ---------------- Pulse widths in Liberty ----------------
+
+# macro_liberty_figures: the figures of a cell group on a grid of one
+# slew and one load
+proc macro_liberty_figures {high low} {
+    set figures [dict create area 1.0 leakage 2.0 energy,write 3.0 energy,read 2.0 energy,idle 1.0 \
+        read_edges 2 pulse,high $high pulse,low $low]
+    foreach pin {CLK WE WA WD RA} {
+        dict set figures capacitance,$pin {0.01 0.02}
+    }
+    foreach pin {WE WA WD} {
+        foreach kind {setup hold} {
+            foreach direction {rise fall} {
+                dict set figures $pin,$kind,$direction 0.1
+            }
+        }
+    }
+    foreach kind {access through} {
+        dict set figures $kind {rise_delay {{1.0}} rise_slew {{0.2}} fall_delay {{1.1}} fall_slew {{0.3}}}
+    }
+    return $figures
+}
+
+test macro_liberty-pulse-group "CLK carries one min_pulse_width group, high as rise_constraint, low as fall_constraint" -body {
+    set lines [register::cell case_macro [macro_liberty_figures 0.61 0.73] {0.1} {0.01} 0.1224745]
+    set text [join $lines \n]
+    regexp {pin \("CLK"\) \{.*?\n    \}} $text clock
+    regexp {timing \(\) \{.*?\n        \}} $clock group
+    list [regexp -all {min_pulse_width} $text] [writer::templates [list $lines]] \
+        [lmap line [split $group \n] {string trim $line}]
+} -result [list 1 {delay_1x1 constraint_1x1 pulse_1 power_input_1} [list \
+    "timing () \{" {related_pin : "CLK";} {timing_type : "min_pulse_width";} \
+    "rise_constraint (\"pulse_1\") \{" {index_1 ("0.1224745");} {values ("0.6100000");} "\}" \
+    "fall_constraint (\"pulse_1\") \{" {index_1 ("0.1224745");} {values ("0.7300000");} "\}" "\}"]]
+
+test macro_liberty-pulse-group-read "the group reads back as CLK's high and low pulse widths" -body {
+    set path [file join $macro_liberty_scratch pulse.lib]
+    writer::write $path case_macro__tt_025C_1v80 [corner::parse tt_025C_1v80] case "case run" "Case" {} \
+        [list [register::types] [register::cell case_macro [macro_liberty_figures 0.73 0.61] {0.1} {0.01} 0.1224745]]
+    set clock [liberty::pin [liberty::cell [liberty::read $path] case_macro] CLK]
+    set timing [lindex [liberty::timings $clock CLK min_pulse_width] 0]
+    lmap kind {rise_constraint fall_constraint} {dict get [liberty::centre [liberty::table $timing $kind]] value}
+} -result {0.73 0.61}
+
+test macro_liberty-pulse-group-missing "a cell without a pulse width fails" -body {
+    register::cell case_macro [dict remove [macro_liberty_figures 0.61 0.73] pulse,low] {0.1} {0.01} 0.1224745
+} -returnCodes error -result {key "pulse,low" not known in dictionary}
+
 # ---------------- Worst picks ----------------
 
 test macro_liberty-worst-first "the larger value wins when listed first" -body {
