@@ -21,7 +21,7 @@ STAGE    := tclsh tools/stage.tcl
 CORES     := $(shell nproc)
 CHAR_JOBS ?= $(CORES)
 LAYOUT   := layout/build.tcl $(wildcard layout/lib/*.tcl)
-CHAR     := $(filter-out char/power_check.tcl,$(wildcard char/*.tcl char/cells/*.tcl))
+CHAR     := $(filter-out char/power_check.tcl char/pulse_check.tcl,$(wildcard char/*.tcl char/cells/*.tcl))
 LIBS     := $(CORNERS:%=$(BUILD)/lib/sumac_lf__%.lib)
 KIT_LIBS := $(CORNERS:%=$(BUILD)/lib/counterparts/sumac_lf_counterparts__%.lib)
 
@@ -30,7 +30,7 @@ TILER    := layout/macro/build.tcl layout/macro/run.tcl layout/macro/tiler.tcl m
             layout/lib/sumac.tcl
 
 .PHONY: all views extract characterise lef lib power tests signoff check clean tile \
-        schematics cdl signoff-macro check-cells kit-leakage macro-netlist macro-lib
+        schematics cdl signoff-macro check-cells kit-leakage macro-netlist macro-lib pulse-check
 
 # ---------------- Views ----------------
 
@@ -111,6 +111,12 @@ macro-lib: views tile extract macro-netlist $(BUILD)/extracted/sumac_lf__rf16x1.
 	    -macro $(BUILD)/extracted/sumac_lf__rf16x16.spice -work $(BUILD)/macro_lib -out $(BUILD)/lib \
 	    -run "$(RUN)" -jobs $(MACRO_JOBS) -points $(MACRO_POINTS)
 	cp $(MACRO_CORNERS:%=$(BUILD)/lib/sumac_lf__rf16x16__%.lib) lib/
+
+# the committed macro Liberty's CLK pulse widths at tt against decks of
+# the check's own, on the slice with the macro's loads that macro-lib left
+pulse-check:
+	tclsh char/pulse_check.tcl lib/sumac_lf__rf16x16__tt_025C_1v80.lib \
+	    $(BUILD)/macro_lib/tt_025C_1v80/sumac_lf__rf16x1.spice $(BUILD)/pulse_check
 
 # ---------------- Checks ----------------
 

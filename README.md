@@ -40,7 +40,8 @@ The three commands below are the whole interface.
 `make macro-lib` characterises the register file macro at tt, ss and ff
 and writes `lib/sumac_lf__rf16x16__CORNER.lib`, as `doc/macro_liberty.rst`
 describes. It runs for over half an hour a corner and is not part of
-`make check`.
+`make check`. `make pulse-check` then sets the committed tt file's CLK
+pulse widths against decks of its own on the slice that the run left.
 
 `make lef` and `make lib` copy the LEF and Liberty just built over the
 committed files in `lef/`, `lib/` and `lib/counterparts/`. The last holds
