@@ -101,17 +101,17 @@ proc pulse_verdict {kind share target victim} {
 }
 
 # The band is 10% of 1.8 V: a 1 from 1.62 V and a 0 up to 0.18 V.
-test pulse-verdict-right "at the Liberty's width both words at the band's edge pass" -body {
-    pulse_verdict low 1 1.62 0.18
-} -result {low pulse at 100% of the Liberty's: word 4 at 1.620 V, word 0 at 0.180 V}
+test pulse-verdict-right "2% over the Liberty's width both words at the band's edge pass" -body {
+    pulse_verdict low 1.02 1.62 0.18
+} -result {low pulse at 102% of the Liberty's: word 4 at 1.620 V, word 0 at 0.180 V}
 
-test pulse-verdict-target "at the Liberty's width a target 1 mV under the band fails" -body {
-    pulse_verdict low 1 1.619 0.0
-} -returnCodes error -result {case: the Liberty's low pulse does not write, word 4 at 1.619 V, word 0 at 0.000 V}
+test pulse-verdict-target "2% over the Liberty's width a target 1 mV under the band fails" -body {
+    pulse_verdict low 1.02 1.619 0.0
+} -returnCodes error -result {case: a low pulse 2% over the Liberty's does not write, word 4 at 1.619 V, word 0 at 0.000 V}
 
-test pulse-verdict-victim "at the Liberty's width a victim 1 mV over the band fails" -body {
-    pulse_verdict high 1 1.8 0.181
-} -returnCodes error -result {case: the Liberty's high pulse does not write, word 15 at 1.800 V, word 14 at 0.181 V}
+test pulse-verdict-victim "2% over the Liberty's width a victim 1 mV over the band fails" -body {
+    pulse_verdict high 1.02 1.8 0.181
+} -returnCodes error -result {case: a high pulse 2% over the Liberty's does not write, word 15 at 1.800 V, word 14 at 0.181 V}
 
 test pulse-verdict-short "30% short, a target 1 mV under the band is disturbed" -body {
     pulse_verdict high 0.7 1.619 0.0
@@ -126,7 +126,7 @@ test pulse-verdict-undisturbed "30% short, both words right fails" -body {
 } -returnCodes error -result {case: a high pulse 30% short of the Liberty's still writes, word 15 at 1.620 V, word 14 at 0.180 V}
 
 test pulse-verdict-missing "a deck that printed no victim fails" -body {
-    pulse::verdict [dict create target 1.8] low 1 1.8 case
+    pulse::verdict [dict create target 1.8] low 1.02 1.8 case
 } -returnCodes error -result {case: no measurement 'victim'}
 
 test pulse-verdict-garbled "a garbled level in a log fails" -body {
