@@ -235,6 +235,22 @@ proc macro_sheet::worst_constraint {group type} {
         [dict get [liberty::centre [liberty::table $timing fall_constraint]] value]
 }
 
+# pulse_width: CLK's least pulse of one sense, the middle of the one
+# min_pulse_width table of that kind, rise_constraint for a high pulse
+# and fall_constraint for a low one
+proc macro_sheet::pulse_width {clock kind} {
+    set found {}
+    foreach timing [liberty::timings $clock CLK min_pulse_width] {
+        if {[llength [liberty::children $timing $kind]]} {
+            lappend found $timing
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[liberty::where $clock] has [llength $found] min_pulse_width $kind tables, not one"
+    }
+    dict get [liberty::centre [liberty::table [lindex $found 0] $kind]] value
+}
+
 # timing: the corner, run and timing figures of one Liberty in ns and fF
 proc macro_sheet::timing {file} {
     variable cell
@@ -258,7 +274,10 @@ proc macro_sheet::timing {file} {
         dict set figures setup_$name [worst_constraint $group setup_rising]
         dict set figures hold_$name  [worst_constraint $group hold_rising]
     }
-    dict set figures clock [expr {1e3 * [liberty::attribute [liberty::pin $macro CLK] capacitance]}]
+    set clock [liberty::pin $macro CLK]
+    dict set figures pulse_high [pulse_width $clock rise_constraint]
+    dict set figures pulse_low  [pulse_width $clock fall_constraint]
+    dict set figures clock [expr {1e3 * [liberty::attribute $clock capacitance]}]
     list $corner $run $figures
 }
 
@@ -284,15 +303,17 @@ proc macro_sheet::timing_rows {libraries} {
     }
     set rows {}
     foreach {key title unit} {
-        access   "Read access, RA to RD"           ns
-        through  "Write-through, CLK to RD"        ns
-        setup_WA "Setup of WA to CLK"              ns
-        setup_WE "Setup of WE to CLK"              ns
-        setup_WD "Setup of WD to CLK"              ns
-        hold_WA  "Hold of WA after CLK"            ns
-        hold_WE  "Hold of WE after CLK"            ns
-        hold_WD  "Hold of WD after CLK"            ns
-        clock    "CLK capacitance"                 fF
+        access     "Read access, RA to RD"          ns
+        through    "Write-through, CLK to RD"       ns
+        setup_WA   "Setup of WA to CLK"             ns
+        setup_WE   "Setup of WE to CLK"             ns
+        setup_WD   "Setup of WD to CLK"             ns
+        hold_WA    "Hold of WA after CLK"           ns
+        hold_WE    "Hold of WE after CLK"           ns
+        hold_WD    "Hold of WD after CLK"           ns
+        pulse_high "Pulse width of CLK, high"       ns
+        pulse_low  "Pulse width of CLK, low"        ns
+        clock      "CLK capacitance"                fF
     } {
         set row [list $title]
         foreach {corner short} $corners {
@@ -366,7 +387,8 @@ proc macro_sheet::page {values limits lef run {libraries {}}} {
             "corner, with delays read at an input slew of [format %.3f $slew] ns and" \
             "[format %.0f [expr {$load * 1e3}]] fF on RD. Each is the worse of the rising and falling" \
             "edge and the worst bit of the bus, and a negative hold allows the" \
-            "input to change before the edge." ""
+            "input to change before the edge. A pulse width is the least that" \
+            "still writes the word and leaves the others." ""
         lappend lines {*}[list_table {Figure tt ss ff Unit} $rows] ""
         set named [lmap {short liberty_run} $runs {format "%s from '%s'" $short $liberty_run}]
         lappend lines "The Liberty files come from the runs [join $named {, }]." ""

@@ -129,7 +129,7 @@ proc macro_doc_timing {libraries} {
 test macro_doc-timing-hand "the delays are the worse edge at the table's point, the checks the worse constraint" -body {
     set rows [macro_doc_timing [list [macro_doc_liberty tt.lib tt_025C_1v80]]]
     lmap row $rows {list [lindex $row 0] [lindex $row 1] [lindex $row 2]}
-} -result {{{Read access, RA to RD} 1.244 {not characterised}} {{Write-through, CLK to RD} 2.644 {not characterised}} {{Setup of WA to CLK} 0.312 {not characterised}} {{Setup of WE to CLK} 0.722 {not characterised}} {{Setup of WD to CLK} 0.422 {not characterised}} {{Hold of WA after CLK} 0.352 {not characterised}} {{Hold of WE after CLK} 0.382 {not characterised}} {{Hold of WD after CLK} 0.392 {not characterised}} {{CLK capacitance} 12.0 {not characterised}}}
+} -result {{{Read access, RA to RD} 1.244 {not characterised}} {{Write-through, CLK to RD} 2.644 {not characterised}} {{Setup of WA to CLK} 0.312 {not characterised}} {{Setup of WE to CLK} 0.722 {not characterised}} {{Setup of WD to CLK} 0.422 {not characterised}} {{Hold of WA after CLK} 0.352 {not characterised}} {{Hold of WE after CLK} 0.382 {not characterised}} {{Hold of WD after CLK} 0.392 {not characterised}} {{Pulse width of CLK, high} 1.200 {not characterised}} {{Pulse width of CLK, low} 1.300 {not characterised}} {{CLK capacitance} 12.0 {not characterised}}}
 
 test macro_doc-timing-order "the worse edge is found with the rise and fall tables in either order" -body {
     set swapped [macro_doc_liberty swapped.lib tt_025C_1v80 {cell_rise cell_held cell_fall cell_rise}]
@@ -157,6 +157,37 @@ test macro_doc-timing-no-run "a Liberty that names no run fails" -body {
 test macro_doc-timing-no-arc "a Liberty without the write-through arc fails" -body {
     macro_doc_timing [list [macro_doc_liberty noarc.lib tt_025C_1v80 {rising_edge combinational_rise}]]
 } -returnCodes error -match glob -result "*has 0 rising_edge arcs from CLK, not one"
+
+# The case's high pulse table reads 1.1, 1.2 and 1.4 and its low one
+# 1.2, 1.3 and 1.5; swapped, the rows swap too.
+test macro_doc-pulse-swapped "the high pulse is the rise_constraint and the low one the fall_constraint" -body {
+    set swapped [macro_doc_liberty pulse_swapped.lib tt_025C_1v80 \
+        {"rise_constraint (\"pulse_3\")" "held_constraint (\"pulse_3\")"}]
+    set swapped [macro_doc_variant $swapped pulse_swapped_again.lib \
+        {"fall_constraint (\"pulse_3\")" "rise_constraint (\"pulse_3\")" \
+         "held_constraint (\"pulse_3\")" "fall_constraint (\"pulse_3\")"}]
+    set rows [macro_doc_timing [list $swapped]]
+    list [lindex $rows 8 1] [lindex $rows 9 1]
+} -result {1.300 1.200}
+
+test macro_doc-pulse-missing "a Liberty without CLK's low pulse width fails" -body {
+    macro_doc_timing [list [macro_doc_liberty nopulse.lib tt_025C_1v80 \
+        {"fall_constraint (\"pulse_3\")" "fall_power (\"pulse_3\")"}]]
+} -returnCodes error -match glob -result "pin (CLK) at *nopulse.lib:* has 0 min_pulse_width fall_constraint tables, not one"
+
+# macro_doc_extra_pulse: the case Liberty with a second high pulse
+# group on CLK ahead of its own
+proc macro_doc_extra_pulse {name} {
+    set group "timing () \{\n                related_pin : \"CLK\";\n                timing_type : \"min_pulse_width\";"
+    set extra "timing () \{\n                related_pin : \"CLK\";\n                timing_type : \"min_pulse_width\";\n"
+    append extra "                rise_constraint (\"pulse_3\") \{\n                    index_1 (\"0.1225\");\n"
+    append extra "                    values (\"0.5000\");\n                \}\n            \}\n            $group"
+    macro_doc_liberty $name tt_025C_1v80 [list $group $extra]
+}
+
+test macro_doc-pulse-twice "a Liberty with a second min_pulse_width group of a kind fails" -body {
+    macro_doc_timing [list [macro_doc_extra_pulse twopulse.lib]]
+} -returnCodes error -match glob -result "pin (CLK) at *twopulse.lib:* has 2 min_pulse_width rise_constraint tables, not one"
 
 test macro_doc-timing-missing "a missing Liberty fails" -body {
     macro_doc_timing [list [file join $macro_doc_scratch none.lib]]

@@ -4,7 +4,8 @@
  *
  * A made-up Liberty of the register file in the shape of the macro's:
  * bus pins by type, an RA to RD arc into bus RD, a CLK to RD arc of
- * the write-through, setup and hold of WA, WE and WD to CLK and no
+ * the write-through, setup and hold of WA, WE and WD to CLK, CLK's
+ * high and low pulse widths in one min_pulse_width group and no
  * latch or ff group. Its numbers are codes, not measurements. The RA
  * to RD cell_rise reads 1.1ij at row i and column j, so that its
  * middle grid point 4 4 reads 1.144, and each other table has its own
@@ -29,6 +30,10 @@ library ("sumac_lf__rf16x16__case_tt") {
         variable_2 : "constrained_pin_transition";
         index_1 ("1, 2, 3");
         index_2 ("1, 2, 3");
+    }
+    lu_table_template ("pulse_3") {
+        variable_1 : "related_pin_transition";
+        index_1 ("1, 2, 3");
     }
     type ("address_4") {
         base_type : "array";
@@ -63,8 +68,18 @@ library ("sumac_lf__rf16x16__case_tt") {
             direction : "input";
             clock : "true";
             capacitance : 0.0120;
-            min_pulse_width_high : 1.2000;
-            min_pulse_width_low : 1.3000;
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_3") {
+                    index_1 ("0.0100, 0.1225, 1.5000");
+                    values ("1.1000, 1.2000, 1.4000");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1 ("0.0100, 0.1225, 1.5000");
+                    values ("1.2000, 1.3000, 1.5000");
+                }
+            }
         }
         pin ("WE") {
             direction : "input";
