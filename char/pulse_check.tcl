@@ -18,10 +18,9 @@
 # Sourced by the tests, the file only defines its procedures.
 #
 # The 2% holds the difference of the two decks' pulses. The PWL's
-# corners are breakpoints of the transient, and the characteriser's
+# corners are breakpoints of the transient, while the characteriser's
 # behavioural pulse, which can make a runt, is sampled at the solver's
-# steps: at tt the high pulse of this deck writes between 1 and 3 ps
-# above the Liberty's width.
+# steps, and the width at which each first writes differs by a few ps.
 
 set pulse_check_here [file dirname [file normalize [info script]]]
 foreach part {corners deck pool} {

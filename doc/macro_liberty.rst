@@ -31,14 +31,19 @@ loads added.
      - Figures
    * - ``sumac_lf__rf16x1``, with the macro's extra loads
      - RA to RD delay and slew, CLK to RD delay and slew, setup and hold
-       of WA, WE and WD, pin capacitance
+       of WA, WE and WD, pulse width of CLK, pin capacitance
    * - ``sumac_lf__rf16x16``
      - energy per write, read and idle cycle, leakage
 
 Both come from ``signoff extract signoff/macro.toml DESIGN``. Every deck
 uses the kit's combined models at the corner's section, one ngspice
-thread, ``.options klu`` and straight input ramps. The thresholds are the
-kit's, delay at 50% and slew from 20% to 80%.
+thread and straight input ramps. The thresholds are the kit's, delay at
+50% and slew from 20% to 80%. The full macro's deck uses ``.options
+klu``, and the slice's decks use ngspice's default sparse solver. Under
+KLU the transients of the slice drawn from its corner stop in their
+first steps with a timestep too small. On the slice of commit 58565c6,
+which runs under both, the RA to RD deck of the fastest slew at tt
+printed the same figures under both.
 
 3. Extra loads
 --------------
@@ -77,18 +82,18 @@ The nets and their extra loads at tt are listed below.
    * - select_W, each word
      - read select S
      - 15
-     - 17.8 to 18.1
-     - 23.2 to 23.4
+     - 17.9 to 18.1
+     - 23.2 to 23.5
    * - select_n_W, each word
      - read select S_N
      - 15
-     - 20.5 to 20.8
-     - 29.5 to 29.8
+     - 20.6 to 20.8
+     - 29.6 to 29.8
    * - word_clock_W, each word
      - latch GATE
      - 15
-     - 26.0 to 26.4
-     - 38.3 to 38.6
+     - 26.1 to 26.4
+     - 38.3 to 38.7
    * - word_clock_n_W, each word
      - latch GATE_N
      - 15
@@ -97,8 +102,8 @@ The nets and their extra loads at tt are listed below.
    * - write_clock_G, groups 1 to 3
      - write driver CLK
      - 4
-     - 18.3
-     - 32.3
+     - 18.5
+     - 32.5
 
 The slice labels write_clock_0 only. Its other data gate outputs are
 found by their circuit, a gate whose latch takes WE and whose NAND takes
@@ -151,9 +156,62 @@ listed below.
 Pin capacitance is the charge into the pin over one swing, the larger of
 the two edges and the worst bit of a bus, with CLK taken in a write
 cycle and in an idle one. The macro's extra wire on the port is added,
-at most 1.8 fF on CLK.
+at most 2.5 fF on WE.
 
-5. Energy and leakage
+5. Pulse width of CLK
+---------------------
+
+The least high and low pulse of CLK are searched at the slew of section
+4, by bisection from a passing width of 3.204 ns, the ramp and 3 ns, to
+a failing width of no pulse, until the bracket is 2 ps or less. The two
+ends run first, and a search whose ends do not bracket its answer stops
+the run with its deck named. A width runs from the 50% point of one
+edge of CLK to that of the next, and a width shorter than the ramp
+leaves a runt pulse. The high pulse is the worst of its cases, and so is
+the low. The Liberty gives them as the rise_constraint and
+fall_constraint of one min_pulse_width group on CLK.
+
+A trial passes when RD shows the written value within 10% of its rail
+1.5 ns after the last falling edge of CLK, and when the victim word shows
+its old value 5 ns after RA has moved to it. WE stays high. WA and WD
+move to their next values 0.4 ns after a rising edge, where the
+read-back stimulus ends their hold.
+
+A high trial holds CLK low but for the searched pulse, whose rising edge
+writes the target over the opposite value. WA then moves to the victim,
+the word that differs from the target in WA0 and holds the target's old
+value. A low trial writes the victim at a first edge, with CLK high for
+5 ns. WA then moves to the target and WD to the opposite value, and the
+edge that ends the searched low pulse writes the target. The victim then
+holds the opposite of the target's new value, as in the read-back
+stimulus. The cases and what each exercises are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Pulse
+     - Cases
+     - Exercised
+   * - high
+     - words 0, 5, 10 and 15, one in each group, each written with a 1
+       and with a 0
+     - the gated clocks of the group and of the word, whose pulse must
+       open the target's latches, and the write driver, a flip-flop on
+       the rising edge of its gated clock, whose new data the open
+       latches must take before the word's clock falls
+   * - low
+     - each WA bit between a target and a victim that differ in that
+       bit alone, from word 0, the bit and the data rising together and
+       falling together
+     - the enable latches of the group gates for WA2 and WA3 and of the
+       word gates for WA0 and WA1, open while their clock is low, which
+       must take the new address, the victim's latches, open while its
+       word clock is high, which must close before the new data reaches
+       the bitline, and the write driver's first latch, open while its
+       gated clock is low, which must take the new WD
+
+6. Energy and leakage
 ---------------------
 
 The energies come from one ngspice run of the extracted full macro. Its
@@ -173,18 +231,19 @@ Leakage is an operating point at a gmin of 1e-15 S with the inputs where
 the run starts, and every latch must hold a level within 2% of a rail
 there.
 
-6. Figures
+7. Figures
 ----------
 
-The figures of the runs are listed below for the two committed corners.
+The figures of the committed corners are listed below. Both files come
+from one run of ``make macro-lib MACRO_CORNERS="tt_025C_1v80
+ss_100C_1v60" MACRO_JOBS=3`` on the sources at commit 3da95ce, which took
+2801 s at tt and 3575 s at ss with at most three ngspice runs at a time.
 The run at ff_n40C_1v95 takes about twice as long as the one at tt, and
-its file is not yet committed.
-The delays are the worst of the rising and falling tables at an input
-slew of 0.122 ns and 10 fF on RD, interpolated in the tables, and each
-setup and hold is the worse of its rising and falling constraint. The
-tt file comes from the sources at commit 730a0cb, before the slice's
-initial conditions and the later victim read of section 4. No slice
-deck at tt needed gmin stepping, so every latch there kept its nodeset.
+its file is not yet committed. The delays are the worst of the rising
+and falling tables at an input slew of 0.122 ns and 10 fF on RD,
+interpolated in the tables, and each setup and hold is the worse of its
+rising and falling constraint. Every slice deck solved its operating
+points without gmin stepping, so every latch kept its nodeset.
 
 .. list-table::
    :header-rows: 1
@@ -194,14 +253,14 @@ deck at tt needed gmin stepping, so every latch there kept its nodeset.
      - tt_025C_1v80
      - ss_100C_1v60
    * - RA to RD (ns)
-     - 1.941
-     - 3.089
+     - 1.954
+     - 3.109
    * - CLK to RD (ns)
-     - 2.225
-     - 3.785
+     - 2.238
+     - 3.806
    * - WA setup (ns)
      - 0.560
-     - 1.133
+     - 1.136
    * - WA hold (ns)
      - 0.066
      - 0.094
@@ -213,39 +272,59 @@ deck at tt needed gmin stepping, so every latch there kept its nodeset.
      - -0.399
    * - WD setup (ns)
      - 0.047
-     - 0.157
+     - 0.158
    * - WD hold (ns)
      - -0.028
-     - -0.111
+     - -0.113
+   * - CLK high pulse (ns)
+     - 0.918
+     - 1.701
+   * - CLK low pulse (ns)
+     - 0.352
+     - 0.416
    * - CLK capacitance (fF)
-     - 62.3
-     - 61.3
+     - 63.6
+     - 62.6
    * - WE capacitance (fF)
-     - 56.1
-     - 55.7
+     - 57.7
+     - 57.4
    * - WA capacitance (fF)
-     - 24.4
-     - 24.2
+     - 25.7
+     - 25.5
    * - WD capacitance (fF)
-     - 5.8
-     - 5.7
+     - 6.1
+     - 6.0
    * - RA capacitance (fF)
-     - 12.4
-     - 12.3
+     - 12.6
+     - 12.5
    * - CLK energy, WE high (pJ)
-     - 2.662
-     - 2.083
+     - 2.667
+     - 2.086
    * - CLK energy, WE low (pJ)
-     - 0.091
+     - 0.092
      - 0.069
    * - RA energy a edge (pJ)
-     - 0.280
+     - 0.281
      - 0.223
    * - Leakage (nW)
      - 3.50
      - 4.51
 
-7. Limits
+The worst high pulse is that of word 15 written with a 1 at both
+corners, and the worst low pulse that of WA2 rising at tt and falling
+at ss. The least of the cases is 0.754 ns high and 0.280 ns low at tt,
+and 1.441 ns high and 0.402 ns low at ss.
+
+``make pulse-check`` at commit f3656ac set the widths of this run's tt
+file against decks of its own, with PWL sources and the storage nodes
+read in place of RD. A high pulse 2% over the file's writes a 1 into
+word 15 and leaves word 14, and one 30% short leaves word 15 unwritten.
+A low pulse 2% over the file's writes word 4 after word 0 and leaves
+word 0, and one 30% short leaves word 4 unwritten. The 2% covers the
+few picoseconds by which the check's PWL pulse and the characteriser's
+behavioural pulse differ.
+
+8. Limits
 ---------
 
 Three figures are over the specification. The write cycle at tt is over
@@ -253,13 +332,18 @@ its 1.5 pJ, even without the input drivers and the 10 fF on RD of the
 specification's bench. At ss, RA to RD is over its 3.0 ns of read access
 and the setup of WA over the 1.0 ns that the read-back stimulus applies.
 
+Both pulse widths lie inside the 5 ns high and low of the
+specification's 10 ns clock at a 50% duty cycle.
+
 WD is measured on the slice's one bit, and the other fifteen bits of the
 macro are taken to be alike. CLK to RD is measured on word 15 alone, and
 the RA walk reaches 8 of the 16 words, 0, 1, 2, 3, 4, 6, 8 and 12. The
-delay tables have 5 points a side, not the characteriser's 7. Setup and
-hold hold one point, at one slew of CLK and the pin. RD carries no
-capacitance attribute. Leakage is given for one state, the inputs and
-contents where the energy run starts.
+high pulse is searched on one word of each group, and the low pulse on
+words one WA bit away from word 0. The delay tables have 5 points a
+side, not the characteriser's 7. Setup, hold and the pulse widths hold
+one point, at one slew of CLK and the pin. RD carries no capacitance
+attribute. Leakage is given for one state, the inputs and contents where
+the energy run starts.
 
 The order of the slice's unlabelled write clocks rests on the names that
 ``signoff extract`` gives them. If it named them otherwise, the run would
