@@ -6,9 +6,9 @@
 # extra loads (char/loads.tcl) and drive its pins with the straight
 # ramps of char/deck.tcl. Every storage latch starts from a nodeset on
 # its two nodes, set by the parameters word_0 to word_15. Trials of the
-# setup and hold searches write one word and judge it by reading it
-# back on RD after the word's latches have closed. Decks of the full
-# macro give the energies per cycle and the leakage.
+# setup, hold and CLK pulse searches write one word and judge it by
+# reading it back on RD after the word's latches have closed. Decks of
+# the full macro give the energies per cycle and the leakage.
 
 namespace eval register {
     variable words         16
@@ -388,12 +388,12 @@ proc register::searches {cell cases slew} {
 # direction contents target written victim}. A high case writes one
 # word of each group with a high pulse of CLK, over the opposite value,
 # and moves WA to the victim, one WA0 step away, when the read-back
-# stimulus's hold ends. A low case writes the victim, one WA bit away, at a first
-# edge with long pulses, then moves WA to the target and WD to the
-# opposite value when the hold ends, and writes the target at the edge
-# that ends the low pulse. The direction is that of the written data,
-# and in a low case also that of the WA bit from the victim to the
-# target.
+# stimulus's hold ends. A low case writes the victim, one WA bit away,
+# at a first edge with long pulses, then moves WA to the target and WD
+# to the opposite value when the hold ends, and writes the target at
+# the edge that ends the low pulse. The direction is that of the
+# written data, and in a low case also that of the WA bit from the
+# victim to the target.
 proc register::pulse_cases {} {
     set cases {}
     foreach target {0 5 10 15} {
