@@ -332,9 +332,15 @@ with the fix and the test or run that covers each.
      - The macro's Liberty had no min_pulse_width on CLK, so no tool
        checked the clock's pulse at the macro.
      - The macro's characteriser searches the high and the low pulse of
-       CLK on the slice with the macro's loads, judged by the stored word.
-     - ``tests/macro_liberty.test`` and the pulse width check of the
-       queue's sign-off.
+       CLK on the slice with the macro's loads, each trial judged by
+       reading back the written word and a victim word. The Liberty at
+       commit 3da95ce gives 0.918 and 0.352 ns at tt and 1.701 and 0.416
+       ns at ss.
+     - ``tests/macro_liberty.test`` holds the search's decks and
+       refusals. ``make pulse-check`` runs decks of its own, in which a
+       pulse 2% over the Liberty's width writes and one 30% short does
+       not, and ``tests/pulse_check.test`` holds its method. The queue's
+       sign-off times the pulse widths at CLK.
 
 5. Findings on the clock tree note
 ----------------------------------
