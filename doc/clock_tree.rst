@@ -14,7 +14,8 @@ setup and hold budget of each write input at tt, ss and ff, and the
 idle and read energy term by term, and it finds what the tree depends
 on. The first macro's figures come from ``signoff run
 signoff/macro.toml`` at commit 8ef7931, its hand count in
-``doc/energy.rst`` and its Liberty in ``lib/``. The word gate's delays
+``doc/energy.rst`` at that commit, and its Liberty at commits 730a0cb
+for tt and 2b08e64 for ss. The word gate's delays
 come from the bench ``doc/gate_delay.sp`` on the word gate extracted at
 commit 345a5ed, and the kit cells' delays from the kit's Liberty at an
 input slew of 0.1 ns. A figure marked as an estimate is a sum of these,
