@@ -190,19 +190,15 @@ proc corner_decks {corner} {
     # CLK pulse searches, whose trials are the longest, then setup
     # and hold searches, a few cases a deck
     set slew [expr {$constraint_slew * 1e-9}]
-    for {set first 0} {$first < [llength $pulses]} {incr first $cases_per_deck} {
-        set part [lrange $pulses $first [expr {$first + $cases_per_deck - 1}]]
-        set lines $vectors
-        lappend lines {*}[register::pulse_searches $cell $part $slew]
-        lappend decks [write_deck [file join $folder pulses_[expr {$first / $cases_per_deck + 1}]] \
-            $title $corner $lines]
-    }
-    for {set first 0} {$first < [llength $cases]} {incr first $cases_per_deck} {
-        set part [lrange $cases $first [expr {$first + $cases_per_deck - 1}]]
-        set lines $vectors
-        lappend lines {*}[register::searches $cell $part $slew]
-        lappend decks [write_deck [file join $folder constraints_[expr {$first / $cases_per_deck + 1}]] \
-            $title $corner $lines]
+    foreach {items search prefix} [list $pulses register::pulse_searches pulses \
+                                        $cases register::searches constraints] {
+        for {set first 0} {$first < [llength $items]} {incr first $cases_per_deck} {
+            set part [lrange $items $first [expr {$first + $cases_per_deck - 1}]]
+            set lines $vectors
+            lappend lines {*}[$search $cell $part $slew]
+            lappend decks [write_deck [file join $folder ${prefix}_[expr {$first / $cases_per_deck + 1}]] \
+                $title $corner $lines]
+        }
     }
 
     # access and write-through, a deck a slew, the slowest first

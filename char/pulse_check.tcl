@@ -62,16 +62,7 @@ proc pulse::widths {library} {
     set clock [liberty::pin [lindex $cells 0] CLK]
     set widths [dict create]
     foreach {kind table} {high rise_constraint low fall_constraint} {
-        set found {}
-        foreach timing [liberty::timings $clock CLK min_pulse_width] {
-            if {[llength [liberty::children $timing $table]]} {
-                lappend found $timing
-            }
-        }
-        if {[llength $found] != 1} {
-            error "[liberty::where $clock] has [llength $found] min_pulse_width $table tables, not one"
-        }
-        set centre [liberty::centre [liberty::table [lindex $found 0] $table]]
+        set centre [liberty::centre [liberty::pulse_table $clock $table]]
         set unit [liberty::unit $library time]
         dict set widths $kind [list [expr {[dict get $centre value] * $unit}] [expr {[dict get $centre x] * $unit}]]
     }

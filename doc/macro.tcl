@@ -239,16 +239,7 @@ proc macro_sheet::worst_constraint {group type} {
 # min_pulse_width table of that kind, rise_constraint for a high pulse
 # and fall_constraint for a low one
 proc macro_sheet::pulse_width {clock kind} {
-    set found {}
-    foreach timing [liberty::timings $clock CLK min_pulse_width] {
-        if {[llength [liberty::children $timing $kind]]} {
-            lappend found $timing
-        }
-    }
-    if {[llength $found] != 1} {
-        error "[liberty::where $clock] has [llength $found] min_pulse_width $kind tables, not one"
-    }
-    dict get [liberty::centre [liberty::table [lindex $found 0] $kind]] value
+    dict get [liberty::centre [liberty::pulse_table $clock $kind]] value
 }
 
 # timing: the corner, run and timing figures of one Liberty in ns and fF

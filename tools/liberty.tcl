@@ -415,6 +415,22 @@ proc liberty::timings {pin {related ""} {type ""}} {
     return $found
 }
 
+# pulse_table: the one table of a kind, rise_constraint for a high pulse
+# or fall_constraint for a low one, among a clock pin's min_pulse_width
+# groups
+proc liberty::pulse_table {clock kind} {
+    set found {}
+    foreach timing [timings $clock [name $clock] min_pulse_width] {
+        if {[llength [children $timing $kind]]} {
+            lappend found $timing
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[where $clock] has [llength $found] min_pulse_width $kind tables, not one"
+    }
+    table [lindex $found 0] $kind
+}
+
 # ---------------- Tables ----------------
 
 # numbers: the numbers of a comma-separated list, or an error naming it
