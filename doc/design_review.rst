@@ -301,7 +301,9 @@ with the fix and the test or run that covers each.
        since Magic 8.3.629 leaves contacts out of LEF shapes, and two
        address drops keep two spacings from the WD[1] pin.
      - ``layout/macro/lef_cover.py`` counts 43 pieces on the LEF and GDS of
-       commit 58565c6 and none on the built macro and slice.
+       commit 58565c6 with the LEF's ORIGIN taken as 0 0, and 131 with it
+       applied as a placement applies it, and none on the built macro and
+       slice.
        ``tests/tiler.test`` holds the count at none, and at one for a
        supply strap 0.005 um short, and refuses a garbled, missing or
        foreign LEF. The lef check's tolerance is row
