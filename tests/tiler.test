@@ -179,6 +179,10 @@ test tiler-antennas "pins take the other LEF's antenna areas after their USE lin
     tiler::with_antennas $shapes $source
 } -result "  PIN A\n    USE SIGNAL ;\n    ANTENNAGATEAREA 0.5 ;\n    PORT\n  END A\n  PIN Y\n    USE SIGNAL ;\n  END Y"
 
+test tiler-antennas-no-use "a pin with antenna areas but no USE line is refused" -body {
+    tiler::with_antennas "  PIN A\n  END A" "  PIN A\n    ANTENNAGATEAREA 0.5 ;\n  END A"
+} -returnCodes error -result "pin A has antenna statements but no USE line"
+
 test tiler-antennas-pins "two LEF texts with different pins are refused" -body {
     tiler::with_antennas "  PIN A\n  END A" "  PIN B\n  END B"
 } -returnCodes error -result "the two LEF texts name different pins"

@@ -312,9 +312,12 @@ proc tiler::with_antennas {text source} {
     set out {}
     set pin ""
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
-        } elseif {[regexp {^\s*ANTENNA} $line]} {
+        if {[regexp {^\s*ANTENNA} $line]} {
             continue
+        }
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> next]} {
+            unplaced $pin $antennas
+            set pin $next
         }
         lappend out $line
         if {$pin ne "" && [regexp {^\s*USE\s} $line]} {
@@ -322,7 +325,15 @@ proc tiler::with_antennas {text source} {
             set pin ""
         }
     }
+    unplaced $pin $antennas
     return [join $out "\n"]
+}
+
+# unplaced: refuse a pin whose antenna statements found no USE line
+proc tiler::unplaced {pin antennas} {
+    if {$pin ne "" && [llength [dict get $antennas $pin]]} {
+        error "pin $pin has antenna statements but no USE line"
+    }
 }
 
 # ---------------- Columns ----------------
