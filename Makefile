@@ -30,7 +30,8 @@ TILER    := layout/macro/build.tcl layout/macro/run.tcl layout/macro/tiler.tcl m
             layout/lib/sumac.tcl
 
 .PHONY: all views extract characterise lef lib power tests signoff check clean tile \
-        schematics cdl signoff-macro check-cells kit-leakage macro-netlist macro-lib pulse-check
+        schematics cdl signoff-macro check-cells kit-leakage macro-netlist macro-lib pulse-check \
+        write-check
 
 # ---------------- Views ----------------
 
@@ -59,10 +60,10 @@ cdl:
 # counterparts' from the kit's layouts
 extract: $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT:%=$(BUILD)/extracted/%.spice)
 
-# The designs' netlists, which the energy page's hand count and the
-# macro's Liberty read, stay out of extract, whose cells' faults would
+# The designs' netlists, which the energy page's hand count, the
+# macro's Liberty and the write check read, stay out of extract, whose cells' faults would
 # tile a patched cell into them.
-macro-netlist: $(BUILD)/extracted/sumac_lf__rf16x16.spice
+macro-netlist: $(BUILD)/extracted/sumac_lf__rf16x16.spice $(BUILD)/extracted/sumac_lf__rf16x1.spice
 
 $(BUILD)/extracted/sumac_lf__rf%.spice: $(BUILD)/gds/sumac_lf__rf%.gds macro/sumac_lf__rf%.spice
 	signoff extract signoff/macro.toml sumac_lf__rf$*
@@ -106,7 +107,7 @@ MACRO_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 MACRO_JOBS    ?= 4
 MACRO_POINTS  ?= 5
 
-macro-lib: views tile extract macro-netlist $(BUILD)/extracted/sumac_lf__rf16x1.spice
+macro-lib: views tile extract macro-netlist
 	tclsh char/macro_lib.tcl -corners "$(MACRO_CORNERS)" -slice $(BUILD)/extracted/sumac_lf__rf16x1.spice \
 	    -macro $(BUILD)/extracted/sumac_lf__rf16x16.spice -work $(BUILD)/macro_lib -out $(BUILD)/lib \
 	    -run "$(RUN)" -jobs $(MACRO_JOBS) -points $(MACRO_POINTS)
@@ -117,6 +118,13 @@ macro-lib: views tile extract macro-netlist $(BUILD)/extracted/sumac_lf__rf16x1.
 pulse-check:
 	tclsh char/pulse_check.tcl lib/sumac_lf__rf16x16__tt_025C_1v80.lib \
 	    $(BUILD)/macro_lib/tt_025C_1v80/sumac_lf__rf16x1.spice $(BUILD)/pulse_check
+
+# the committed macro Liberty's WA hold and WE setup and hold at each
+# corner, each 20 ps inside the file's, against decks of the check's
+# own on the slice with the macro's loads
+write-check: extract macro-netlist
+	tclsh char/write_check.tcl $(BUILD)/extracted/sumac_lf__rf16x1.spice \
+	    $(BUILD)/extracted/sumac_lf__rf16x16.spice $(BUILD)/write_check lib/sumac_lf__rf16x16__*.lib
 
 # ---------------- Checks ----------------
 

@@ -12,7 +12,10 @@
 # end on it, coupling capacitors counted as if grounded.
 
 namespace eval loads {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable number  {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    # the cell pins that the slice lacks on the nets of the plan
+    variable lacking {sumac_lf__readsel_1 S sumac_lf__readsel_1 S_N sumac_lf__latch_1 GATE
+                      sumac_lf__latch_1 GATE_N sumac_lf__writedrv_2 CLK}
 }
 
 # ---------------- Netlists ----------------
@@ -287,6 +290,44 @@ proc loads::extra {slice macro rows pins gates} {
         lappend result [list $macro_net $slice_net $macro_wire $slice_wire $pin_share $load]
     }
     return $result
+}
+
+# ---------------- Slice with the macro's loads ----------------
+
+# sources: what every corner's extra loads rest on, as a dict of the
+# extracted slice and macro, the plan, the gates of each lacking pin in
+# its cell's schematic and each cell's extracted netlist, which stands
+# beside the slice's
+proc loads::sources {slice_path slice_name macro_path macro_name schematics words groups bits drivers} {
+    variable lacking
+    set slice [read $slice_path $slice_name]
+    set macro [read $macro_path $macro_name]
+    set plan  [plan [slice_write_clocks $slice $groups] $words $groups $bits $drivers]
+    set gates [dict create]
+    set cells [dict create]
+    foreach {cell pin} $lacking {
+        dict set gates $cell,$pin [pin_gates [file join $schematics $cell.spice] $cell $pin]
+        dict set cells $cell [read [file join [file dirname $slice_path] $cell.spice] $cell]
+    }
+    dict create slice $slice macro $macro plan $plan gates $gates cells $cells
+}
+
+# library_corner: the corner of the cell Liberty that a corner's loads
+# take, tt's at ff, where no cell Liberty exists
+proc loads::library_corner {corner} {
+    expr {[dict get $corner process] eq "ff" ? "tt_025C_1v80" : [dict get $corner name]}
+}
+
+# corner_loads: the extra loads of one corner (extra) from the pin
+# capacitances of a cell Liberty
+proc loads::corner_loads {sources library} {
+    variable lacking
+    set pins [dict create]
+    foreach {cell pin} $lacking {
+        dict set pins $cell,$pin [pin_share $library $cell $pin [dict get $sources cells $cell]]
+    }
+    extra [dict get $sources slice] [dict get $sources macro] [dict get $sources plan] $pins \
+        [dict get $sources gates]
 }
 
 # ---------------- Output ----------------

@@ -94,19 +94,11 @@ if {[catch {
 set slice_name sumac_lf__rf16x1
 set macro_name sumac_lf__rf16x16
 set bits [macro::bits $macro_name]
-set lacking {sumac_lf__readsel_1 S sumac_lf__readsel_1 S_N sumac_lf__latch_1 GATE
-             sumac_lf__latch_1 GATE_N sumac_lf__writedrv_2 CLK}
 if {[catch {
-    set slice [loads::read [dict get $options -slice] $slice_name]
-    set macro [loads::read [dict get $options -macro] $macro_name]
-    set plan  [loads::plan [loads::slice_write_clocks $slice $macro::groups] \
-        $macro::words $macro::groups $bits $macro::drivers]
-    set gates [dict create]
-    set cell_netlists [dict create]
-    foreach {cell pin} $lacking {
-        dict set gates $cell,$pin [loads::pin_gates [file join $root cells $cell.spice] $cell $pin]
-        dict set cell_netlists $cell [loads::read [file join [file dirname [dict get $options -slice]] $cell.spice] $cell]
-    }
+    set sources [loads::sources [dict get $options -slice] $slice_name [dict get $options -macro] $macro_name \
+        [file join $root cells] $macro::words $macro::groups $bits $macro::drivers]
+    set slice [dict get $sources slice]
+    set macro [dict get $sources macro]
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} \
             [exec grep -m1 {^\s*SIZE} [file join $root lef $macro_name.lef]] -> width height]} {
         error "no SIZE in lef/$macro_name.lef"
@@ -153,20 +145,15 @@ set pulses  [register::pulse_cases]
 # corner_decks: write every deck of one corner, return their folders
 # and the extra loads
 proc corner_decks {corner} {
-    global work root plan slice macro gates lacking slice_name macro_name models inputs cases
-    global slews loads constraint_slew cases_per_deck program macro_flat options cell_netlists pulses
+    global work root sources slice slice_name macro_name models inputs cases
+    global slews loads constraint_slew cases_per_deck program macro_flat options pulses
     set name [dict get $corner name]
     set folder [file join $work $name]
     file mkdir $folder
 
     # cell Liberty of the corner, or tt's where there is none
-    set library_corner [expr {[dict get $corner process] eq "ff" ? "tt_025C_1v80" : $name}]
-    set library [liberty::read [file join $root lib sumac_lf__$library_corner.lib]]
-    set pins [dict create]
-    foreach {cell pin} $lacking {
-        dict set pins $cell,$pin [loads::pin_share $library $cell $pin [dict get $cell_netlists $cell]]
-    }
-    set extra [loads::extra $slice $macro $plan $pins $gates]
+    set library [liberty::read [file join $root lib sumac_lf__[loads::library_corner $corner].lib]]
+    set extra [loads::corner_loads $sources $library]
     set netlist [file join $folder $slice_name.spice]
     set channel [open $netlist w]
     puts $channel [loads::flatten [dict get $options -slice] $slice_name \
@@ -322,7 +309,7 @@ proc write_liberty {corner figures extra seconds} {
     global macro_name slice_name bits options out slews loads constraint_slew pulses
     set name [dict get $corner name]
     set library "${macro_name}__$name"
-    set pin_source [expr {[dict get $corner process] eq "ff" ? "tt_025C_1v80" : $name}]
+    set pin_source [loads::library_corner $corner]
     set largest [register::worst [lmap row $extra {list [lindex $row 0] [lindex $row 5]}]]
     set least   [lindex [lsort -real -index 5 $extra] 0]
     set energy  [lmap kind {write read idle} {format %.4f [dict get $figures energy,$kind]}]
