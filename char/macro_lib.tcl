@@ -276,11 +276,11 @@ proc figures {corner folders} {
         dict set figures capacitance,$pin $capacitance
     }
 
-    # constraints, the worst bit of each bus
-    foreach {pin members} {WE WE WA {WA0 WA1 WA2 WA3} WD WD0} {
+    # constraints, the worst case of each pin
+    foreach pin {WE WA WD} {
         foreach kind {setup hold} {
             foreach direction {rise fall} {
-                lassign [register::constraint $results $kind $direction $members $context] worst value
+                lassign [register::constraint $results $cases $pin $kind $direction $context] worst value
                 dict set figures $pin,$kind,$direction $value
                 dict set figures which,$pin,$kind,$direction $worst
             }
@@ -306,7 +306,7 @@ proc figures {corner folders} {
 
 # write_liberty: one corner's Liberty from its figures and extra loads
 proc write_liberty {corner figures extra seconds} {
-    global macro_name slice_name bits options out slews loads constraint_slew pulses
+    global macro_name slice_name bits options out slews loads constraint_slew pulses cases
     set name [dict get $corner name]
     set library "${macro_name}__$name"
     set pin_source [loads::library_corner $corner]
@@ -332,13 +332,15 @@ proc write_liberty {corner figures extra seconds} {
         "RD is the worst over the RA bits and edges at each point. CLK to RD" \
         "is a write of word 15 read through with RA equal to WA. Setup and" \
         "hold are searched by bisection to 2 ps at a slew of $constraint_slew ns on" \
-        "CLK and the pin, judged by reading the word back after its latches" \
-        "have closed, the worst bit of each bus. WD is the slice's one bit." \
-        "CLK's high and low pulse widths are searched by bisection to 2 ps" \
-        "at the same slew, the worst of [llength [lsearch -all -index 1 $pulses high]] high and [llength [lsearch -all -index 1 $pulses low]] low cases," \
-        "judged by reading the written word and a victim word back. The" \
-        "worst high case is '[dict get $figures which,pulse,high]' and the worst low case" \
-        "'[dict get $figures which,pulse,low]'." \
+        "CLK and the pin, over [llength $cases] cases: WE into a word of each group, each" \
+        "WA bit and WA0 with WA1 from words of every group, and WD, the" \
+        "slice's one bit, into word 15. Each pin takes its worst case. The" \
+        "write driver starts at the opposite of the target's final value," \
+        "and a trial is judged on every word's storage node after the" \
+        "latches have closed. CLK's high and low pulse widths are searched" \
+        "by bisection to 2 ps at the same slew, the worst of [llength [lsearch -all -index 1 $pulses high]] high and [llength [lsearch -all -index 1 $pulses low]] low" \
+        "cases, judged in the same way. The worst high case is" \
+        "'[dict get $figures which,pulse,high]' and the worst low case '[dict get $figures which,pulse,low]'." \
         "Pin capacitance is the charge over a swing, the worst bit and edge," \
         "plus the macro's extra wire on the port." \
         "" \

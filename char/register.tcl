@@ -4,11 +4,13 @@
 #
 # Decks of the slice include its flattened netlist with the macro's
 # extra loads (char/loads.tcl) and drive its pins with the straight
-# ramps of char/deck.tcl. Every storage latch starts from a nodeset on
-# its two nodes, set by the parameters word_0 to word_15. Trials of the
-# setup, hold and CLK pulse searches write one word and judge it by
-# reading it back on RD after the word's latches have closed. Decks of
-# the full macro give the energies per cycle and the leakage.
+# ramps of char/deck.tcl. Every storage latch starts from an initial
+# condition on its two nodes, set by the parameters word_0 to word_15,
+# and the write driver of bit 0 from one on its slave latch, set by the
+# parameter driver. Trials of the setup, hold and CLK pulse searches
+# write one word and judge every word's storage node after the latches
+# have closed. Decks of the full macro give the energies per cycle and
+# the leakage.
 
 namespace eval register {
     variable words         16
@@ -19,7 +21,6 @@ namespace eval register {
     variable through_extra 1e-9
     variable judged        5e-10
     variable after         1.5e-9
-    variable reading       5e-9
     variable band          0.1
     variable lead          1e-9
     variable change        4e-10
@@ -83,7 +84,8 @@ proc register::coverage {walk} {
 
 # header: models, the flattened slice, supplies, one source of each
 # input, the load on RD0 and an initial condition and a nodeset on both
-# nodes of each latch. The slice's decks keep ngspice's default sparse
+# nodes of each latch and of the write driver's slave latch, whose
+# output QS holds the driver's data. The slice's decks keep ngspice's default sparse
 # solver, since under KLU the transients of the slice drawn from its
 # corner stop in their first steps with a timestep too small.
 proc register::header {title models netlist corner inputs output} {
@@ -98,7 +100,7 @@ proc register::header {title models netlist corner inputs output} {
     for {set word 0} {$word < $words} {incr word} {
         lappend stored word_$word=0
     }
-    lappend lines ".param [join $stored { }]"
+    lappend lines ".param [join $stored { }] driver=0"
     foreach pin $inputs {
         set params [list ${pin}_v=0 ${pin}_r=1e-10 ${pin}_pulse=0 \
             ${pin}_p1=[deck::unused_time 1] ${pin}_p2=[deck::unused_time 2]]
@@ -118,6 +120,8 @@ proc register::header {title models netlist corner inputs output} {
         set pair "v(stored_${word}_0)={word_$word*vdd} v(xlatch_${word}_0_s)={(1-word_$word)*vdd}"
         lappend lines ".ic $pair" ".nodeset $pair"
     }
+    set pair "v(xwrite_0_qs)={driver*vdd} v(xwrite_0_ss)={(1-driver)*vdd}"
+    lappend lines ".ic $pair" ".nodeset $pair"
     return [join $lines "\n"]
 }
 
@@ -265,36 +269,63 @@ proc register::capacitance {cell slew} {
 
 # ---------------- Setup and hold trials ----------------
 
-# cases: the searched cases of one input, each {key pin kind direction
-# contents static moving start target victim}. The moving pins go from
-# their start level at the trial's data edge; WA cases also read the
-# victim word, which must keep its old value. A setup case's pin moves
-# before the clock edge to the value written, and a hold case's after
-# it away from that value.
+# cases: the searched cases, each {key pin kind direction contents
+# static moving level target expected}. pin is the Liberty pin or bus
+# whose constraint the case bounds. The moving pins go together from
+# level at the trial's data edge, a setup case's before the clock edge
+# into the write and a hold case's after it out of the write. expected
+# is the target word's value at the end, and every other word must
+# keep its contents.
+#
+#   WD   word 15, written over the opposite value
+#   WE   one word of each group, 3, 6, 9 and 12, written with a 1 over
+#        a 0 where WE rises before the edge or falls after it
+#   WA   each bit, and WA0 with WA1, between a target and the word that
+#        differs from it in those bits alone, a 1 written over a 0:
+#        WA0, WA1 and both in every group, WA2 and WA3 from each group
+#        whose word has the bit at its starting level
 proc register::cases {} {
     set cases {}
     foreach kind {setup hold} {
         foreach direction {rise fall} {
             set up [expr {$direction eq "rise"}]
-            # WD: the word holds the opposite of what is written
-            set written [expr {$kind eq "setup" ? $up : !$up}]
-            lappend cases [list "$kind WD0 $direction" WD0 $kind $direction \
-                [lrepeat 16 [expr {!$written}]] [dict merge [address WA 15] [address RA 15] {WE 1}] \
-                WD0 [expr {!$up}] 15 $written ""]
-            # WE: a rising setup and a falling hold must write
-            set writes [expr {$kind eq "setup" ? $up : !$up}]
-            lappend cases [list "$kind WE $direction" WE $kind $direction \
-                [lrepeat 16 0] [dict merge [address WA 15] [address RA 15] {WD0 1}] \
-                WE [expr {!$up}] 15 $writes ""]
-            # WA: bit b moves between the target and its victim
-            for {set bit 0} {$bit < 4} {incr bit} {
-                set has_bit [expr {$kind eq "setup" ? $up : !$up}]
-                set target [expr {$has_bit ? 1 << $bit : 0}]
-                set victim [expr {$target ^ (1 << $bit)}]
+            # the level that a setup case moves to and a hold case from
+            set into [expr {$kind eq "setup" ? $up : !$up}]
+            lappend cases [list "$kind WD0 $direction word15" WD $kind $direction \
+                [lrepeat 16 [expr {!$into}]] [dict merge [address WA 15] [address RA 15] {WE 1}] \
+                WD0 [expr {!$up}] 15 $into]
+            foreach target {3 6 9 12} {
+                lappend cases [list "$kind WE $direction word$target" WE $kind $direction \
+                    [lrepeat 16 0] [dict merge [address WA $target] [address RA $target] {WD0 1}] \
+                    WE [expr {!$up}] $target $into]
+            }
+            set moves {}
+            for {set group 0} {$group < 4} {incr group} {
+                foreach bits {{0} {1} {0 1}} {
+                    lappend moves [expr {4 * $group}] $bits
+                }
+            }
+            foreach bit {2 3} {
+                for {set group 0} {$group < 4} {incr group} {
+                    set base [expr {4 * $group}]
+                    if {(($base >> $bit) & 1) == 0} {
+                        lappend moves $base $bit
+                    }
+                }
+            }
+            foreach {base bits} $moves {
+                set mask 0
+                foreach bit $bits {
+                    set mask [expr {$mask | (1 << $bit)}]
+                }
+                set target [expr {$into ? $base | $mask : $base}]
                 set static [dict merge [address WA $target] [address RA $target] {WE 1 WD0 1}]
-                dict unset static WA$bit
-                lappend cases [list "$kind WA$bit $direction" WA$bit $kind $direction \
-                    [lrepeat 16 0] $static WA$bit [expr {!$up}] $target 1 $victim]
+                set moving [lmap bit $bits {set bit WA$bit}]
+                foreach pin $moving {
+                    dict unset static $pin
+                }
+                lappend cases [list "$kind [join $moving { }] $direction word$target" WA $kind $direction \
+                    [lrepeat 16 0] $static $moving [expr {!$up}] $target 1]
             }
         }
     }
@@ -303,68 +334,62 @@ proc register::cases {} {
 
 # trial: control lines of one trial of a case; offset is a vector name.
 # Setup is from the data edge's middle to the clock edge's middle, and
-# hold the other way. A trial passes when RD lies within band of the
-# expected rail for the judged time after the latches have closed.
+# hold the other way. The write driver starts holding the opposite of
+# the target's value at the end, so that a write whose driver is not
+# clocked, or a word that opens when it should not, leaves the target
+# wrong. A trial passes when every word's storage node lies within band
+# of its rail for the judged time after the latches have closed.
 proc register::trial {cell case clock_ramp data_ramp offset} {
     variable start
     variable half
     variable judged
     variable after
-    variable reading
     variable trial_step
-    lassign $case key pin kind direction values static moving level target expected victim
+    lassign $case key pin kind direction values static moving level target expected
     set vdd    [dict get $cell vdd]
     set clock  [expr {$start + 2e-9}]
     set middle [expr {$clock + $clock_ramp / 2}]
     set closed [expr {$clock + $half}]
     set judge  [expr {$closed + $after}]
     set lines  [contents $values]
+    lappend lines "alterparam driver = [expr {!$expected}]"
     if {$kind eq "setup"} {
         lappend lines "let data_start = [deck::number [expr {$middle - $data_ramp / 2}]] - $offset"
     } else {
         lappend lines "let data_start = [deck::number [expr {$middle - $data_ramp / 2}]] + $offset"
     }
     lappend lines {*}[deck::waveform CLK 0 $clock_ramp [list $clock $closed]]
-    lappend lines {*}[deck::waveform $moving $level $data_ramp {data_start}]
-    set windows [list $judge $expected]
-    set stop [expr {$judge + $judged}]
-    set reads {}
-    if {$victim ne ""} {
-        set reads [expr {$judge + $judged}]
-        lappend windows [expr {$reads + $reading}] 0
-        set stop [expr {$reads + $reading + $judged}]
+    foreach pin_ $moving {
+        lappend lines {*}[deck::waveform $pin_ $level $data_ramp {data_start}]
     }
     foreach {pin_ value} $static {
-        set events {}
-        if {$reads ne "" && [string match RA* $pin_] && [dict get [address RA $victim] $pin_] != $value} {
-            set events [list $reads]
-        }
-        lappend lines {*}[deck::waveform $pin_ $value $data_ramp $events]
+        lappend lines {*}[deck::waveform $pin_ $value $data_ramp {}]
     }
-    lappend lines reset "tran [deck::exact $trial_step] [deck::number $stop]"
-    lappend lines {*}[verdict $vdd $windows]
+    lappend lines reset "tran [deck::exact $trial_step] [deck::number [expr {$judge + $judged}]]"
+    lappend lines {*}[verdict $vdd $judge [lreplace $values $target $target $expected]]
     lappend lines [deck::release]
     return $lines
 }
 
-# verdict: lines that leave trial_pass at 1 where RD lies within band
-# of each window's rail for the judged time; windows is a list of
-# start and rail
-proc register::verdict {vdd windows} {
+# verdict: lines that leave trial_pass at 1 where the storage node of
+# every word lies within band of its value's rail for the judged time
+# from the given time; values holds the value of each word
+proc register::verdict {vdd from values} {
     variable judged
     variable band
     set lines [list "let trial_pass = 1"]
-    set k 0
-    foreach {from rail} $windows {
-        incr k
-        set to [expr {$from + $judged}]
-        lappend lines "meas tran judge_min_$k min v(RD0) from=[deck::number $from] to=[deck::number $to]"
-        lappend lines "meas tran judge_max_$k max v(RD0) from=[deck::number $from] to=[deck::number $to]"
-        if {$rail} {
-            lappend lines "let trial_pass = trial_pass & (judge_min_$k ge [deck::number [expr {(1 - $band) * $vdd}]])"
+    set to [expr {$from + $judged}]
+    set word 0
+    foreach value $values {
+        set node stored_${word}_0
+        if {$value} {
+            lappend lines "meas tran judge_$word min v($node) from=[deck::number $from] to=[deck::number $to]"
+            lappend lines "let trial_pass = trial_pass & (judge_$word ge [deck::number [expr {(1 - $band) * $vdd}]])"
         } else {
-            lappend lines "let trial_pass = trial_pass & (judge_max_$k le [deck::number [expr {$band * $vdd}]])"
+            lappend lines "meas tran judge_$word max v($node) from=[deck::number $from] to=[deck::number $to]"
+            lappend lines "let trial_pass = trial_pass & (judge_$word le [deck::number [expr {$band * $vdd}]])"
         }
+        incr word
     }
     return $lines
 }
@@ -418,15 +443,16 @@ proc register::pulse_cases {} {
 
 # pulse_trial: control lines of one pulse trial; offset is a vector
 # name. The pulse is the deck's behavioural one, from the 50% point of
-# its first ramp to that of its second, and may be a runt. A trial
-# passes when RD shows the written value after the latches have
-# closed, and the victim's old value once RA has moved to it.
+# its first ramp to that of its second, and may be a runt. The write
+# driver starts holding the opposite of the value that its last edge
+# writes. A trial passes when the target holds the written value, the
+# victim its value at the end and every other word its contents, all
+# after the latches have closed.
 proc register::pulse_trial {cell case ramp offset} {
     variable start
     variable half
     variable judged
     variable after
-    variable reading
     variable held
     variable pulse_pass
     variable trial_step
@@ -435,12 +461,14 @@ proc register::pulse_trial {cell case ramp offset} {
     set edge  [expr {$start + 2e-9}]
     set moved [expr {$edge + $ramp / 2 + $held}]
     set lines [contents $values]
+    set final [lreplace $values $target $target $written]
     if {$kind eq "high"} {
         set closed [expr {$edge + $half}]
         set from   $target
         set to     $victim
         set data   $written
         set change {}
+        lappend lines "alterparam driver = [expr {!$written}]"
         lappend lines "let clock_stop = [deck::number $edge] + $offset"
         lappend lines {*}[deck::waveform CLK 0 $ramp {}]
         lappend lines "alterparam CLK_pulse = 1" "alterparam CLK_p1 = [deck::number $edge]" \
@@ -452,25 +480,24 @@ proc register::pulse_trial {cell case ramp offset} {
         set to     $target
         set data   [expr {!$written}]
         set change [list $moved]
+        lset final $victim [expr {!$written}]
+        lappend lines "alterparam driver = $written"
         lappend lines "let clock_stop = [deck::number $fall] + $offset"
         lappend lines {*}[deck::waveform CLK 0 $ramp [list $edge $closed]]
         lappend lines "alterparam CLK_pulse = -1" "alterparam CLK_p1 = [deck::number $fall]" \
                       "alterparam CLK_p2 = \$&clock_stop"
     }
     set judge [expr {$closed + $after}]
-    set reads [expr {$judge + $judged}]
-    set stop  [expr {$reads + $reading + $judged}]
     lappend lines {*}[deck::waveform WE 1 $ramp {}]
     lappend lines {*}[deck::waveform WD0 $data $ramp $change]
-    foreach {prefix first last at} [list WA $from $to $moved RA $target $victim $reads] {
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set level [expr {($first >> $bit) & 1}]
-            set events [expr {$level != (($last >> $bit) & 1) ? [list $at] : {}}]
-            lappend lines {*}[deck::waveform $prefix$bit $level $ramp $events]
-        }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($from >> $bit) & 1}]
+        set events [expr {$level != (($to >> $bit) & 1) ? [list $moved] : {}}]
+        lappend lines {*}[deck::waveform WA$bit $level $ramp $events]
+        lappend lines {*}[deck::waveform RA$bit [expr {($target >> $bit) & 1}] $ramp {}]
     }
-    lappend lines reset "tran [deck::exact $trial_step] [deck::number $stop]"
-    lappend lines {*}[verdict $vdd [list $judge $written [expr {$reads + $reading}] [expr {!$written}]]]
+    lappend lines reset "tran [deck::exact $trial_step] [deck::number [expr {$judge + $judged}]]"
+    lappend lines {*}[verdict $vdd $judge $final]
     lappend lines [deck::release]
     return $lines
 }
@@ -568,12 +595,15 @@ proc register::through_tables {results size vdd context} {
     return $tables
 }
 
-# constraint: the worst bracketed value in ns of a kind and direction
-# over the given pins, as {pin value}
-proc register::constraint {results kind direction pins context} {
+# constraint: the worst bracketed value in ns of a pin's kind and
+# direction over its cases, as {key value}
+proc register::constraint {results cases pin kind direction context} {
     set items {}
-    foreach pin $pins {
-        lappend items [list $pin [deck::bracketed $results "$kind $pin $direction" $context]]
+    foreach case $cases {
+        lassign $case key pin_ kind_ direction_
+        if {$pin_ eq $pin && $kind_ eq $kind && $direction_ eq $direction} {
+            lappend items [list $key [deck::bracketed $results $key $context]]
+        }
     }
     worst $items
 }

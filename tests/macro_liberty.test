@@ -188,11 +188,14 @@ proc macro_liberty_pulse_case {key} {
 }
 
 # macro_liberty_pulse_lines: the lines of one trial at offset off
-# that set a parameter, start a run or judge RD
-proc macro_liberty_pulse_lines {key} {
+# that set a parameter, start a run or judge a word, the judging lines
+# of the target and victim alone, with the count of words judged
+proc macro_liberty_pulse_lines {key target victim} {
     set lines [register::pulse_trial $::macro_liberty_cell [macro_liberty_pulse_case $key] \
         $::macro_liberty_ramp off]
-    lsearch -all -inline -regexp $lines {^(let clock_stop|alterparam CLK_p[12]|alterparam CLK_pulse = -?1|alterparam \w+_t1 = (?!1\.01)|tran|let trial_pass = trial)}
+    concat [lsearch -all -inline -regexp $lines \
+        "^(let clock_stop|alterparam CLK_p\[12\]|alterparam CLK_pulse = -?1|alterparam driver|alterparam \\w+_t1 = (?!1\\.01)|tran|let trial_pass = trial_pass & \\(judge_($target|$victim) )"] \
+        [llength [lsearch -all -glob $lines "meas tran judge_*"]]
 }
 
 # The pulse ranges run from the ramp of 0.204 ns and 3 ns to no pulse.
@@ -204,31 +207,31 @@ test macro_liberty-pulse-steps "a pulse search of 3.204 ns halves eleven times t
         [lsearch -inline -glob $lines "let fail_end = *"]
 } -result {11 {let pass_end = 3.204124e-09} {let fail_end = 0.000000e+00}}
 
-# A high pulse starts at 2.5 ns. WA moves from word 15 to word 14 at
-# the hold's end, 2.5 + 0.102 + 0.4 ns; RD is judged 1.5 ns after the
-# 5 ns half period for the written 1 and 5 ns later, with RA on the
-# victim, for its 0.
-test macro_liberty-pulse-high-deck "a high trial pulses CLK from 2.5 ns and reads the word and its victim" -body {
-    macro_liberty_pulse_lines "pulse high word15 rise"
-} -result [list {let clock_stop = 2.500000e-09 + off} {alterparam CLK_pulse = 1} \
+# A high pulse starts at 2.5 ns with the driver holding 0. WA moves
+# from word 15 to word 14 at the hold's end, 2.5 + 0.102 + 0.4 ns;
+# every word is judged from 1.5 ns after the 5 ns half period, word 15
+# at 1 and word 14 at 0.
+test macro_liberty-pulse-high-deck "a high trial pulses CLK from 2.5 ns and judges every word" -body {
+    macro_liberty_pulse_lines "pulse high word15 rise" 15 14
+} -result [list {alterparam driver = 0} {let clock_stop = 2.500000e-09 + off} {alterparam CLK_pulse = 1} \
     {alterparam CLK_p1 = 2.500000e-09} {alterparam CLK_p2 = $&clock_stop} \
-    {alterparam WA0_t1 = 3.002062e-9} {alterparam RA0_t1 = 9.5e-9} \
-    {tran 5.8207660913467407e-11 1.500000e-08} \
-    {let trial_pass = trial_pass & (judge_min_1 ge 1.620000e+00)} \
-    {let trial_pass = trial_pass & (judge_max_2 le 1.800000e-01)}]
+    {alterparam WA0_t1 = 3.002062e-9} {tran 5.8207660913467407e-11 9.500000e-09} \
+    {let trial_pass = trial_pass & (judge_14 le 1.800000e-01)} \
+    {let trial_pass = trial_pass & (judge_15 ge 1.620000e+00)} 16]
 
 # A low pulse starts at the first edge's fall, 7.5 ns, and CLK falls
-# again 5 ns after the longest pulse ends, at 15.704 ns. WA0 moves
-# from the victim, word 0, to the target, word 1, and WD from 0 to 1,
-# at the first edge's hold end.
+# again 5 ns after the longest pulse ends, at 15.704 ns. The driver
+# starts at 1, the opposite of the victim's 0 at the first edge. WA0
+# moves from the victim, word 0, to the target, word 1, and WD from 0
+# to 1, at the first edge's hold end.
 test macro_liberty-pulse-low-deck "a low trial writes the victim, then the target at the edge that ends the pulse" -body {
-    macro_liberty_pulse_lines "pulse low WA0 rise"
-} -result [list {let clock_stop = 7.500000e-09 + off} {alterparam CLK_t1 = 2.5e-9} \
+    macro_liberty_pulse_lines "pulse low WA0 rise" 1 0
+} -result [list {alterparam driver = 1} {let clock_stop = 7.500000e-09 + off} {alterparam CLK_t1 = 2.5e-9} \
     {alterparam CLK_pulse = -1} {alterparam CLK_p1 = 7.500000e-09} {alterparam CLK_p2 = $&clock_stop} \
-    {alterparam WD0_t1 = 3.002062e-9} {alterparam WA0_t1 = 3.002062e-9} {alterparam RA0_t1 = 1.770412e-8} \
-    {tran 5.8207660913467407e-11 2.320412e-08} \
-    {let trial_pass = trial_pass & (judge_min_1 ge 1.620000e+00)} \
-    {let trial_pass = trial_pass & (judge_max_2 le 1.800000e-01)}]
+    {alterparam WD0_t1 = 3.002062e-9} {alterparam WA0_t1 = 3.002062e-9} \
+    {tran 5.8207660913467407e-11 1.770412e-08} \
+    {let trial_pass = trial_pass & (judge_0 le 1.800000e-01)} \
+    {let trial_pass = trial_pass & (judge_1 ge 1.620000e+00)} 16]
 
 test macro_liberty-pulse-low-contents "a low trial's target holds the opposite of the write, its victim the written value" -body {
     lassign [macro_liberty_pulse_case "pulse low WA3 fall"] key kind direction values target written victim
@@ -377,18 +380,109 @@ test macro_liberty-worst-empty "nothing to pick from fails" -body {
 
 proc macro_liberty_constraints {first second} {
     set results [dict create]
-    foreach {pin value} [list WA0 $first WA1 $second] {
-        dict set results "hold $pin fall pass_end_passes" 1
-        dict set results "hold $pin fall fail_end_passes" 0
-        dict set results "hold $pin fall bracket" 1e-12
-        dict set results "hold $pin fall value" $value
+    set cases {}
+    foreach {key value} [list "hold WA0 fall word1" $first "hold WA1 fall word6" $second] {
+        dict set results "$key pass_end_passes" 1
+        dict set results "$key fail_end_passes" 0
+        dict set results "$key bracket" 1e-12
+        dict set results "$key value" $value
+        lappend cases [list $key WA hold fall]
     }
-    register::constraint $results hold fall {WA0 WA1} case
+    # another pin's case and another direction's, both larger, are
+    # left out
+    lappend cases {{hold WE fall word3} WE hold fall} {{hold WA0 rise word0} WA hold rise}
+    foreach key {{hold WE fall word3} {hold WA0 rise word0}} {
+        dict set results "$key value" 9e-10
+    }
+    register::constraint $results $cases WA hold fall case
 }
 
-test macro_liberty-constraint-orders "the worst bit of a bus is found in either order" -body {
+test macro_liberty-constraint-orders "the worst case of a pin is found in either order" -body {
     list [macro_liberty_constraints 1e-10 3e-10] [macro_liberty_constraints 3e-10 1e-10]
-} -result {{WA1 0.3} {WA0 0.3}}
+} -result {{{hold WA1 fall word6} 0.3} {{hold WA0 fall word1} 0.3}}
+
+test macro_liberty-constraint-none "a pin without a case fails" -body {
+    register::constraint {} {{{hold WE fall word3} WE hold fall}} WA hold fall case
+} -returnCodes error -result {register: no value to take the worst of}
+
+# ---------------- Setup and hold cases ----------------
+
+# macro_liberty_case: one case of register::cases by key
+proc macro_liberty_case {key} {
+    set found [lsearch -inline -index 0 -exact [register::cases] $key]
+    if {$found eq ""} {
+        error "no case '$key'"
+    }
+    return $found
+}
+
+# macro_liberty_targets: the targets of a pin's cases of one kind and
+# direction, each with its moving pins
+proc macro_liberty_targets {pin kind direction} {
+    set found {}
+    foreach case [register::cases] {
+        lassign $case key pin_ kind_ direction_ values static moving level target
+        if {$pin_ eq $pin && $kind_ eq $kind && $direction_ eq $direction} {
+            lappend found [list $target $moving]
+        }
+    }
+    return $found
+}
+
+test macro_liberty-cases-count "84 cases, each key once: WD 4, WE 16 and WA 64" -body {
+    set cases [register::cases]
+    list [llength $cases] [llength [lsort -unique [lmap case $cases {lindex $case 0}]]] \
+        [lmap pin {WD WE WA} {llength [lsearch -all -index 1 $cases $pin]}]
+} -result {84 84 {4 16 64}}
+
+test macro_liberty-cases-we "WE writes into a word of each group" -body {
+    macro_liberty_targets WE setup rise
+} -result {{3 WE} {6 WE} {9 WE} {12 WE}}
+
+# A hold case's WA rises out of the target: WA0, WA1 and both from the
+# first word of each group, WA2 from groups 0 and 2, WA3 from 0 and 1.
+test macro_liberty-cases-wa-hold-rise "a rising WA hold leaves words of every group" -body {
+    macro_liberty_targets WA hold rise
+} -result {{0 WA0} {0 WA1} {0 {WA0 WA1}} {4 WA0} {4 WA1} {4 {WA0 WA1}} {8 WA0} {8 WA1} {8 {WA0 WA1}} {12 WA0} {12 WA1} {12 {WA0 WA1}} {0 WA2} {8 WA2} {0 WA3} {4 WA3}}
+
+# A falling hold leaves the word that has the bits set.
+test macro_liberty-cases-wa-hold-fall "a falling WA hold leaves the words with the bits set" -body {
+    macro_liberty_targets WA hold fall
+} -result {{1 WA0} {2 WA1} {3 {WA0 WA1}} {5 WA0} {6 WA1} {7 {WA0 WA1}} {9 WA0} {10 WA1} {11 {WA0 WA1}} {13 WA0} {14 WA1} {15 {WA0 WA1}} {4 WA2} {12 WA2} {8 WA3} {12 WA3}}
+
+# macro_liberty_trial: the lines of one trial of a case at offset off
+proc macro_liberty_trial {key} {
+    register::trial $::macro_liberty_cell [macro_liberty_case $key] $::macro_liberty_ramp $::macro_liberty_ramp off
+}
+
+# The driver starts at the opposite of the target's value at the end:
+# 0 under a write of 1, 1 where WE stays out of the write and the
+# target keeps its 0, and 1 under a write of 0.
+test macro_liberty-trial-driver "the write driver starts at the opposite of the target's final value" -body {
+    lmap key {{hold WE fall word3} {setup WE fall word3} {hold WD0 rise word15} {setup WA0 WA1 rise word15}} {
+        lsearch -inline -glob [macro_liberty_trial $key] "alterparam driver = *"
+    }
+} -result {{alterparam driver = 0} {alterparam driver = 1} {alterparam driver = 1} {alterparam driver = 0}}
+
+# WA0 and WA1 rise together from word 8 at the data edge, 0.102 ns
+# before the CLK edge's middle plus the offset; WA3 stays at 1 and
+# WA2 at 0. Word 8 is judged at 1 and every other word at 0 from
+# 1.5 ns after CLK falls at 7.5 ns.
+test macro_liberty-trial-both "a move of both low bits ramps WA0 and WA1 together and judges every word" -body {
+    set lines [macro_liberty_trial {hold WA0 WA1 rise word8}]
+    list [lsearch -inline -glob $lines "let data_start = *"] [lsearch -all -inline -regexp $lines {^alterparam WA\d_(v|t1) }] \
+        [lsearch -inline -glob $lines "tran *"] [lsearch -all -inline -glob $lines "*judge_8 *"] \
+        [llength [lsearch -all -inline -glob $lines "*(judge_* le 1.800000e-01)"]]
+} -result [list {let data_start = 2.500000e-09 + off} \
+    {{alterparam WA0_v = 0} {alterparam WA0_t1 = $&data_start} {alterparam WA1_v = 0} {alterparam WA1_t1 = $&data_start} {alterparam WA2_v = 0} {alterparam WA2_t1 = 1.010000e-06} {alterparam WA3_v = 1} {alterparam WA3_t1 = 1.010000e-06}} \
+    {tran 5.8207660913467407e-11 9.500000e-09} \
+    {{meas tran judge_8 min v(stored_8_0) from=9.000000e-09 to=9.500000e-09} {let trial_pass = trial_pass & (judge_8 ge 1.620000e+00)}} 15]
+
+test macro_liberty-header-driver "the deck header holds the driver's slave latch at the parameter driver" -body {
+    lsearch -all -inline -glob [split [register::header case models.lib slice.spice [corner::parse tt_025C_1v80] \
+        {CLK WE} RD0] \n] "*xwrite_0_qs*"
+} -result [list {.ic v(xwrite_0_qs)={driver*vdd} v(xwrite_0_ss)={(1-driver)*vdd}} \
+    {.nodeset v(xwrite_0_qs)={driver*vdd} v(xwrite_0_ss)={(1-driver)*vdd}}]
 
 test macro_liberty-walk "the read walk makes every RA bit move both ways under both RD edges" -body {
     set moves [register::coverage $register::walk]
