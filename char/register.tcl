@@ -444,7 +444,7 @@ proc register::pulse_cases {} {
 # pulse_trial: control lines of one pulse trial; offset is a vector
 # name. The pulse is the deck's behavioural one, from the 50% point of
 # its first ramp to that of its second, and may be a runt. The write
-# driver starts holding the opposite of the value that its last edge
+# driver starts holding the opposite of the value that its first edge
 # writes. A trial passes when the target holds the written value, the
 # victim its value at the end and every other word its contents, all
 # after the latches have closed.

@@ -334,10 +334,9 @@ with the fix and the test or run that covers each.
      - The macro's Liberty had no min_pulse_width on CLK, so no tool
        checked the clock's pulse at the macro.
      - The macro's characteriser searches the high and the low pulse of
-       CLK on the slice with the macro's loads, each trial judged by
-       reading back the written word and a victim word. The Liberty at
-       commit 3da95ce gives 0.918 and 0.352 ns at tt and 1.701 and 0.416
-       ns at ss.
+       CLK on the slice with the macro's loads, each trial judged on the
+       storage node of every word. The macro's datasheet gives the
+       widths in its section 4.
      - ``tests/macro_liberty.test`` holds the search's decks and
        refusals. ``make pulse-check`` runs decks of its own, in which a
        pulse 2% over the Liberty's width writes and one 30% short does
@@ -440,3 +439,24 @@ so no finding has a covering run yet.
      - The wording "hand count" was read as a claim of work done by hand.
      - The note keeps the project's name for the count of switched
        capacitance from the extracted netlist, ``macro/energy.tcl``.
+
+6. Faults found in the macro's Liberty
+--------------------------------------
+
+The table below gives each fault that a second simulation found in the
+macro's Liberty, with the fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - Writes were lost 20 ps inside the WA hold, the WE setup, and the
+       WE hold at ss.
+     - Cases in every group, the write driver started opposite, every
+       stored word judged.
+     - ``write-committed`` in ``tests/write_check.test``.

@@ -126,17 +126,21 @@ each table entry is the worst of the eight moves with that RD edge. CLK
 to RD is a write of word 15 with RA equal to WA, a 1 over a stored 0 for
 the rising table and a 0 for the falling one.
 
-Setup and hold are searched at a slew of 0.122 ns on CLK and the pin, by
-bisection from a passing offset of 1.5 ns to a failing one of -1.0 ns
+Setup and hold are searched at a slew of 0.122 ns on CLK and the pin,
+by bisection from a passing offset of 1.5 ns to a failing one of -1.0 ns
 until the bracket is 2 ps or less. The two ends run first, and a search
 whose ends do not bracket its answer stops the run. A trial writes a
-word, closes its latches at the falling edge 5 ns later, and passes when
-RD shows the written value within 10% of its rail 1.5 ns after the
-close. A WA trial then moves RA to the victim word, which must still
-show its old value 5 ns later. The latches start from initial
+word, whose latches close at the falling edge of CLK 5 ns later. It
+passes when the storage node of every word lies within 10% of its rail
+from 1.5 ns to 2 ns after the close, the target at its final value and
+every other word at its contents. The latches start from initial
 conditions, which hold through the gmin stepping that some operating
-points at ss need, where nodesets alone are dropped. The cases are
-listed below.
+points at ss need, where nodesets alone are dropped. The write driver
+of the slice's bit starts in the same way from the opposite of the
+target's final value. A write whose driver is not clocked then leaves
+the target wrong, and so does a word that opens when it should not.
+The cases are listed below, and each pin's constraint is the worst of
+its cases.
 
 .. list-table::
    :header-rows: 1
@@ -145,13 +149,17 @@ listed below.
    * - Pin
      - Cases
    * - WD
-     - WD0, the slice's one bit, written over the opposite stored value
+     - WD0, the slice's one bit, written into word 15 over the opposite
+       stored value
    * - WE
-     - rising before the edge and falling after it must write, the other
-       two must not
+     - words 3, 6, 9 and 12, one in each group, where a 1 is written
+       over a 0 when WE rises before the edge or falls after it, and
+       the 0 stays in the other two cases
    * - WA
-     - each bit between a target word and the victim that differs in
-       that bit alone, the worst bit kept
+     - WA0, WA1 and both together moving between a target and the word
+       that differs from it in those bits alone, from a word of each
+       group, and WA2 and WA3 from words of two groups each way, so that
+       every group is a target of each bit; a 1 is written over a 0
 
 Pin capacitance is the charge into the pin over one swing, the larger of
 the two edges and the worst bit of a bus, with CLK taken in a write
@@ -171,11 +179,11 @@ leaves a runt pulse. The high pulse is the worst of its cases, and so is
 the low. The Liberty gives them as the rise_constraint and
 fall_constraint of one min_pulse_width group on CLK.
 
-A trial passes when RD shows the written value within 10% of its rail
-1.5 ns after the last falling edge of CLK, and when the victim word shows
-its old value 5 ns after RA has moved to it. WE stays high. WA and WD
-move to their next values 0.4 ns after a rising edge, where the
-read-back stimulus ends their hold.
+A trial is judged as the setup and hold trials are, on the storage
+node of every word from 1.5 ns after the last falling edge of CLK, and
+its write driver starts from the opposite of the value that its first
+edge writes. WE stays high. WA and WD move to their next values 0.4 ns
+after a rising edge, where the read-back stimulus ends their hold.
 
 A high trial holds CLK low but for the searched pulse, whose rising edge
 writes the target over the opposite value. WA then moves to the victim,
@@ -235,9 +243,9 @@ there.
 ----------
 
 The figures of the committed corners are listed below. Both files come
-from one run of ``make macro-lib MACRO_CORNERS="tt_025C_1v80
-ss_100C_1v60" MACRO_JOBS=3`` on the sources at commit 3da95ce, which took
-2801 s at tt and 3575 s at ss with at most three ngspice runs at a time.
+from the sources at commit d2f104a, each from a run of ``make macro-lib``
+at its corner beside the other. The run at tt took 5222 s with at most
+three ngspice runs at a time, and the run at ss 3971 s with at most four.
 The run at ff_n40C_1v95 takes about twice as long as the one at tt, and
 its file is not yet committed. The delays are the worst of the rising
 and falling tables at an input slew of 0.122 ns and 10 fF on RD,
@@ -262,26 +270,26 @@ points without gmin stepping, so every latch kept its nodeset.
      - 0.560
      - 1.136
    * - WA hold (ns)
-     - 0.066
-     - 0.094
+     - 0.199
+     - 0.300
    * - WE setup (ns)
-     - 0.294
-     - 0.541
+     - 0.371
+     - 0.661
    * - WE hold (ns)
      - -0.066
-     - -0.399
+     - -0.084
    * - WD setup (ns)
      - 0.047
      - 0.158
    * - WD hold (ns)
-     - -0.028
+     - 0.014
      - -0.113
    * - CLK high pulse (ns)
      - 0.918
-     - 1.701
+     - 1.696
    * - CLK low pulse (ns)
-     - 0.352
-     - 0.416
+     - 0.355
+     - 0.415
    * - CLK capacitance (fF)
      - 63.6
      - 62.6
@@ -310,18 +318,24 @@ points without gmin stepping, so every latch kept its nodeset.
      - 3.50
      - 4.51
 
-The worst high pulse is that of word 15 written with a 1 at both
-corners, and the worst low pulse that of WA2 rising at tt and falling
-at ss. The least of the cases is 0.754 ns high and 0.280 ns low at tt,
-and 1.441 ns high and 0.402 ns low at ss.
+The worst WA hold is that of WA0 and WA1 rising together from word 12
+at both corners, and the worst WE setup that of WE rising into word 3,
+whose group enable is the kit's and4bb_1. The worst high pulse is that
+of word 15 written with a 1 at both corners, and the worst low pulse
+that of WA2 rising at tt and WA0 falling at ss. The least of the cases
+is 0.763 ns high and 0.280 ns low at tt, and 1.441 ns high and 0.402 ns
+low at ss.
 
-``make pulse-check`` at commit f3656ac set the widths of this run's tt
-file against decks of its own, with PWL sources and the storage nodes
-read in place of RD. A high pulse 2% over the file's writes a 1 into
-word 15 and leaves word 14, and one 30% short leaves word 15 unwritten.
-A low pulse 2% over the file's writes word 4 after word 0 and leaves
-word 0, and one 30% short leaves word 4 unwritten. The 2% covers the
-few picoseconds by which the check's PWL pulse and the characteriser's
+``make write-check`` on this run's files writes a word with WA's hold
+and WE's setup and hold each 20 ps inside those of each file, on the
+slice with the macro's loads. At both corners the target is written and
+every other word keeps its value. ``make pulse-check`` set the widths of
+this run's tt file against decks of its own, with PWL sources and the
+storage nodes read. A high pulse 2% over the file's writes a 1 into word
+15 and leaves word 14, and one 30% short leaves word 15 unwritten. A low
+pulse 2% over the file's writes word 4 after word 0 and leaves word 0,
+and one 30% short leaves word 4 unwritten. The 2% covers the few
+picoseconds by which the check's PWL pulse and the characteriser's
 behavioural pulse differ.
 
 8. Limits
@@ -335,15 +349,20 @@ and the setup of WA over the 1.0 ns that the read-back stimulus applies.
 Both pulse widths lie inside the 5 ns high and low of the
 specification's 10 ns clock at a 50% duty cycle.
 
-WD is measured on the slice's one bit, and the other fifteen bits of the
-macro are taken to be alike. CLK to RD is measured on word 15 alone, and
-the RA walk reaches 8 of the 16 words, 0, 1, 2, 3, 4, 6, 8 and 12. The
-high pulse is searched on one word of each group, and the low pulse on
-words one WA bit away from word 0. The delay tables have 5 points a
-side, not the characteriser's 7. Setup, hold and the pulse widths hold
-one point, at one slew of CLK and the pin. RD carries no capacitance
-attribute. Leakage is given for one state, the inputs and contents where
-the energy run starts.
+WD is measured on the slice's one bit into word 15, and the other
+fifteen bits of the macro are taken to be alike. WE is searched into one
+word of each group. WA0 and WA1 each move from a word whose other low
+bit is 0, and together from words whose low bits are equal, so a move
+with the other low bit at 1, such as word 2 to word 3, and a move of the
+two bits apart, such as word 1 to word 2, are not searched. WA2 and WA3
+move from the first word of a group only. CLK to RD is measured on word
+15 alone, and the RA walk reaches 8 of the 16 words, 0, 1, 2, 3, 4, 6, 8
+and 12. The high pulse is searched on one word of each group, and the
+low pulse on words one WA bit away from word 0. The delay tables have 5
+points a side, not the characteriser's 7. Setup, hold and the pulse
+widths hold one point, at one slew of CLK and the pin. RD carries no
+capacitance attribute. Leakage is given for one state, the inputs and
+contents where the energy run starts.
 
 The order of the slice's unlabelled write clocks rests on the names that
 ``signoff extract`` gives them. If it named them otherwise, the run would
