@@ -31,6 +31,7 @@ TILER    := layout/macro/build.tcl layout/macro/run.tcl layout/macro/tiler.tcl m
 
 .PHONY: all views extract characterise lef lib power tests signoff check clean tile \
         schematics cdl signoff-macro check-cells kit-leakage macro-netlist macro-lib pulse-check \
+        read-check \
         write-check
 
 # ---------------- Views ----------------
@@ -125,6 +126,12 @@ pulse-check:
 write-check: extract macro-netlist
 	tclsh char/write_check.tcl $(BUILD)/extracted/sumac_lf__rf16x1.spice \
 	    $(BUILD)/extracted/sumac_lf__rf16x16.spice $(BUILD)/write_check lib/sumac_lf__rf16x16__*.lib
+
+# the committed tt macro Liberty's RD delays against decks of the
+# check's own on the full macro
+read-check: macro-netlist
+	tclsh char/read_check.tcl $(BUILD)/extracted/sumac_lf__rf16x16.spice $(BUILD)/read_check \
+	    lib/sumac_lf__rf16x16__tt_025C_1v80.lib
 
 # ---------------- Checks ----------------
 

@@ -49,6 +49,10 @@ and writes `lib/sumac_lf__rf16x16__CORNER.lib`, as `doc/macro_liberty.rst`
 describes. It runs for over half an hour a corner and is not part of
 `make check`. `make pulse-check` then sets the committed tt file's CLK
 pulse widths against decks of its own on the slice that the run left.
+`make read-check` sets the committed tt file's RA to RD and CLK to RD
+delays against the full macro, with RA walked through every word and
+back and word 15 written with RA at WA. The tests run it as
+`reading-committed`.
 `make write-check` writes a word with WA's hold and WE's setup and hold
 each 20 ps inside those of every committed corner's file, on the slice
 with the macro's loads, and reads every stored word back. The tests run
@@ -135,7 +139,7 @@ The folders follow the flow from source to sign-off.
 | `layout/macro/` | the tiler and its Magic entry and driver, and the count of metal under no LEF shape (`lef_cover.py`) |
 | `macro/`        | the designs' parameters, the schematic generator and schematics, the designs' Verilog models, the stimulus generator, the behavioural model, the read-back measurement and the benches |
 | `cells/`        | schematics, Verilog models and the specify generator       |
-| `char/`         | the characteriser, its plan of each cell and its counterpart, the power check and the macro Liberty's pulse and write checks |
+| `char/`         | the characteriser, its plan of each cell and its counterpart, the power check and the macro Liberty's pulse, write and read checks |
 | `lib/`          | committed Liberty at tt and ss, written by the characteriser, with the counterparts' in `lib/counterparts/`, and the macro's, one a corner |
 | `block/`        | the routed block's netlist generator, SDC and flow set-up  |
 | `queue/`        | the descriptor queue's RTL, bench, design description, SDC and flow set-up, whose `make queue` routes it into `build/queue` |
