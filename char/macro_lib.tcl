@@ -9,9 +9,10 @@
 # The extracted netlists of the row cells stand beside the slice's.
 # -points takes that many points of the 7-point slew and load indexes.
 #
-# Timing and pin capacitance come from the extracted slice with the
-# macro's extra loads (char/loads.tcl), energies and leakage from the
-# extracted full macro (char/register.tcl). The corners run one after
+# CLK to RD, energies and leakage come from the extracted full macro,
+# and the rest of the timing and pin capacitance from the extracted
+# slice with the macro's extra loads (char/loads.tcl), each deck written
+# by char/register.tcl. The corners run one after
 # another, each as a set of decks in a pool of at most -jobs ngspice
 # processes, one thread each. Any failure stops the run with the deck
 # named, and no Liberty is written for any corner.
@@ -166,13 +167,24 @@ proc corner_decks {corner} {
                                 clock_stop}]
     set decks {}
 
-    # the longest runs first, the full macro's energy and leakage, then
-    # the searches
+    # the longest runs first, the full macro's energy and leakage and
+    # its write-through, a deck a slew and word, the slowest slew first,
+    # then the searches
     set ramp [expr {$constraint_slew * 1e-9 / 0.6}]
     set energy_folder [file join $folder energy]
     pool::folder $energy_folder [register::energy_deck "$macro_name at $name, written by char/macro_lib.tcl" \
         $models $macro_flat $corner $program $ramp]
     lappend decks $energy_folder
+    set farads [lmap load $loads {expr {$load * 1e-12}}]
+    for {set i [llength $slews]} {$i >= 1} {incr i -1} {
+        set slew [expr {[lindex $slews [expr {$i - 1}]] * 1e-9}]
+        foreach word $register::through_words {
+            set through_folder [file join $folder through_${i}_$word]
+            pool::folder $through_folder [register::through "$macro_name at $name, written by char/macro_lib.tcl" \
+                $models $macro_flat $corner $i $word $slew $farads]
+            lappend decks $through_folder
+        }
+    }
 
     # CLK pulse searches, whose trials are the longest, then setup
     # and hold searches, a few cases a deck
@@ -188,21 +200,17 @@ proc corner_decks {corner} {
         }
     }
 
-    # access and write-through, a deck a slew, the slowest first
-    set tables {access {} through {}}
+    # access on the slice, a deck a slew, the slowest first
     for {set i [llength $slews]} {$i >= 1} {incr i -1} {
         set slew [expr {[lindex $slews [expr {$i - 1}]] * 1e-9}]
-        foreach {kind command} {access register::access through register::through} {
-            set lines {}
-            set j 0
-            foreach load $loads {
-                incr j
-                lappend lines {*}[$command $cell $i $j $slew [expr {$load * 1e-12}]]
-            }
-            dict lappend tables $kind [write_deck [file join $folder ${kind}_$i] $title $corner $lines]
+        set lines {}
+        set j 0
+        foreach load $farads {
+            incr j
+            lappend lines {*}[register::access $cell $i $j $slew $load]
         }
+        lappend decks [write_deck [file join $folder access_$i] $title $corner $lines]
     }
-    lappend decks {*}[dict get $tables access] {*}[dict get $tables through]
 
     # input pins
     lappend decks [write_deck [file join $folder pins] $title $corner \
@@ -317,8 +325,9 @@ proc write_liberty {corner figures extra seconds} {
         "Remake it with 'make macro-lib'. This corner took [format %.0f $seconds] s with at most" \
         "[dict get $options -jobs] ngspice runs at a time, on a grid of [llength $slews] slews by [llength $loads] loads." \
         "" \
-        "Timing and pin capacitance come from the extracted slice" \
-        "$slice_name, flattened into each deck with a grounded capacitor" \
+        "Timing other than CLK to RD, and pin capacitance, come from the" \
+        "extracted slice $slice_name, flattened into each deck with a" \
+        "grounded capacitor" \
         "on each net that in the macro reaches all $bits bit columns: the" \
         "read-select pair and the word clock pair of every word, and the" \
         "write clocks of groups 1 to 3. Each capacitor is the net's extracted" \
@@ -329,8 +338,12 @@ proc write_liberty {corner figures extra seconds} {
         "The extra loads run from [format %.1f [lindex $least 5]] fF on [lindex $least 0] to\
 [format %.1f [lindex $largest 1]] fF on [lindex $largest 0]." \
         "" \
-        "RD is the worst over the RA bits and edges at each point. CLK to RD" \
-        "is a write of word 15 read through with RA equal to WA. Setup and" \
+        "RA to RD is the worst at each point over a walk of RA round a Gray" \
+        "cycle through every word and back, each word holding the parity of" \
+        "its address. CLK to RD comes from the extracted full macro" \
+        "$macro_name: writes of all 1 over all 0 and then all 0 into words" \
+        "[join $register::through_words {, }], RA at WA, each RD bit carrying one of the loads in" \
+        "turn, the worst word and bit at each point. Setup and" \
         "hold are searched by bisection to 2 ps at a slew of $constraint_slew ns on" \
         "CLK and the pin, over [llength $cases] cases: WE into a word of each group, each" \
         "WA bit and WA0 with WA1 from words of every group, and WD, the" \

@@ -9,14 +9,15 @@
 # characteriser's, with PWL sources at the slew of the tables' middle
 # point and 10 fF on every RD bit. Every word holds the parity of its
 # address in all sixteen bits, so that each one-bit move of RA changes
-# every RD bit. Four decks take RA round a Gray cycle through all
-# sixteen words and back, eight moves a deck.
-# The fifth writes word 15 with RA at WA, all 1 over all 0 and then all
-# 0, with the write drivers starting at 0. Each RD bit must have
-# settled within 2% of its rail at the end of each step. The worst
-# delay over the moves and bits of each arc and RD edge must lie within
-# 5% of the Liberty's table at that slew and load, interpolated.
-# Sourced by the tests, the file only defines its procedures.
+# every RD bit. Four decks take RA on the characteriser's walk round a
+# Gray cycle through all sixteen words and back, eight moves a deck. The
+# fifth writes word 15 with RA at WA, all 1 over all 0 and then all 0,
+# with the write drivers starting at 0. Each step lasts the ramp and 1.5
+# times the Liberty's slowest RD delay, and every RD bit must have
+# settled within 2% of its rail at its end. The worst delay over the
+# moves and bits of each arc and RD edge must lie within 5% of the
+# Liberty's table at that slew and load, interpolated. Sourced by the
+# tests, the file only defines its procedures.
 
 set read_check_here [file dirname [file normalize [info script]]]
 foreach part {corners deck pool loads register pulse_check} {
@@ -29,25 +30,25 @@ namespace eval reading {
     variable bits      16
     variable words     16
     variable lead      1e-9
-    variable span      3.5e-9
+    # each step lasts the ramp and this many times the Liberty's
+    # slowest RD delay
+    variable settle    1.5
     variable period    1e-8
     variable step      1e-10
     variable jobs      5
     variable design    sumac_lf__rf16x16
     variable target    15
     variable moves     8
-    # a Gray cycle through every word from word 0 and back to it
-    variable cycle     {0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 0}
 }
 
 # ---------------- Walk ----------------
 
-# segments: the walk of RA round the cycle and back, as lists of the
-# words visited, eight moves each
+# segments: the characteriser's walk of RA round a Gray cycle through
+# every word and back (char/register.tcl), as lists of the words
+# visited, eight moves each
 proc reading::segments {} {
     variable moves
-    variable cycle
-    set words [concat $cycle [lrange [lreverse $cycle] 1 end]]
+    set words [register::visited $register::walk]
     set segments {}
     for {set first 0} {$first < [llength $words] - 1} {incr first $moves} {
         lappend segments [lrange $words $first [expr {$first + $moves}]]
@@ -116,6 +117,13 @@ proc reading::expected {library tables slew} {
 
 # ---------------- Decks ----------------
 
+# span: the length of each step in s, the ramp and settle times the
+# slowest of the expected delays
+proc reading::span {ramp expected} {
+    variable settle
+    expr {$ramp + $settle * [tcl::mathfunc::max {*}[dict values $expected]]}
+}
+
 # header: the lines that every deck of the full macro starts with:
 # models, netlist, supplies, the contents, the write drivers at 0 and
 # the loads on RD
@@ -155,9 +163,8 @@ proc reading::edges {key direction at ramp stop vdd} {
 }
 
 # walk_deck: one segment of the walk; each move is KEY walk W1 W2
-proc reading::walk_deck {title models netlist corner words ramp} {
+proc reading::walk_deck {title models netlist corner words ramp span} {
     variable lead
-    variable span
     variable step
     set vdd [dict get $corner vdd]
     set lines [header $title $models $netlist $corner]
@@ -205,9 +212,8 @@ proc reading::walk_deck {title models netlist corner words ramp} {
 
 # through_deck: word 15 written with all 1 over all 0, then all 0, RA
 # at WA; the writes are KEY through rise and through fall
-proc reading::through_deck {title models netlist corner ramp} {
+proc reading::through_deck {title models netlist corner ramp span} {
     variable lead
-    variable span
     variable period
     variable step
     variable target
@@ -316,19 +322,21 @@ proc reading::run {macro_path work paths} {
         set tables [arcs $library]
         set slew [slew $library $tables]
         set ramp [expr {$slew / 0.6}]
+        set expected [expected $library $tables $slew]
+        set span [span $ramp $expected]
         set title "$design at $name, written by char/read_check.tcl for $path"
         set decks {}
         set k 0
         foreach segment [segments] {
             set folder [file join $work $name walk_[incr k]]
-            pool::folder $folder [walk_deck $title $models $netlist $corner $segment $ramp]
+            pool::folder $folder [walk_deck $title $models $netlist $corner $segment $ramp $span]
             lappend decks $folder
         }
         set folder [file join $work $name through]
-        pool::folder $folder [through_deck $title $models $netlist $corner $ramp]
+        pool::folder $folder [through_deck $title $models $netlist $corner $ramp $span]
         lappend decks $folder
         lappend folders {*}$decks
-        lappend corners $name $corner $decks [expected $library $tables $slew]
+        lappend corners $name $corner $decks $expected
     }
     set runs [pool::run $folders $jobs]
     set lines {}

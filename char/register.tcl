@@ -19,6 +19,10 @@ namespace eval register {
     variable settle        4e-9
     variable settle_per    2e4
     variable through_extra 1e-9
+    # the words of the write-through decks, one of each group; the words
+    # of a group differ only in their enable, which has settled before
+    # CLK rises
+    variable through_words {0 5 10 15}
     variable judged        5e-10
     variable after         1.5e-9
     variable band          0.1
@@ -32,10 +36,11 @@ namespace eval register {
     # Largest steps are powers of two, as char/gate.tcl explains.
     variable step          [expr {pow(2, -35)}]
     variable trial_step    [expr {pow(2, -34)}]
-    # a walk of RA from word 0 whose sixteen moves, with each word
-    # holding the parity of its address, make every RA bit rise and
-    # fall under both RD edges
-    variable walk          {0 0 1 0 0 1 2 1 1 2 3 2 3 3 2 3}
+    # the RA bit of each move of a walk from word 0 round a Gray cycle
+    # through every word, 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8, and
+    # back, so that every word is left and entered twice; with each
+    # word holding the parity of its address every move changes RD
+    variable walk          {0 1 0 2 0 1 0 3 0 1 0 2 0 1 0 3 3 0 1 0 2 0 1 0 3 0 1 0 2 0 1 0}
 }
 
 # ---------------- Pins ----------------
@@ -64,6 +69,17 @@ proc register::parity {word} {
         incr bits [expr {$value & 1}]
     }
     return [expr {$bits % 2}]
+}
+
+# visited: the words that a walk of RA from word 0 visits, word 0 first
+proc register::visited {walk} {
+    set address 0
+    set words [list 0]
+    foreach bit $walk {
+        set address [expr {$address ^ (1 << $bit)}]
+        lappend words $address
+    }
+    return $words
 }
 
 # coverage: the {bit ra_direction rd_direction} of each move of a walk
@@ -155,7 +171,9 @@ proc register::window {ramp load} {
 # ---------------- Read access ----------------
 
 # access: one grid point of RA to RD, every move of the walk measured
-# as delay, slew and settled level under the key 'access I J MOVE'
+# as delay, slew and settled level under the key 'access I J MOVE'. The
+# walk runs as two transients, round the cycle and back, each from
+# word 0, so that no RA bit takes more ramps than a source holds.
 proc register::access {cell i j slew load} {
     variable start
     variable walk
@@ -174,54 +192,87 @@ proc register::access {cell i j slew load} {
     foreach pin {WA0 WA1 WA2 WA3} {
         lappend lines {*}[deck::waveform $pin 0 $ramp {}]
     }
-    set events [dict create RA0 {} RA1 {} RA2 {} RA3 {}]
-    set at $start
+    set moves [coverage $walk]
+    set half [expr {[llength $moves] / 2}]
     set move 0
-    set measures {}
-    foreach {bit ra rd} [concat {*}[coverage $walk]] {
-        incr move
-        dict lappend events RA$bit $at
-        lappend measures {*}[deck::edge "access $i $j $move" move$move RD0 $rd $at $ramp $span $vdd]
-        set at [expr {$at + $span}]
+    foreach part [list [lrange $moves 0 [expr {$half - 1}]] [lrange $moves $half end]] {
+        set events [dict create RA0 {} RA1 {} RA2 {} RA3 {}]
+        set at $start
+        set measures {}
+        foreach {bit ra rd} [concat {*}$part] {
+            incr move
+            dict lappend events RA$bit $at
+            lappend measures {*}[deck::edge "access $i $j $move" move$move RD0 $rd $at $ramp $span $vdd]
+            set at [expr {$at + $span}]
+        }
+        dict for {pin times} $events {
+            lappend lines {*}[deck::waveform $pin 0 $ramp $times]
+        }
+        lappend lines {*}[deck::run $at [set register::step]]
+        lappend lines {*}$measures
+        lappend lines [deck::release]
     }
-    dict for {pin times} $events {
-        lappend lines {*}[deck::waveform $pin 0 $ramp $times]
-    }
-    lappend lines {*}[deck::run $at [set register::step]]
-    lappend lines {*}$measures
-    lappend lines [deck::release]
     return $lines
 }
 
 # ---------------- Write-through ----------------
 
-# through: one grid point of CLK to RD with RA equal to WA at word 15,
-# which holds 0; a write of 1 and a write of 0 are measured under the
-# key 'through I J rise|fall'
-proc register::through {cell i j slew load} {
+# through: the deck of one slew's write-through into one word on the
+# full macro, with RA at WA: all 1 over all 0, then all 0. Every latch
+# and every write driver starts at 0. RD bit b carries the load of
+# point (b + k) mod n + 1 of the n loads, k the word's place in
+# through_words, so that each point is taken on other bits in each
+# word's deck. Each edge of each bit is printed under 'through I WORD
+# BIT rise|fall' as its delay, slew and level at the window's end.
+proc register::through {title models netlist corner i word slew loads} {
+    variable words
     variable start
-    set vdd   [dict get $cell vdd]
     variable through_extra
+    variable through_words
+    variable trial_step
+    set vdd   [dict get $corner vdd]
     set ramp  [expr {$slew / 0.6}]
-    set span  [expr {[window $ramp $load] + $through_extra}]
-    set low   [expr {2 * $ramp + 2e-9}]
+    set place [lsearch -exact $through_words $word]
+    if {$place < 0} {
+        error "register: word $word is not one of the write-through words $through_words"
+    }
+    set span   [expr {[window $ramp [tcl::mathfunc::max {*}$loads]] + $through_extra}]
+    set low    [expr {2 * $ramp + 2e-9}]
     set first  [expr {$start + $ramp + 1e-9}]
     set fall_1 [expr {$first + $span}]
     set second [expr {$fall_1 + $low}]
     set stop   [expr {$second + $span}]
-    set lines [list "* CLK to RD, slew $i load $j" "alterparam cload = [deck::number $load]"]
-    lappend lines {*}[contents [lrepeat 16 0]]
-    lappend lines {*}[deck::waveform CLK 0 $ramp [list $first $fall_1 $second]]
-    lappend lines {*}[deck::waveform WE 1 $ramp {}]
-    lappend lines {*}[deck::waveform WD0 1 $ramp [list [expr {$fall_1 + $ramp + 1e-9}]]]
-    dict for {pin level} [dict merge [address WA 15] [address RA 15]] {
-        lappend lines {*}[deck::waveform $pin $level $ramp {}]
+    set lines [list "* $title" ".lib \"$models\" [dict get $corner process]" ".include \"$netlist\"" \
+        ".temp [dict get $corner temp]" ".options nopage klu" "VVPWR VPWR 0 $vdd" "VVGND VGND 0 0"]
+    for {set each 0} {$each < $words} {incr each} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend lines ".ic v(stored_${each}_$bit)=0 v(xlatch_${each}_${bit}_s)=$vdd"
+        }
     }
-    lappend lines {*}[deck::run $stop [set register::step]]
-    lappend lines {*}[deck::edge "through $i $j" through_rise RD0 rise $first $ramp $span $vdd]
-    lappend lines {*}[deck::edge "through $i $j" through_fall RD0 fall $second $ramp $span $vdd]
-    lappend lines [deck::release]
-    return $lines
+    set clock [list 0 0]
+    foreach at [list $first $fall_1 $second] level {1 0 1} {
+        lappend clock [deck::number $at] [expr {$level ? 0 : $vdd}] [deck::number [expr {$at + $ramp}]] \
+            [expr {$level ? $vdd : 0}]
+    }
+    lappend lines "VCLK CLK 0 PWL([join $clock { }])" "VWE WE 0 $vdd"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($word >> $bit) & 1 ? $vdd : 0}]
+        lappend lines "VWA$bit WA$bit 0 $level" "VRA$bit RA$bit 0 $level"
+    }
+    set data [expr {$fall_1 + $ramp + 1e-9}]
+    set measures {}
+    set count [llength $loads]
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend lines ".ic v(xwrite_${bit}_qs)=0 v(xwrite_${bit}_ss)=$vdd" \
+            "VWD$bit WD$bit 0 PWL(0 $vdd [deck::number $data] $vdd [deck::number [expr {$data + $ramp}]] 0)" \
+            "CRD$bit RD$bit 0 [deck::number [lindex $loads [expr {($bit + $place) % $count}]]]"
+        set prefix "through $i $word $bit"
+        lappend measures {*}[deck::edge $prefix through_rise_$bit RD$bit rise $first $ramp $span $vdd]
+        lappend measures {*}[deck::edge $prefix through_fall_$bit RD$bit fall $second $ramp $span $vdd]
+    }
+    lappend lines ".control" "set noaskquit" "tran [deck::exact $trial_step] [deck::number $stop]" \
+        {*}$measures "quit" ".endc" ".end"
+    join $lines "\n"
 }
 
 # ---------------- Pin capacitance ----------------
@@ -572,8 +623,11 @@ proc register::access_tables {results size walk vdd context} {
     return $tables
 }
 
-# through_tables: CLK to RD delay and slew rows in ns
+# through_tables: CLK to RD delay and slew rows in ns, each point the
+# worst over the write-through words and the bits that carried its
+# load (through)
 proc register::through_tables {results size vdd context} {
+    variable through_words
     set tables [dict create]
     for {set i 1} {$i <= $size} {incr i} {
         foreach name {rise_delay rise_slew fall_delay fall_slew} {
@@ -581,11 +635,24 @@ proc register::through_tables {results size vdd context} {
         }
         for {set j 1} {$j <= $size} {incr j} {
             foreach rd {rise fall} {
-                set key "through $i $j $rd"
-                deck::settled "$key end" [expr {[deck::result $results "$key end" $context] / $vdd}] \
-                    [expr {$rd eq "rise"}] $context
-                lappend row(${rd}_delay) [expr {[deck::result $results "$key delay" $context] * 1e9}]
-                lappend row(${rd}_slew)  [expr {[deck::result $results "$key slew" $context] * 1e9}]
+                set delays {}
+                set slews {}
+                set place 0
+                foreach word $through_words {
+                    for {set bit 0} {$bit < 16} {incr bit} {
+                        if {($bit + $place) % $size != $j - 1} {
+                            continue
+                        }
+                        set key "through $i $word $bit $rd"
+                        deck::settled "$key end" [expr {[deck::result $results "$key end" $context] / $vdd}] \
+                            [expr {$rd eq "rise"}] $context
+                        lappend delays [list "word $word RD$bit" [expr {[deck::result $results "$key delay" $context] * 1e9}]]
+                        lappend slews  [list "word $word RD$bit" [expr {[deck::result $results "$key slew" $context] * 1e9}]]
+                    }
+                    incr place
+                }
+                lappend row(${rd}_delay) [lindex [worst $delays] 1]
+                lappend row(${rd}_slew)  [lindex [worst $slews] 1]
             }
         }
         foreach name {rise_delay rise_slew fall_delay fall_slew} {

@@ -484,9 +484,78 @@ test macro_liberty-header-driver "the deck header holds the driver's slave latch
 } -result [list {.ic v(xwrite_0_qs)={driver*vdd} v(xwrite_0_ss)={(1-driver)*vdd}} \
     {.nodeset v(xwrite_0_qs)={driver*vdd} v(xwrite_0_ss)={(1-driver)*vdd}}]
 
-test macro_liberty-walk "the read walk makes every RA bit move both ways under both RD edges" -body {
+# ---------------- Write-through on the full macro ----------------
+
+set macro_liberty_loads {0.5e-15 2.7144e-15 6.3246e-15 34.335e-15 80e-15}
+
+# macro_liberty_through: the lines of one through deck of word 5, the
+# second word, at the middle slew
+proc macro_liberty_through {} {
+    split [register::through case models.lib macro.spice [corner::parse tt_025C_1v80] 3 5 \
+        $::macro_liberty_slew $::macro_liberty_loads] \n
+}
+
+# CLK rises 1 ns after the start and ramp, at 1.704 ns, and again after
+# the window of the largest load and 1 ns, and 2.408 ns low. Word 5 is
+# the second word, so RD0 takes the second load and RD4 the first.
+test macro_liberty-through-deck "a through deck writes word 5 twice on the macro, each RD bit at its load" -body {
+    set lines [macro_liberty_through]
+    list [lsearch -inline -glob $lines "VCLK *"] [lsearch -all -inline -glob $lines "V?A\[02\] *"] \
+        [lsearch -inline -glob $lines "CRD0 *"] [lsearch -inline -glob $lines "CRD4 *"] \
+        [lsearch -inline -glob $lines ".ic v(xwrite_7_qs)*"] [llength [lsearch -all -glob $lines ".ic v(stored_*"]] \
+        [lsearch -inline -glob $lines ".options *"] [lsearch -inline -glob $lines "meas tran through_fall_4_middle *"]
+} -result [list \
+    {VCLK CLK 0 PWL(0 0 1.704124e-09 0 1.908248e-09 1.8 8.508248e-09 1.8 8.712373e-09 0 1.091650e-08 0 1.112062e-08 1.8)} \
+    {{VWA0 WA0 0 1.8} {VRA0 RA0 0 1.8} {VWA2 WA2 0 1.8} {VRA2 RA2 0 1.8}} \
+    {CRD0 RD0 0 2.714400e-15} {CRD4 RD4 0 5.000000e-16} {.ic v(xwrite_7_qs)=0 v(xwrite_7_ss)=1.8} 256 \
+    {.options nopage klu} {meas tran through_fall_4_middle when v(RD4)=9.000000e-01 fall=1 from=1.091650e-08}]
+
+test macro_liberty-through-word "a through deck of a word outside the list fails" -body {
+    register::through case models.lib macro.spice [corner::parse tt_025C_1v80] 3 6 $macro_liberty_slew \
+        $macro_liberty_loads
+} -returnCodes error -result {register: word 6 is not one of the write-through words 0 5 10 15}
+
+# macro_liberty_through_results: every word and bit of a one-point
+# grid settled, rising in 2 ns and falling in 2.2 ns, with changes
+proc macro_liberty_through_results {changes} {
+    set results [dict create]
+    foreach word $register::through_words {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            foreach {rd delay level} {rise 2e-9 1.8 fall 2.2e-9 0.0} {
+                set key "through 1 $word $bit $rd"
+                dict set results "$key delay" $delay
+                dict set results "$key slew" 1e-10
+                dict set results "$key end" $level
+            }
+        }
+    }
+    foreach {key value} $changes {
+        dict set results $key $value
+    }
+    return $results
+}
+
+test macro_liberty-through-orders "the slowest word and bit is found in either order" -body {
+    lmap changes {{{through 1 0 3 fall delay} 2.4e-9 {through 1 15 9 fall delay} 2.3e-9}
+                  {{through 1 0 3 fall delay} 2.3e-9 {through 1 15 9 fall delay} 2.4e-9}} {
+        dict get [register::through_tables [macro_liberty_through_results $changes] 1 1.8 case] fall_delay
+    }
+} -result {2.4 2.4}
+
+test macro_liberty-through-unsettled "a bit 2.1% from its rail at the window's end fails" -body {
+    register::through_tables [macro_liberty_through_results {{through 1 10 2 rise end} 1.7622}] 1 1.8 case
+} -returnCodes error -result {case: 'through 1 10 2 rise end' is at 0.979 of vdd, not settled at vdd}
+
+test macro_liberty-through-missing "a bit that no deck printed fails" -body {
+    register::through_tables [dict remove [macro_liberty_through_results {}] {through 1 5 15 rise slew}] 1 1.8 case
+} -returnCodes error -result {case: no measurement 'through 1 5 15 rise slew'}
+
+test macro_liberty-walk "the read walk leaves and enters every word twice and moves every RA bit both ways under both RD edges" -body {
+    set words [register::visited $register::walk]
     set moves [register::coverage $register::walk]
-    list [llength $moves] [llength [lsort -unique $moves]]
-} -result {16 16}
+    set counts [lsort -unique [lmap word [lsort -unique $words] {llength [lsearch -all [lrange $words 1 end] $word]}]]
+    list [llength $moves] [llength [lsort -unique $moves]] [lindex $words 0] [lindex $words end] \
+        [llength [lsort -unique $words]] $counts
+} -result {32 16 0 0 16 2}
 
 cleanupTests

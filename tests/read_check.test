@@ -109,12 +109,12 @@ test reading-walk-cases "the walk holds the moves of the failing cases, 7 to 6, 
 set reading_ramp [expr {0.1224745e-9 / 0.6}]
 set reading_corner [corner::parse tt_025C_1v80]
 
-# The first segment runs 0 1 3 2 6 7 5 4 12. RA3 rises for the eighth
-# move, 1 + 7 x 3.5 ns after the start; RA0 rises for the first and
+# The first segment runs 0 1 3 2 6 7 5 4 12. With steps of 3.5 ns, RA3
+# rises for the eighth move, 1 + 7 x 3.5 ns after the start; RA0 rises for the first and
 # fifth moves and falls for the third and seventh.
 test reading-walk-deck "a walk deck ramps each RA bit at its moves and measures all sixteen bits" -body {
     set lines [split [reading::walk_deck case models.lib macro.spice $reading_corner [lindex [reading::segments] 0] \
-        $reading_ramp] \n]
+        $reading_ramp 3.5e-9] \n]
     list [lsearch -inline -glob $lines "VRA3 *"] [lsearch -inline -glob $lines "VRA0 *"] \
         [lsearch -inline -glob $lines ".ic v(stored_7_4)*"] [lsearch -inline -glob $lines ".ic v(stored_6_4)*"] \
         [llength [lsearch -all -glob $lines "meas tran walk_*_middle *"]] \
@@ -128,9 +128,9 @@ test reading-walk-deck "a walk deck ramps each RA bit at its moves and measures 
 
 # CLK rises at 1 ns and 11 ns; WD falls 1 ns after the first fall's
 # ramp, at 7.204 ns; RD is measured rising after the first edge and
-# falling after the second, and read at each step's end.
+# falling after the second, and read 3.5 ns after each.
 test reading-through-deck "the through deck writes word 15 twice with RA at WA" -body {
-    set lines [split [reading::through_deck case models.lib macro.spice $reading_corner $reading_ramp] \n]
+    set lines [split [reading::through_deck case models.lib macro.spice $reading_corner $reading_ramp 3.5e-9] \n]
     list [lsearch -inline -glob $lines "VCLK *"] [lsearch -inline -glob $lines "VWD9 *"] \
         [lsearch -all -inline -glob $lines "V?A3 *"] [lsearch -inline -glob $lines ".ic v(xwrite_9_qs)*"] \
         [lsearch -inline -glob $lines "meas tran through_fall_9_* when *"] \
@@ -141,6 +141,11 @@ test reading-through-deck "the through deck writes word 15 twice with RA at WA" 
     {{VWA3 WA3 0 1.8} {VRA3 RA3 0 1.8}} {.ic v(xwrite_9_qs)=0 v(xwrite_9_ss)=1.8} \
     {meas tran through_fall_9_middle when v(RD9)=9.000000e-01 fall=1 from=1.100000e-08} \
     {meas tran through_rise_9_end find v(RD9) at=4.500000e-09}]
+
+# A ramp of 0.204 ns and 1.5 times the slowest delay, 2.2 ns.
+test reading-span "a step lasts the ramp and 1.5 times the slowest expected delay" -body {
+    format %.6e [reading::span $reading_ramp {access,rise 1.8e-9 access,fall 2.2e-9 through,rise 2e-9 through,fall 2.1e-9}]
+} -result 3.504124e-09
 
 # ---------------- Worst delays ----------------
 
