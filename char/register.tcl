@@ -583,6 +583,15 @@ proc register::worst {items} {
     return $best
 }
 
+# edge_figures: the delay and slew in ns of one printed RD edge, whose
+# level at the window's end must have settled at its rail
+proc register::edge_figures {results key rd vdd context} {
+    deck::settled "$key end" [expr {[deck::result $results "$key end" $context] / $vdd}] [expr {$rd eq "rise"}] \
+        $context
+    list [expr {[deck::result $results "$key delay" $context] * 1e9}] \
+        [expr {[deck::result $results "$key slew" $context] * 1e9}]
+}
+
 # access_tables: the worst RD rise and fall delay and slew over the
 # walk's moves at each grid point, as rows in ns, and the RA bit of the
 # worst delay of each edge at each point
@@ -604,11 +613,9 @@ proc register::access_tables {results size walk vdd context} {
                     if {$direction ne $rd} {
                         continue
                     }
-                    set key "access $i $j $move $rd"
-                    deck::settled "$key end" [expr {[deck::result $results "$key end" $context] / $vdd}] \
-                        [expr {$rd eq "rise"}] $context
-                    lappend delays [list "RA$bit $ra" [expr {[deck::result $results "$key delay" $context] * 1e9}]]
-                    lappend slews  [list "RA$bit $ra" [expr {[deck::result $results "$key slew" $context] * 1e9}]]
+                    lassign [edge_figures $results "access $i $j $move $rd" $rd $vdd $context] delay slew
+                    lappend delays [list "RA$bit $ra" $delay]
+                    lappend slews  [list "RA$bit $ra" $slew]
                 }
                 lassign [worst $delays] which delay
                 lappend row(${rd}_delay) $delay
@@ -643,11 +650,9 @@ proc register::through_tables {results size vdd context} {
                         if {($bit + $place) % $size != $j - 1} {
                             continue
                         }
-                        set key "through $i $word $bit $rd"
-                        deck::settled "$key end" [expr {[deck::result $results "$key end" $context] / $vdd}] \
-                            [expr {$rd eq "rise"}] $context
-                        lappend delays [list "word $word RD$bit" [expr {[deck::result $results "$key delay" $context] * 1e9}]]
-                        lappend slews  [list "word $word RD$bit" [expr {[deck::result $results "$key slew" $context] * 1e9}]]
+                        lassign [edge_figures $results "through $i $word $bit $rd" $rd $vdd $context] delay slew
+                        lappend delays [list "word $word RD$bit" $delay]
+                        lappend slews  [list "word $word RD$bit" $slew]
                     }
                     incr place
                 }
