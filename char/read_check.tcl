@@ -148,7 +148,8 @@ proc reading::header {title models netlist corner} {
 
 # edges: the control lines that measure every RD bit's edge in one
 # direction after an input ramp that starts at, as KEY BIT delay and
-# KEY BIT end, the level at the step's end
+# KEY BIT end, the level 10 ps before the step's end, which may be the
+# run's last point
 proc reading::edges {key direction at ramp stop vdd} {
     variable bits
     set lines {}
@@ -156,7 +157,7 @@ proc reading::edges {key direction at ramp stop vdd} {
         set name [string map {" " _} $key]_$bit
         lappend lines [deck::crossing ${name}_middle RD$bit 0.5 $direction $at $vdd] \
             "let ${name}_delay = ${name}_middle - [deck::number [expr {$at + $ramp / 2}]]" \
-            [deck::value_at ${name}_end RD$bit $stop] \
+            [deck::value_at ${name}_end RD$bit [expr {$stop - 1e-11}]] \
             [deck::report "$key $bit delay" ${name}_delay] [deck::report "$key $bit end" ${name}_end]
     }
     return $lines
@@ -195,7 +196,6 @@ proc reading::walk_deck {title models netlist corner words ramp span} {
         set at [expr {$at + $span}]
     }
     for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {($first >> $bit) & 1}]
         set trace [lrange [dict get $points $bit] 0 1]
         foreach {time value} [lrange [dict get $points $bit] 2 end] {
             # pulse::step repeats the start level at time 0

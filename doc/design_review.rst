@@ -444,7 +444,7 @@ so no finding has a covering run yet.
 --------------------------------------
 
 The table below gives each fault that a second simulation found in the
-macro's Liberty, with the fix and the test that covers it.
+macro's Liberty, with the fix and the test that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -460,3 +460,9 @@ macro's Liberty, with the fix and the test that covers it.
      - Cases in every group, the write driver started opposite, every
        stored word judged.
      - ``write-committed`` in ``tests/write_check.test``.
+   * - 2
+     - The Liberty's falling RA to RD and CLK to RD were 5.9% and 5.1%
+       under the full macro's.
+     - RA walked through every word and back, and CLK to RD taken on the
+       full macro.
+     - ``reading-committed`` in ``tests/read_check.test``.

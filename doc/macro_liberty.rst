@@ -20,8 +20,11 @@ call it.
 
 Each figure comes from one of the two extracted netlists below. The full
 macro holds about 4,300 devices, too many for the thousands of runs that
-the timing takes, so the timing comes from the slice with the macro's
-loads added.
+the searches take, so the searches, RA to RD and the pin capacitance
+come from the slice with the macro's loads added. The slice's loads do
+not reproduce the macro's write-through, whose word clock pair carries
+sixteen latches that switch together, so CLK to RD comes from twenty
+runs of the full macro.
 
 .. list-table::
    :header-rows: 1
@@ -30,15 +33,16 @@ loads added.
    * - Netlist
      - Figures
    * - ``sumac_lf__rf16x1``, with the macro's extra loads
-     - RA to RD delay and slew, CLK to RD delay and slew, setup and hold
-       of WA, WE and WD, pulse width of CLK, pin capacitance
+     - RA to RD delay and slew, setup and hold of WA, WE and WD, pulse
+       width of CLK, pin capacitance
    * - ``sumac_lf__rf16x16``
-     - energy per write, read and idle cycle, leakage
+     - CLK to RD delay and slew, energy per write, read and idle cycle,
+       leakage
 
 Both come from ``signoff extract signoff/macro.toml DESIGN``. Every deck
 uses the kit's combined models at the corner's section, one ngspice
 thread and straight input ramps. The thresholds are the kit's, delay at
-50% and slew from 20% to 80%. The full macro's deck uses ``.options
+50% and slew from 20% to 80%. The full macro's decks use ``.options
 klu``, and the slice's decks use ngspice's default sparse solver. Under
 KLU the transients of the slice drawn from its corner stop in their
 first steps with a timestep too small. On the slice of commit 58565c6,
@@ -119,12 +123,23 @@ index, from 0.01 ns to 1.5 ns, and of the word gate's load index, from
 0.5 fF to 80 fF, which about halves the run time of the tables.
 ``make macro-lib MACRO_POINTS=7`` makes the full 7 by 7 tables.
 
-RA to RD is measured over a walk of sixteen RA moves from word 0, with
-each word holding the parity of its address, so that every move changes
-RD. The walk makes each RA bit rise and fall under both RD edges, and
-each table entry is the worst of the eight moves with that RD edge. CLK
-to RD is a write of word 15 with RA equal to WA, a 1 over a stored 0 for
-the rising table and a 0 for the falling one.
+RA to RD is measured over a walk of RA from word 0 round the Gray cycle
+0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8 and back, 32 moves
+that leave and enter every word twice. Each word holds the parity of its
+address, so that every move changes RD. The walk makes each RA bit rise
+and fall under both RD edges, and each table entry is the worst of the
+sixteen moves with that RD edge. The walk runs as two transients, round
+the cycle and back.
+
+CLK to RD comes from the full macro, one deck for each slew and for each
+of words 0, 5, 10 and 15, one in each group. Each deck writes all 1 over
+all 0 for the rising table and then all 0 for the falling one, with RA
+equal to WA and the write drivers starting at 0. The words of a group
+differ only in their write enable, which has settled before CLK rises.
+RD bit b carries load point (b + k) mod n, counted from 0, where n is the
+number of loads and k the word's place in that list, so that each deck
+holds every load and each load is taken on other bits in each deck. Each table entry is the worst of the
+words and of the bits that carried its load.
 
 Setup and hold are searched at a slew of 0.122 ns on CLK and the pin,
 by bisection from a passing offset of 1.5 ns to a failing one of -1.0 ns
@@ -243,15 +258,16 @@ there.
 ----------
 
 The figures of the committed corners are listed below. Both files come
-from the sources at commit d2f104a, each from a run of ``make macro-lib``
-at its corner beside the other. The run at tt took 5222 s with at most
-three ngspice runs at a time, and the run at ss 3971 s with at most four.
-The run at ff_n40C_1v95 takes about twice as long as the one at tt, and
-its file is not yet committed. The delays are the worst of the rising
-and falling tables at an input slew of 0.122 ns and 10 fF on RD,
-interpolated in the tables, and each setup and hold is the worse of its
-rising and falling constraint. Every slice deck solved its operating
-points without gmin stepping, so every latch kept its nodeset.
+from the sources at commit 89741bf, each from a run of ``make
+macro-lib`` at its corner beside the other. The run at tt took 5730 s
+and the run at ss 5591 s, each with at most four ngspice runs at a time.
+No run at ff_n40C_1v95 was made on these sources, and no file of it is
+committed. The delays are the worst of the rising and falling tables at
+an input slew of 0.122 ns and 10 fF on RD, interpolated in the tables,
+and each setup and hold is the worse of its rising and falling
+constraint. Every slice deck solved its operating points without gmin
+stepping, so every latch kept its nodeset. Every deck of the full macro
+stepped gmin, through which its initial conditions hold.
 
 .. list-table::
    :header-rows: 1
@@ -261,11 +277,11 @@ points without gmin stepping, so every latch kept its nodeset.
      - tt_025C_1v80
      - ss_100C_1v60
    * - RA to RD (ns)
-     - 1.954
-     - 3.109
+     - 2.043
+     - 3.251
    * - CLK to RD (ns)
-     - 2.238
-     - 3.806
+     - 2.342
+     - 3.979
    * - WA setup (ns)
      - 0.560
      - 1.136
@@ -326,6 +342,34 @@ that of WA2 rising at tt and WA0 falling at ss. The least of the cases
 is 0.763 ns high and 0.280 ns low at tt, and 1.441 ns high and 0.402 ns
 low at ss.
 
+``make read-check`` on this run's tt file, and the same check run once
+on its ss file, gave the delays below on the full macro at 0.122 ns and
+10 fF, each the worst over the moves and bits with the amount by which
+it exceeds the Liberty's table. The slowest bit is RD13 in each arc and
+edge but CLK to RD rising, where it is RD3, and the slowest moves are
+word 3 to word 2 rising and word 7 to word 6 falling. All eight lie
+within the 5% that the check allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Delay on the full macro (ns)
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - RA to RD, RD rising
+     - 1.717, +1.8%
+     - 2.714, +2.5%
+   * - RA to RD, RD falling
+     - 2.069, +1.2%
+     - 3.301, +1.5%
+   * - CLK to RD, RD rising
+     - 2.001, +0.6%
+     - 3.486, +0.6%
+   * - CLK to RD, RD falling
+     - 2.351, +0.4%
+     - 4.088, +2.7%
+
 ``make write-check`` on this run's files writes a word with WA's hold
 and WE's setup and hold each 20 ps inside those of each file, on the
 slice with the macro's loads. At both corners the target is written and
@@ -345,6 +389,8 @@ Three figures are over the specification. The write cycle at tt is over
 its 1.5 pJ, even without the input drivers and the 10 fF on RD of the
 specification's bench. At ss, RA to RD is over its 3.0 ns of read access
 and the setup of WA over the 1.0 ns that the read-back stimulus applies.
+CLK to RD at ss is under the 4.0 ns of write-through in the Liberty, but
+the full macro's slowest bit in the read check is over it.
 
 Both pulse widths lie inside the 5 ns high and low of the
 specification's 10 ns clock at a 50% duty cycle.
@@ -355,9 +401,11 @@ word of each group. WA0 and WA1 each move from a word whose other low
 bit is 0, and together from words whose low bits are equal, so a move
 with the other low bit at 1, such as word 2 to word 3, and a move of the
 two bits apart, such as word 1 to word 2, are not searched. WA2 and WA3
-move from the first word of a group only. CLK to RD is measured on word
-15 alone, and the RA walk reaches 8 of the 16 words, 0, 1, 2, 3, 4, 6, 8
-and 12. The high pulse is searched on one word of each group, and the
+move from the first word of a group only. RA to RD is measured on the
+slice's one bit, and CLK to RD into one word of each group, where each
+load point falls on 12 or 13 of the 16 bits. At the read check's one
+point both lie under the full macro's slowest bit, by the amounts of
+section 7. The high pulse is searched on one word of each group, and the
 low pulse on words one WA bit away from word 0. The delay tables have 5
 points a side, not the characteriser's 7. Setup, hold and the pulse
 widths hold one point, at one slew of CLK and the pin. RD carries no

@@ -124,10 +124,10 @@ test macro-model-compiles "both committed models compile, with and without power
 # Words power up unknown, every written word reads back and the cycle
 # with WE low writes nothing. RD follows RA and CLK by the delays of the
 # committed block, the tt Liberty's cell_rise at its middle grid point,
-# 1.6539 ns from RA and 1.9417 ns from CLK.
+# 1.6654 ns from RA and 1.9678 ns from CLK.
 test macro-model-behaves "the macro writes and reads back all 16 words with its Liberty's delays" -body {
     macro_model::bench $macro_model::macro sumac_lf__rf16x16 16
-} -result {{unknown 1} {errors 0} {read 1.654} {write 1.942}}
+} -result {{unknown 1} {errors 0} {read 1.665} {write 1.968}}
 
 test macro-model-slice-behaves "the slice writes and reads back all 16 words of its bit" -body {
     macro_model::bench $macro_model::slice sumac_lf__rf16x1 1

@@ -128,7 +128,7 @@ test reading-walk-deck "a walk deck ramps each RA bit at its moves and measures 
 
 # CLK rises at 1 ns and 11 ns; WD falls 1 ns after the first fall's
 # ramp, at 7.204 ns; RD is measured rising after the first edge and
-# falling after the second, and read 3.5 ns after each.
+# falling after the second, and read 10 ps before 3.5 ns after each.
 test reading-through-deck "the through deck writes word 15 twice with RA at WA" -body {
     set lines [split [reading::through_deck case models.lib macro.spice $reading_corner $reading_ramp 3.5e-9] \n]
     list [lsearch -inline -glob $lines "VCLK *"] [lsearch -inline -glob $lines "VWD9 *"] \
@@ -140,7 +140,7 @@ test reading-through-deck "the through deck writes word 15 twice with RA at WA" 
     {VWD9 WD9 0 PWL(0.000000e+00 1.800000e+00 7.204124e-09 1.800000e+00 7.408248e-09 0.000000e+00)} \
     {{VWA3 WA3 0 1.8} {VRA3 RA3 0 1.8}} {.ic v(xwrite_9_qs)=0 v(xwrite_9_ss)=1.8} \
     {meas tran through_fall_9_middle when v(RD9)=9.000000e-01 fall=1 from=1.100000e-08} \
-    {meas tran through_rise_9_end find v(RD9) at=4.500000e-09}]
+    {meas tran through_rise_9_end find v(RD9) at=4.490000e-09}]
 
 # A ramp of 0.204 ns and 1.5 times the slowest delay, 2.2 ns.
 test reading-span "a step lasts the ramp and 1.5 times the slowest expected delay" -body {
