@@ -284,11 +284,15 @@ proc figures {corner folders} {
         dict set figures capacitance,$pin $capacitance
     }
 
-    # constraints, the worst case of each pin
+    # constraints, the worst case of each pin and edge. A timing tool
+    # checks each WA bit against its own edge, and WA0 and WA1 moving
+    # apart can lose a write with each bit at its own edge's constraint,
+    # so both edges of WA take the worst of all its cases.
     foreach pin {WE WA WD} {
         foreach kind {setup hold} {
             foreach direction {rise fall} {
-                lassign [register::constraint $results $cases $pin $kind $direction $context] worst value
+                set directions [expr {$pin eq "WA" ? {rise fall apart} : $direction}]
+                lassign [register::constraint $results $cases $pin $kind $directions $context] worst value
                 dict set figures $pin,$kind,$direction $value
                 dict set figures which,$pin,$kind,$direction $worst
             }
@@ -346,8 +350,9 @@ proc write_liberty {corner figures extra seconds} {
         "turn, the worst word and bit at each point. Setup and" \
         "hold are searched by bisection to 2 ps at a slew of $constraint_slew ns on" \
         "CLK and the pin, over [llength $cases] cases: WE into a word of each group, each" \
-        "WA bit and WA0 with WA1 from words of every group, and WD, the" \
-        "slice's one bit, into word 15. Each pin takes its worst case. The" \
+        "WA bit, WA0 with WA1 and WA0 against WA1 from words of every group," \
+        "and WD, the slice's one bit, into word 15. Each pin takes its worst" \
+        "case, and both edges of WA the worst of all its cases. The" \
         "write driver starts at the opposite of the target's final value," \
         "and a trial is judged on every word's storage node after the" \
         "latches have closed. CLK's high and low pulse widths are searched" \

@@ -19,9 +19,7 @@ namespace eval register {
     variable settle        4e-9
     variable settle_per    2e4
     variable through_extra 1e-9
-    # the words of the write-through decks, one of each group; the words
-    # of a group differ only in their enable, which has settled before
-    # CLK rises
+    # the words of the write-through decks, one of each group
     variable through_words {0 5 10 15}
     variable judged        5e-10
     variable after         1.5e-9
@@ -321,12 +319,12 @@ proc register::capacitance {cell slew} {
 # ---------------- Setup and hold trials ----------------
 
 # cases: the searched cases, each {key pin kind direction contents
-# static moving level target expected}. pin is the Liberty pin or bus
-# whose constraint the case bounds. The moving pins go together from
-# level at the trial's data edge, a setup case's before the clock edge
-# into the write and a hold case's after it out of the write. expected
-# is the target word's value at the end, and every other word must
-# keep its contents.
+# static moving levels target expected}. pin is the Liberty pin or bus
+# whose constraint the case bounds. The moving pins go from their levels
+# at the trial's data edge, a setup case's before the clock edge into
+# the write and a hold case's after it out of the write. expected is the
+# target word's value at the end, and every other word must keep its
+# contents.
 #
 #   WD   word 15, written over the opposite value
 #   WE   one word of each group, 3, 6, 9 and 12, written with a 1 over
@@ -334,7 +332,9 @@ proc register::capacitance {cell slew} {
 #   WA   each bit, and WA0 with WA1, between a target and the word that
 #        differs from it in those bits alone, a 1 written over a 0:
 #        WA0, WA1 and both in every group, WA2 and WA3 from each group
-#        whose word has the bit at its starting level
+#        whose word has the bit at its starting level, and in every
+#        group WA0 and WA1 apart, one rising and the other falling,
+#        between the group's second and third words, direction apart
 proc register::cases {} {
     set cases {}
     foreach kind {setup hold} {
@@ -376,7 +376,21 @@ proc register::cases {} {
                     dict unset static $pin
                 }
                 lappend cases [list "$kind [join $moving { }] $direction word$target" WA $kind $direction \
-                    [lrepeat 16 0] $static $moving [expr {!$up}] $target 1]
+                    [lrepeat 16 0] $static $moving [lrepeat [llength $moving] [expr {!$up}]] $target 1]
+            }
+        }
+        for {set group 0} {$group < 4} {incr group} {
+            foreach low {1 2} {
+                set target [expr {4 * $group + $low}]
+                set other  [expr {$target ^ 3}]
+                set from   [expr {$kind eq "setup" ? $other : $target}]
+                set static [dict merge [address WA $target] [address RA $target] {WE 1 WD0 1}]
+                dict unset static WA0
+                dict unset static WA1
+                set levels [list [expr {$from & 1}] [expr {($from >> 1) & 1}]]
+                set names  [lmap level $levels {expr {$level ? "fall" : "rise"}}]
+                lappend cases [list "$kind WA0 [lindex $names 0] WA1 [lindex $names 1] word$target" WA $kind \
+                    apart [lrepeat 16 0] $static {WA0 WA1} $levels $target 1]
             }
         }
     }
@@ -396,7 +410,7 @@ proc register::trial {cell case clock_ramp data_ramp offset} {
     variable judged
     variable after
     variable trial_step
-    lassign $case key pin kind direction values static moving level target expected
+    lassign $case key pin kind direction values static moving levels target expected
     set vdd    [dict get $cell vdd]
     set clock  [expr {$start + 2e-9}]
     set middle [expr {$clock + $clock_ramp / 2}]
@@ -410,7 +424,7 @@ proc register::trial {cell case clock_ramp data_ramp offset} {
         lappend lines "let data_start = [deck::number [expr {$middle - $data_ramp / 2}]] + $offset"
     }
     lappend lines {*}[deck::waveform CLK 0 $clock_ramp [list $clock $closed]]
-    foreach pin_ $moving {
+    foreach pin_ $moving level $levels {
         lappend lines {*}[deck::waveform $pin_ $level $data_ramp {data_start}]
     }
     foreach {pin_ value} $static {
@@ -667,13 +681,13 @@ proc register::through_tables {results size vdd context} {
     return $tables
 }
 
-# constraint: the worst bracketed value in ns of a pin's kind and
-# direction over its cases, as {key value}
-proc register::constraint {results cases pin kind direction context} {
+# constraint: the worst bracketed value in ns of a pin's kind over its
+# cases of the given directions, as {key value}
+proc register::constraint {results cases pin kind directions context} {
     set items {}
     foreach case $cases {
         lassign $case key pin_ kind_ direction_
-        if {$pin_ eq $pin && $kind_ eq $kind && $direction_ eq $direction} {
+        if {$pin_ eq $pin && $kind_ eq $kind && $direction_ in $directions} {
             lappend items [list $key [deck::bracketed $results $key $context]]
         }
     }

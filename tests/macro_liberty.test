@@ -401,6 +401,28 @@ test macro_liberty-constraint-orders "the worst case of a pin is found in either
     list [macro_liberty_constraints 1e-10 3e-10] [macro_liberty_constraints 3e-10 1e-10]
 } -result {{{hold WA1 fall word6} 0.3} {{hold WA0 fall word1} 0.3}}
 
+# Both edges and the moves apart, each larger in one order, are taken
+# when all three directions are asked for.
+proc macro_liberty_directions {rise fall apart} {
+    set results [dict create]
+    set cases {}
+    foreach {key direction value} [list "hold WA0 rise word0" rise $rise "hold WA0 fall word1" fall $fall \
+            "hold WA0 fall WA1 rise word13" apart $apart] {
+        dict set results "$key pass_end_passes" 1
+        dict set results "$key fail_end_passes" 0
+        dict set results "$key bracket" 1e-12
+        dict set results "$key value" $value
+        lappend cases [list $key WA hold $direction]
+    }
+    list [register::constraint $results $cases WA hold {rise fall apart} case] \
+        [register::constraint $results $cases WA hold fall case]
+}
+
+test macro_liberty-constraint-directions "the worst over several directions is found wherever it lies" -body {
+    list [macro_liberty_directions 3e-10 1e-10 2e-10] [macro_liberty_directions 2e-10 1e-10 3e-10] \
+        [macro_liberty_directions 1e-10 3e-10 2e-10]
+} -result {{{{hold WA0 rise word0} 0.3} {{hold WA0 fall word1} 0.1}} {{{hold WA0 fall WA1 rise word13} 0.3} {{hold WA0 fall word1} 0.1}} {{{hold WA0 fall word1} 0.3} {{hold WA0 fall word1} 0.3}}}
+
 test macro_liberty-constraint-none "a pin without a case fails" -body {
     register::constraint {} {{{hold WE fall word3} WE hold fall}} WA hold fall case
 } -returnCodes error -result {register: no value to take the worst of}
@@ -421,7 +443,7 @@ proc macro_liberty_case {key} {
 proc macro_liberty_targets {pin kind direction} {
     set found {}
     foreach case [register::cases] {
-        lassign $case key pin_ kind_ direction_ values static moving level target
+        lassign $case key pin_ kind_ direction_ values static moving levels target
         if {$pin_ eq $pin && $kind_ eq $kind && $direction_ eq $direction} {
             lappend found [list $target $moving]
         }
@@ -429,11 +451,11 @@ proc macro_liberty_targets {pin kind direction} {
     return $found
 }
 
-test macro_liberty-cases-count "84 cases, each key once: WD 4, WE 16 and WA 64" -body {
+test macro_liberty-cases-count "100 cases, each key once: WD 4, WE 16 and WA 80" -body {
     set cases [register::cases]
     list [llength $cases] [llength [lsort -unique [lmap case $cases {lindex $case 0}]]] \
         [lmap pin {WD WE WA} {llength [lsearch -all -index 1 $cases $pin]}]
-} -result {84 84 {4 16 64}}
+} -result {100 100 {4 16 80}}
 
 test macro_liberty-cases-we "WE writes into a word of each group" -body {
     macro_liberty_targets WE setup rise
@@ -450,6 +472,19 @@ test macro_liberty-cases-wa-hold-fall "a falling WA hold leaves the words with t
     macro_liberty_targets WA hold fall
 } -result {{1 WA0} {2 WA1} {3 {WA0 WA1}} {5 WA0} {6 WA1} {7 {WA0 WA1}} {9 WA0} {10 WA1} {11 {WA0 WA1}} {13 WA0} {14 WA1} {15 {WA0 WA1}} {4 WA2} {12 WA2} {8 WA3} {12 WA3}}
 
+# A move apart goes between the second and third words of each group,
+# into the target for a setup and out of it for a hold.
+test macro_liberty-cases-wa-apart "WA0 and WA1 move apart in every group, both ways, for setup and hold" -body {
+    lmap kind {setup hold} {
+        lmap case [lsearch -all -inline -index 3 [lsearch -all -inline -index 2 [register::cases] $kind] apart] {
+            lassign $case key pin kind_ direction values static moving levels target
+            list $key $moving $levels [dict exists $static WA0] [dict get $static WA2] [dict get $static WA3]
+        }
+    }
+} -result [list \
+    {{{setup WA0 rise WA1 fall word1} {WA0 WA1} {0 1} 0 0 0} {{setup WA0 fall WA1 rise word2} {WA0 WA1} {1 0} 0 0 0} {{setup WA0 rise WA1 fall word5} {WA0 WA1} {0 1} 0 1 0} {{setup WA0 fall WA1 rise word6} {WA0 WA1} {1 0} 0 1 0} {{setup WA0 rise WA1 fall word9} {WA0 WA1} {0 1} 0 0 1} {{setup WA0 fall WA1 rise word10} {WA0 WA1} {1 0} 0 0 1} {{setup WA0 rise WA1 fall word13} {WA0 WA1} {0 1} 0 1 1} {{setup WA0 fall WA1 rise word14} {WA0 WA1} {1 0} 0 1 1}} \
+    {{{hold WA0 fall WA1 rise word1} {WA0 WA1} {1 0} 0 0 0} {{hold WA0 rise WA1 fall word2} {WA0 WA1} {0 1} 0 0 0} {{hold WA0 fall WA1 rise word5} {WA0 WA1} {1 0} 0 1 0} {{hold WA0 rise WA1 fall word6} {WA0 WA1} {0 1} 0 1 0} {{hold WA0 fall WA1 rise word9} {WA0 WA1} {1 0} 0 0 1} {{hold WA0 rise WA1 fall word10} {WA0 WA1} {0 1} 0 0 1} {{hold WA0 fall WA1 rise word13} {WA0 WA1} {1 0} 0 1 1} {{hold WA0 rise WA1 fall word14} {WA0 WA1} {0 1} 0 1 1}}]
+
 # macro_liberty_trial: the lines of one trial of a case at offset off
 proc macro_liberty_trial {key} {
     register::trial $::macro_liberty_cell [macro_liberty_case $key] $::macro_liberty_ramp $::macro_liberty_ramp off
@@ -463,6 +498,12 @@ test macro_liberty-trial-driver "the write driver starts at the opposite of the 
         lsearch -inline -glob [macro_liberty_trial $key] "alterparam driver = *"
     }
 } -result {{alterparam driver = 0} {alterparam driver = 1} {alterparam driver = 1} {alterparam driver = 0}}
+
+# Leaving word 13 for word 14, WA0 starts at 1 and WA1 at 0, and both
+# move at the data edge; WA2 and WA3 stay at 1.
+test macro_liberty-trial-apart "a move apart starts each low bit at its own level" -body {
+    lsearch -all -inline -regexp [macro_liberty_trial {hold WA0 fall WA1 rise word13}] {^alterparam WA\d_(v|t1) }
+} -result {{alterparam WA0_v = 1} {alterparam WA0_t1 = $&data_start} {alterparam WA1_v = 0} {alterparam WA1_t1 = $&data_start} {alterparam WA2_v = 1} {alterparam WA2_t1 = 1.010000e-06} {alterparam WA3_v = 1} {alterparam WA3_t1 = 1.010000e-06}}
 
 # WA0 and WA1 rise together from word 8 at the data edge, 0.102 ns
 # before the CLK edge's middle plus the offset; WA3 stays at 1 and
