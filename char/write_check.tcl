@@ -7,14 +7,17 @@
 # SLICE and MACRO are the extracted sumac_lf__rf16x1 and
 # sumac_lf__rf16x16, with the row cells' extracted netlists beside
 # SLICE. For each Liberty the check gives the slice the macro's extra
-# loads at the Liberty's corner (char/loads.tcl) and writes three decks
+# loads at the Liberty's corner (char/loads.tcl) and writes four decks
 # of its own, apart from the characteriser's, with PWL sources and one
-# transient each. Each deck writes a 1 over a 0 with one input moved
-# 20 ps inside what the Liberty allows, at the slews of its table.
+# transient each. Each deck writes a 1 over a 0 with each moving input
+# 20 ps inside what the Liberty allows for its own edge, at the slews of
+# its table.
 #
-#   WA hold    WA0 rises after CLK, taking WA from word 8 to word 9
-#   WE setup   WE rises before CLK, writing word 3
-#   WE hold    WE falls after CLK, writing word 3
+#   WA hold        WA0 rises after CLK, taking WA from word 8 to word 9
+#   WA hold apart  WA0 falls and WA1 rises after CLK, taking WA from
+#                  word 13 to word 14
+#   WE setup       WE rises before CLK, writing word 3
+#   WE hold        WE falls after CLK, writing word 3
 #
 # Every word holds 0 and the write driver holds 0 when the run starts,
 # so a write whose driver is not clocked leaves the target at 0. Each
@@ -35,18 +38,51 @@ namespace eval write {
     variable after    1.5e-9
     variable load     1e-14
     variable step     [expr {pow(2, -34)}]
-    variable jobs     3
+    variable jobs     4
     variable words    16
     variable slice    sumac_lf__rf16x1
     variable macro    sumac_lf__rf16x16
 
-    # each case: the pin, its timing type and table, the direction in
-    # which it moves, the target and the word that WA leaves it at
+    # each case: the pin, its timing type, the target and the word that
+    # WA leaves it at
     variable cases {
-        {WA hold}  {pin WA table hold_rising  edge rise_constraint moving WA0 target 8 last 9}
-        {WE setup} {pin WE table setup_rising edge rise_constraint moving WE  target 3 last 3}
-        {WE hold}  {pin WE table hold_rising  edge fall_constraint moving WE  target 3 last 3}
+        {WA hold}       {pin WA table hold_rising  target 8  last 9}
+        {WA hold apart} {pin WA table hold_rising  target 13 last 14}
+        {WE setup}      {pin WE table setup_rising target 3  last 3}
+        {WE hold}       {pin WE table hold_rising  target 3  last 3}
     }
+}
+
+# ---------------- Cases ----------------
+
+# moves: the moving inputs of a case, each {input direction}. WE rises
+# into a setup and falls out of a hold, and each WA bit that differs
+# between the target and the last word moves from the one to the other.
+proc write::moves {name} {
+    variable cases
+    set case [dict get $cases $name]
+    dict with case {}
+    set setup [expr {$table eq "setup_rising"}]
+    if {$pin eq "WE"} {
+        return [list [list WE [expr {$setup ? "rise" : "fall"}]]]
+    }
+    set moves {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($target >> $bit) & 1}]
+        if {$level != (($last >> $bit) & 1)} {
+            lappend moves [list WA$bit [expr {$level == $setup ? "rise" : "fall"}]]
+        }
+    }
+    return $moves
+}
+
+# described: the moving inputs of a case with their offsets in ns, from
+# a dict of direction and {offset ramp}
+proc write::described {name timing} {
+    join [lmap move [moves $name] {
+        lassign $move input direction
+        format "%s %s %.4f ns" $input $direction [expr {[lindex [dict get $timing $direction] 0] * 1e9}]
+    }] ", "
 }
 
 # ---------------- Liberty ----------------
@@ -79,9 +115,10 @@ proc write::constraint {library pin type edge} {
 
 # ---------------- Decks ----------------
 
-# deck: the text of one case's deck, with its input moved by offset, in
-# s after CLK's middle for a hold and before it for a setup
-proc write::deck {title models netlist corner name offset clock_ramp pin_ramp} {
+# deck: the text of one case's deck. timing holds {offset ramp} of each
+# moving direction, the offset in s after CLK's middle for a hold and
+# before it for a setup.
+proc write::deck {title models netlist corner name timing clock_ramp} {
     variable cases
     variable start
     variable half
@@ -93,25 +130,26 @@ proc write::deck {title models netlist corner name offset clock_ramp pin_ramp} {
     dict with case {}
     set vdd    [dict get $corner vdd]
     set middle [expr {$start + $clock_ramp / 2}]
-    set moved  [expr {($table eq "hold_rising" ? $middle + $offset : $middle - $offset) - $pin_ramp / 2}]
     set fall   [expr {$start + $half}]
     set judge  [expr {$fall + $clock_ramp + $after}]
-    set rising [expr {$edge eq "rise_constraint"}]
     set lines [list "* $title" ".lib \"$models\" [dict get $corner process]" ".include \"$netlist\"" \
         ".temp [dict get $corner temp]" ".options nopage" "VVPWR VPWR 0 $vdd" "VVGND VGND 0 0" \
         [pulse::source CLK [concat [pulse::step 0 $start $clock_ramp $vdd 1] \
             $fall $vdd [expr {$fall + $clock_ramp}] 0]] \
         "VWD0 WD0 0 $vdd"]
-    if {$moving eq "WE"} {
-        lappend lines [pulse::source WE [pulse::step [expr {!$rising}] $moved $pin_ramp $vdd $rising]]
-    } else {
-        lappend lines "VWE WE 0 $vdd"
+    set moved [dict create]
+    foreach move [moves $name] {
+        lassign $move input direction
+        lassign [dict get $timing $direction] offset ramp
+        set at [expr {($table eq "hold_rising" ? $middle + $offset : $middle - $offset) - $ramp / 2}]
+        set rising [expr {$direction eq "rise"}]
+        dict set moved $input [pulse::source $input [pulse::step [expr {!$rising}] $at $ramp $vdd $rising]]
     }
+    lappend lines [expr {[dict exists $moved WE] ? [dict get $moved WE] : "VWE WE 0 $vdd"}]
     for {set bit 0} {$bit < 4} {incr bit} {
         set level [expr {($target >> $bit) & 1}]
-        set next  [expr {($last >> $bit) & 1}]
-        if {$level != $next} {
-            lappend lines [pulse::source WA$bit [pulse::step $level $moved $pin_ramp $vdd $next]]
+        if {[dict exists $moved WA$bit]} {
+            lappend lines [dict get $moved WA$bit]
         } else {
             lappend lines "VWA$bit WA$bit 0 [expr {$level ? $vdd : 0}]"
         }
@@ -135,7 +173,7 @@ proc write::deck {title models netlist corner name offset clock_ramp pin_ramp} {
 
 # verdict: the line to print for one case's results, or an error that
 # names every word off its expected rail
-proc write::verdict {results name offset vdd context} {
+proc write::verdict {results name timing vdd context} {
     variable cases
     variable words
     set target [dict get $cases $name target]
@@ -147,7 +185,7 @@ proc write::verdict {results name offset vdd context} {
             lappend wrong [format "word %d at %.3f V" $word $level]
         }
     }
-    set moved [format "%s %.4f ns" $name [expr {$offset * 1e9}]]
+    set moved "$name, [described $name $timing]"
     if {[llength $wrong]} {
         error "$context: $moved, the Liberty's with 20 ps to spare, loses the write of word $target: [join $wrong {, }]"
     }
@@ -188,26 +226,35 @@ proc write::run {slice_path macro_path work paths} {
         puts $channel [loads::flatten $slice_path $slice $names [loads::corner_loads $sources $cell_library]]
         close $channel
         dict for {case fields} $cases {
-            lassign [constraint $library [dict get $fields pin] [dict get $fields table] [dict get $fields edge]] \
-                value clock_slew pin_slew
-            set offset [expr {$value + $margin}]
+            set timing [dict create]
+            set clock_slews {}
+            foreach move [moves $case] {
+                set direction [lindex $move 1]
+                lassign [constraint $library [dict get $fields pin] [dict get $fields table] ${direction}_constraint] \
+                    value clock_slew pin_slew
+                dict set timing $direction [list [expr {$value + $margin}] [expr {$pin_slew / 0.6}]]
+                lappend clock_slews $clock_slew
+            }
+            if {[llength [lsort -unique -real $clock_slews]] != 1} {
+                error "$path: the edges of case '$case' take CLK at slews [join $clock_slews { and }] s"
+            }
             set folder [file join $work $name [string map {" " _} $case]]
-            pool::folder $folder [deck "$case at [format %.4f [expr {$offset * 1e9}]] ns from $path,\
-                written by char/write_check.tcl" $models $netlist $corner $case $offset \
-                [expr {$clock_slew / 0.6}] [expr {$pin_slew / 0.6}]]
+            pool::folder $folder [deck "$case, [described $case $timing], from $path,\
+                written by char/write_check.tcl" $models $netlist $corner $case $timing \
+                [expr {[lindex $clock_slews 0] / 0.6}]]
             lappend folders $folder
-            lappend decks $folder $name $case $offset [dict get $corner vdd]
+            lappend decks $folder $name $case $timing [dict get $corner vdd]
         }
     }
     set runs [pool::run $folders $jobs]
     set lines {}
     set failures {}
-    foreach {folder name case offset vdd} $decks {
+    foreach {folder name case timing vdd} $decks {
         set context "$name, deck [file join $folder deck.sp]"
         lassign [dict get $runs $folder] seconds message
         if {$message ne ""} {
             lappend failures "$context: $message"
-        } elseif {[catch {verdict [deck::parse [file join $folder run.log] $context] $case $offset $vdd \
+        } elseif {[catch {verdict [deck::parse [file join $folder run.log] $context] $case $timing $vdd \
                 $context} line]} {
             lappend failures $line
         } else {

@@ -38,11 +38,14 @@ proc write_constraint {path pin type edge} {
 
 # The case reads 0.3ab: a the group, b 1 for rise and 2 for fall. CLK's
 # slew is 0.1225 ns and the pin's 0.2823 ns.
-test write-constraints "each case reads its own group and edge, with CLK's slew and the pin's" -body {
+test write-constraints "each case's moving inputs read their own group and edge, with CLK's slew and the pin's" -body {
     dict map {name fields} $write::cases {
-        write_constraint $write_case_lib [dict get $fields pin] [dict get $fields table] [dict get $fields edge]
+        lmap move [write::moves $name] {
+            list {*}$move {*}[write_constraint $write_case_lib [dict get $fields pin] [dict get $fields table] \
+                [lindex $move 1]_constraint]
+        }
     }
-} -result {{WA hold} {0.3410 0.1225 0.2823} {WE setup} {0.3110 0.1225 0.2823} {WE hold} {0.3220 0.1225 0.2823}}
+} -result {{WA hold} {{WA0 rise 0.3410 0.1225 0.2823}} {WA hold apart} {{WA0 fall 0.3420 0.1225 0.2823} {WA1 rise 0.3410 0.1225 0.2823}} {WE setup} {{WE rise 0.3110 0.1225 0.2823}} {WE hold} {{WE fall 0.3220 0.1225 0.2823}}}
 
 test write-constraint-missing "a pin without a hold group fails" -body {
     write_constraint [write_variant nohold.lib {"hold_rising" "recovery_rising"}] WE hold_rising fall_constraint
@@ -65,9 +68,11 @@ test write-constraint-garbled "a constraint that is no number fails" -body {
 
 set write_ramp [expr {0.1224745e-9 / 0.6}]
 
-proc write_deck {name offset} {
-    split [write::deck case models.lib slice.spice [corner::parse tt_025C_1v80] $name $offset \
-        $::write_ramp $::write_ramp] \n
+# write_deck: the lines of one case's deck with a rise and a fall
+# offset in s
+proc write_deck {name rise {fall 0}} {
+    split [write::deck case models.lib slice.spice [corner::parse tt_025C_1v80] $name \
+        [dict create rise [list $rise $::write_ramp] fall [list $fall $::write_ramp]] $::write_ramp] \n
 }
 
 # CLK's middle is 2.5 + 0.102 ns. WA0 leaves word 8 for word 9 with its
@@ -87,6 +92,17 @@ test write-deck-hold "a WA hold deck moves WA0 after CLK's middle and reads ever
     {{VWA1 WA1 0 0} {VWA2 WA2 0 0} {VWA3 WA3 0 1.8}} {VWE WE 0 1.8} {CRD0 RD0 0 1.000000e-14} \
     {.ic v(xwrite_0_qs)=0 v(xwrite_0_ss)=1.8} 16 {meas tran word_8 find v(stored_8_0) at=9.204124e-09}]
 
+# Leaving word 13 for word 14, WA0 falls with its middle 0.05 ns after
+# CLK's, from 2.55 ns, and WA1 rises with its middle 0.3 ns after, from
+# 2.8 ns. WA2 and WA3 stay at 1.
+test write-deck-apart "a WA hold apart deck moves each low bit at its own edge's offset" -body {
+    set lines [write_deck {WA hold apart} 3e-10 5e-11]
+    list [lsearch -all -inline -glob $lines "VWA* *"] [lsearch -inline -glob $lines "meas tran word_13 *"]
+} -result [list [list \
+    {VWA0 WA0 0 PWL(0.000000e+00 1.800000e+00 2.550000e-09 1.800000e+00 2.754124e-09 0.000000e+00)} \
+    {VWA1 WA1 0 PWL(0.000000e+00 0.000000e+00 2.800000e-09 0.000000e+00 3.004124e-09 1.800000e+00)} \
+    {VWA2 WA2 0 1.8} {VWA3 WA3 0 1.8}] {meas tran word_13 find v(stored_13_0) at=9.204124e-09}]
+
 # WE's middle is 0.3 ns before CLK's, so its ramp starts at 2.2 ns.
 test write-deck-setup "a WE setup deck raises WE before CLK's middle" -body {
     set lines [write_deck {WE setup} 3e-10]
@@ -96,7 +112,7 @@ test write-deck-setup "a WE setup deck raises WE before CLK's middle" -body {
 
 # A hold of -0.3 ns lets WE fall with its middle 0.3 ns before CLK's.
 test write-deck-hold-negative "a WE hold deck of a negative hold lowers WE before CLK's middle" -body {
-    lsearch -inline -glob [write_deck {WE hold} -3e-10] "VWE *"
+    lsearch -inline -glob [write_deck {WE hold} 0 -3e-10] "VWE *"
 } -result {VWE WE 0 PWL(0.000000e+00 1.800000e+00 2.200000e-09 1.800000e+00 2.404124e-09 0.000000e+00)}
 
 # ---------------- Verdicts ----------------
@@ -115,24 +131,33 @@ proc write_levels {target high low {changes {}}} {
 }
 
 # The band is 10% of 1.8 V: a 1 from 1.62 V and a 0 up to 0.18 V.
+# write_timing: a timing dict of one offset in s for both directions
+proc write_timing {offset} {
+    dict create rise [list $offset 0] fall [list $offset 0]
+}
+
 test write-verdict-edge "a target at 1.62 V and every other word at 0.18 V pass" -body {
-    write::verdict [write_levels 8 1.62 0.18] {WA hold} 0.0857e-9 1.8 case
-} -result {WA hold 0.0857 ns writes word 8 and leaves every other word}
+    write::verdict [write_levels 8 1.62 0.18] {WA hold} [write_timing 0.0857e-9] 1.8 case
+} -result {WA hold, WA0 rise 0.0857 ns writes word 8 and leaves every other word}
+
+test write-verdict-apart "a lost write of a move apart names each bit at its own offset" -body {
+    write::verdict [write_levels 13 0.0 0.0] {WA hold apart} {rise {0.3205e-9 0} fall {0.0527e-9 0}} 1.8 case
+} -returnCodes error -result {case: WA hold apart, WA0 fall 0.0527 ns, WA1 rise 0.3205 ns, the Liberty's with 20 ps to spare, loses the write of word 13: word 13 at 0.000 V}
 
 test write-verdict-target "a target 1 mV under the band fails" -body {
-    write::verdict [write_levels 3 1.619 0.0] {WE setup} 0.314e-9 1.8 case
-} -returnCodes error -result {case: WE setup 0.3140 ns, the Liberty's with 20 ps to spare, loses the write of word 3: word 3 at 1.619 V}
+    write::verdict [write_levels 3 1.619 0.0] {WE setup} [write_timing 0.314e-9] 1.8 case
+} -returnCodes error -result {case: WE setup, WE rise 0.3140 ns, the Liberty's with 20 ps to spare, loses the write of word 3: word 3 at 1.619 V}
 
 test write-verdict-moved "the word that WA moved to, 1 mV over the band, fails" -body {
-    write::verdict [write_levels 8 1.8 0.0 {9 0.181}] {WA hold} 0.0857e-9 1.8 case
-} -returnCodes error -result {case: WA hold 0.0857 ns, the Liberty's with 20 ps to spare, loses the write of word 8: word 9 at 0.181 V}
+    write::verdict [write_levels 8 1.8 0.0 {9 0.181}] {WA hold} [write_timing 0.0857e-9] 1.8 case
+} -returnCodes error -result {case: WA hold, WA0 rise 0.0857 ns, the Liberty's with 20 ps to spare, loses the write of word 8: word 9 at 0.181 V}
 
 test write-verdict-other "any other word 1 mV over the band fails, each named" -body {
-    write::verdict [write_levels 3 1.8 0.0 {0 0.181 15 0.9}] {WE hold} -0.3794e-9 1.8 case
-} -returnCodes error -result {case: WE hold -0.3794 ns, the Liberty's with 20 ps to spare, loses the write of word 3: word 0 at 0.181 V, word 15 at 0.900 V}
+    write::verdict [write_levels 3 1.8 0.0 {0 0.181 15 0.9}] {WE hold} [write_timing -0.3794e-9] 1.8 case
+} -returnCodes error -result {case: WE hold, WE fall -0.3794 ns, the Liberty's with 20 ps to spare, loses the write of word 3: word 0 at 0.181 V, word 15 at 0.900 V}
 
 test write-verdict-missing "a word that the deck did not print fails" -body {
-    write::verdict [dict remove [write_levels 8 1.8 0.0] "word 12"] {WA hold} 0.0857e-9 1.8 case
+    write::verdict [dict remove [write_levels 8 1.8 0.0] "word 12"] {WA hold} [write_timing 0.0857e-9] 1.8 case
 } -returnCodes error -result {case: no measurement 'word 12'}
 
 # ---------------- Inputs of a run ----------------
@@ -154,12 +179,12 @@ test write-run-no-corner "a Liberty whose name gives no corner fails" -body {
 # ---------------- Committed Liberty ----------------
 
 # The committed macro Liberty at tt and ss on the extracted slice with
-# the macro's loads; six ngspice runs, three at a time.
-test write-committed "each committed corner's WA hold and WE setup and hold write with 20 ps to spare" -body {
+# the macro's loads; eight ngspice runs, four at a time.
+test write-committed "each committed corner's WA hold, WA hold apart and WE setup and hold write with 20 ps to spare" -body {
     write::run [file join $write_root build extracted sumac_lf__rf16x1.spice] \
         [file join $write_root build extracted sumac_lf__rf16x16.spice] [file join $write_scratch committed] \
         [glob [file join $write_root lib sumac_lf__rf16x16__*.lib]]
     llength [glob [file join $write_scratch committed * * run.log]]
-} -result 6
+} -result 8
 
 cleanupTests

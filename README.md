@@ -55,7 +55,8 @@ back and word 15 written with RA at WA. The tests run it as
 `reading-committed`.
 `make write-check` writes a word with WA's hold and WE's setup and hold
 each 20 ps inside those of every committed corner's file, on the slice
-with the macro's loads, and reads every stored word back. The tests run
+with the macro's loads, and reads every stored word back. One of its
+cases moves WA0 and WA1 apart, each at its own edge's hold. The tests run
 it as `write-committed`.
 
 `make lef` and `make lib` copy the LEF and Liberty just built over the
