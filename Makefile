@@ -121,9 +121,9 @@ pulse-check:
 	    $(BUILD)/macro_lib/tt_025C_1v80/sumac_lf__rf16x1.spice $(BUILD)/pulse_check
 
 # the committed macro Liberty's WA hold, with WA0 alone and with WA0
-# and WA1 apart, and WE setup and hold at each corner, each edge 20 ps
-# inside the file's, against decks of the check's own on the slice with
-# the macro's loads
+# and WA1 apart, WA setup with the two apart, and WE setup and hold at
+# each corner, each edge 20 ps inside the file's, against decks of the
+# check's own on the slice with the macro's loads
 write-check: extract macro-netlist
 	tclsh char/write_check.tcl $(BUILD)/extracted/sumac_lf__rf16x1.spice \
 	    $(BUILD)/extracted/sumac_lf__rf16x16.spice $(BUILD)/write_check lib/sumac_lf__rf16x16__*.lib

@@ -7,7 +7,7 @@
 # SLICE and MACRO are the extracted sumac_lf__rf16x1 and
 # sumac_lf__rf16x16, with the row cells' extracted netlists beside
 # SLICE. For each Liberty the check gives the slice the macro's extra
-# loads at the Liberty's corner (char/loads.tcl) and writes four decks
+# loads at the Liberty's corner (char/loads.tcl) and writes five decks
 # of its own, apart from the characteriser's, with PWL sources and one
 # transient each. Each deck writes a 1 over a 0 with each moving input
 # 20 ps inside what the Liberty allows for its own edge, at the slews of
@@ -16,6 +16,8 @@
 #   WA hold        WA0 rises after CLK, taking WA from word 8 to word 9
 #   WA hold apart  WA0 falls and WA1 rises after CLK, taking WA from
 #                  word 13 to word 14
+#   WA setup apart WA0 rises and WA1 falls before CLK, taking WA from
+#                  word 14 to word 13
 #   WE setup       WE rises before CLK, writing word 3
 #   WE hold        WE falls after CLK, writing word 3
 #
@@ -43,13 +45,15 @@ namespace eval write {
     variable slice    sumac_lf__rf16x1
     variable macro    sumac_lf__rf16x16
 
-    # each case: the pin, its timing type, the target and the word that
-    # WA leaves it at
+    # each case: the pin, its timing type, the target and the other
+    # word, which WA leaves for the target in a setup and for which it
+    # leaves the target in a hold
     variable cases {
-        {WA hold}       {pin WA table hold_rising  target 8  last 9}
-        {WA hold apart} {pin WA table hold_rising  target 13 last 14}
-        {WE setup}      {pin WE table setup_rising target 3  last 3}
-        {WE hold}       {pin WE table hold_rising  target 3  last 3}
+        {WA hold}        {pin WA table hold_rising  target 8  other 9}
+        {WA hold apart}  {pin WA table hold_rising  target 13 other 14}
+        {WA setup apart} {pin WA table setup_rising target 13 other 14}
+        {WE setup}       {pin WE table setup_rising target 3  other 3}
+        {WE hold}        {pin WE table hold_rising  target 3  other 3}
     }
 }
 
@@ -57,7 +61,7 @@ namespace eval write {
 
 # moves: the moving inputs of a case, each {input direction}. WE rises
 # into a setup and falls out of a hold, and each WA bit that differs
-# between the target and the last word moves from the one to the other.
+# between the target and the other word moves between them.
 proc write::moves {name} {
     variable cases
     set case [dict get $cases $name]
@@ -69,7 +73,7 @@ proc write::moves {name} {
     set moves {}
     for {set bit 0} {$bit < 4} {incr bit} {
         set level [expr {($target >> $bit) & 1}]
-        if {$level != (($last >> $bit) & 1)} {
+        if {$level != (($other >> $bit) & 1)} {
             lappend moves [list WA$bit [expr {$level == $setup ? "rise" : "fall"}]]
         }
     }

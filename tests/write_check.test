@@ -45,7 +45,7 @@ test write-constraints "each case's moving inputs read their own group and edge,
                 [lindex $move 1]_constraint]
         }
     }
-} -result {{WA hold} {{WA0 rise 0.3410 0.1225 0.2823}} {WA hold apart} {{WA0 fall 0.3420 0.1225 0.2823} {WA1 rise 0.3410 0.1225 0.2823}} {WE setup} {{WE rise 0.3110 0.1225 0.2823}} {WE hold} {{WE fall 0.3220 0.1225 0.2823}}}
+} -result {{WA hold} {{WA0 rise 0.3410 0.1225 0.2823}} {WA hold apart} {{WA0 fall 0.3420 0.1225 0.2823} {WA1 rise 0.3410 0.1225 0.2823}} {WA setup apart} {{WA0 rise 0.3310 0.1225 0.2823} {WA1 fall 0.3320 0.1225 0.2823}} {WE setup} {{WE rise 0.3110 0.1225 0.2823}} {WE hold} {{WE fall 0.3220 0.1225 0.2823}}}
 
 test write-constraint-missing "a pin without a hold group fails" -body {
     write_constraint [write_variant nohold.lib {"hold_rising" "recovery_rising"}] WE hold_rising fall_constraint
@@ -102,6 +102,15 @@ test write-deck-apart "a WA hold apart deck moves each low bit at its own edge's
     {VWA0 WA0 0 PWL(0.000000e+00 1.800000e+00 2.550000e-09 1.800000e+00 2.754124e-09 0.000000e+00)} \
     {VWA1 WA1 0 PWL(0.000000e+00 0.000000e+00 2.800000e-09 0.000000e+00 3.004124e-09 1.800000e+00)} \
     {VWA2 WA2 0 1.8} {VWA3 WA3 0 1.8}] {meas tran word_13 find v(stored_13_0) at=9.204124e-09}]
+
+# Into word 13 from word 14, WA0 rises with its middle 0.3 ns before
+# CLK's, from 2.2 ns, and WA1 falls with its middle 0.05 ns before,
+# from 2.45 ns.
+test write-deck-setup-apart "a WA setup apart deck moves each low bit before CLK at its own edge's offset" -body {
+    lsearch -all -inline -glob [write_deck {WA setup apart} 3e-10 5e-11] "VWA\[01\] *"
+} -result [list \
+    {VWA0 WA0 0 PWL(0.000000e+00 0.000000e+00 2.200000e-09 0.000000e+00 2.404124e-09 1.800000e+00)} \
+    {VWA1 WA1 0 PWL(0.000000e+00 1.800000e+00 2.450000e-09 1.800000e+00 2.654124e-09 0.000000e+00)}]
 
 # WE's middle is 0.3 ns before CLK's, so its ramp starts at 2.2 ns.
 test write-deck-setup "a WE setup deck raises WE before CLK's middle" -body {
@@ -179,12 +188,12 @@ test write-run-no-corner "a Liberty whose name gives no corner fails" -body {
 # ---------------- Committed Liberty ----------------
 
 # The committed macro Liberty at tt and ss on the extracted slice with
-# the macro's loads; eight ngspice runs, four at a time.
-test write-committed "each committed corner's WA hold, WA hold apart and WE setup and hold write with 20 ps to spare" -body {
+# the macro's loads; ten ngspice runs, four at a time.
+test write-committed "each committed corner's WA hold, WA setup and hold apart and WE setup and hold write with 20 ps to spare" -body {
     write::run [file join $write_root build extracted sumac_lf__rf16x1.spice] \
         [file join $write_root build extracted sumac_lf__rf16x16.spice] [file join $write_scratch committed] \
         [glob [file join $write_root lib sumac_lf__rf16x16__*.lib]]
     llength [glob [file join $write_scratch committed * * run.log]]
-} -result 8
+} -result 10
 
 cleanupTests

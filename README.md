@@ -55,9 +55,9 @@ back and word 15 written with RA at WA. The tests run it as
 `reading-committed`.
 `make write-check` writes a word with WA's hold and WE's setup and hold
 each 20 ps inside those of every committed corner's file, on the slice
-with the macro's loads, and reads every stored word back. One of its
-cases moves WA0 and WA1 apart, each at its own edge's hold. The tests run
-it as `write-committed`.
+with the macro's loads, and reads every stored word back. Two more cases
+move WA0 and WA1 apart, each bit at its own edge's setup or hold. The
+tests run it as `write-committed`.
 
 `make lef` and `make lib` copy the LEF and Liberty just built over the
 committed files in `lef/`, `lib/` and `lib/counterparts/`. The last holds
