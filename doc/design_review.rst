@@ -51,7 +51,11 @@ built yet names the issue that builds it and has a ``plan:review:N`` row in
        macro's bench and the KLU solver, ``signoff run signoff/macro.toml``
        at commit 8ef7931 took 27.6 minutes, with macro_readback 24.5
        minutes and the ff slice run 20.5 minutes of ngspice, still over
-       the 25 minutes of stage 4. The row ``plan:review:2`` stays open.
+       the 25 minutes of stage 4. At commit e322c03 ``.ci/run`` took 16.8
+       minutes on eight cores, the macro's sign-off 13.9 of them. At
+       commit 6a46c86 it took 43.1 minutes on two cores (taskset, with
+       the other six running ngspice), the macro's sign-off 23.8 minutes
+       beside the cells' stages and the tests 12.0 minutes after them.
    * - 3
      - One gated clock for 16 word gates and 16 drivers costs about 2.3 pJ
        a write.
@@ -466,3 +470,9 @@ macro's Liberty, with the fix and the test that covers each.
      - RA walked through every word and back, and CLK to RD taken on the
        full macro.
      - ``reading-committed`` in ``tests/read_check.test``.
+   * - 3
+     - A write was lost at ss with WA0 and WA1 moving apart, each 20 ps
+       past its own edge's hold.
+     - Moves apart searched in every group, both WA edges given the
+       worst case.
+     - ``write-committed`` in ``tests/write_check.test``.

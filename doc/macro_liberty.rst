@@ -134,12 +134,11 @@ the cycle and back.
 CLK to RD comes from the full macro, one deck for each slew and for each
 of words 0, 5, 10 and 15, one in each group. Each deck writes all 1 over
 all 0 for the rising table and then all 0 for the falling one, with RA
-equal to WA and the write drivers starting at 0. The words of a group
-differ only in their write enable, which has settled before CLK rises.
-RD bit b carries load point (b + k) mod n, counted from 0, where n is the
-number of loads and k the word's place in that list, so that each deck
-holds every load and each load is taken on other bits in each deck. Each table entry is the worst of the
-words and of the bits that carried its load.
+equal to WA and the write drivers starting at 0. RD bit b carries load
+point (b + k) mod n, counted from 0, where n is the number of loads and
+k the word's place in that list, so that each deck holds every load and
+each load is taken on other bits in each deck. Each table entry is the
+worst of the words and of the bits that carried its load.
 
 Setup and hold are searched at a slew of 0.122 ns on CLK and the pin,
 by bisection from a passing offset of 1.5 ns to a failing one of -1.0 ns
@@ -155,7 +154,13 @@ of the slice's bit starts in the same way from the opposite of the
 target's final value. A write whose driver is not clocked then leaves
 the target wrong, and so does a word that opens when it should not.
 The cases are listed below, and each pin's constraint is the worst of
-its cases.
+its cases. A timing tool checks each WA bit against the constraint of
+its own edge, so both edges of WA take the worst of all its cases.
+With the moves of each bit alone, a move apart searched with both bits
+at one offset then bounds every pair of edges that each keep that
+constraint. An edge of either bit further from CLK only moves each
+decode's change further from it, and the word that the address passes
+between the two edges is reached as in a move of one bit alone.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +179,10 @@ its cases.
      - WA0, WA1 and both together moving between a target and the word
        that differs from it in those bits alone, from a word of each
        group, and WA2 and WA3 from words of two groups each way, so that
-       every group is a target of each bit; a 1 is written over a 0
+       every group is a target of each bit. WA0 and WA1 also move apart,
+       one rising and the other falling at the same offset, between the
+       second and third words of every group in both directions. A 1 is
+       written over a 0.
 
 Pin capacitance is the charge into the pin over one swing, the larger of
 the two edges and the worst bit of a bus, with CLK taken in a write
@@ -258,16 +266,17 @@ there.
 ----------
 
 The figures of the committed corners are listed below. Both files come
-from the sources at commit 89741bf, each from a run of ``make
-macro-lib`` at its corner beside the other. The run at tt took 5730 s
-and the run at ss 5591 s, each with at most four ngspice runs at a time.
+from the sources at commit ce0e256, each from a run of ``make
+macro-lib`` at its corner beside the other. The run at tt took 4319 s
+and the run at ss 4082 s, each with at most four ngspice runs at a time.
 No run at ff_n40C_1v95 was made on these sources, and no file of it is
 committed. The delays are the worst of the rising and falling tables at
 an input slew of 0.122 ns and 10 fF on RD, interpolated in the tables,
 and each setup and hold is the worse of its rising and falling
 constraint. Every slice deck solved its operating points without gmin
 stepping, so every latch kept its nodeset. Every deck of the full macro
-stepped gmin, through which its initial conditions hold.
+stepped gmin, through which its initial conditions hold, but the five
+write-through decks of word 0 at ss, which solved without it.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +292,8 @@ stepped gmin, through which its initial conditions hold.
      - 2.342
      - 3.979
    * - WA setup (ns)
-     - 0.560
-     - 1.136
+     - 0.602
+     - 1.211
    * - WA hold (ns)
      - 0.199
      - 0.300
@@ -334,21 +343,25 @@ stepped gmin, through which its initial conditions hold.
      - 3.50
      - 4.51
 
-The worst WA hold is that of WA0 and WA1 rising together from word 12
-at both corners, and the worst WE setup that of WE rising into word 3,
+The worst WA setup is that of WA0 falling and WA1 rising into word 2,
+and the worst WA hold that of WA0 and WA1 rising together from word 12,
+at both corners. Of the moves apart, the slowest hold is that of WA0
+falling and WA1 rising from word 13, 0.130 ns at tt and 0.208 ns at ss.
+The worst WE setup is that of WE rising into word 3,
 whose group enable is the kit's and4bb_1. The worst high pulse is that
 of word 15 written with a 1 at both corners, and the worst low pulse
 that of WA2 rising at tt and WA0 falling at ss. The least of the cases
 is 0.763 ns high and 0.280 ns low at tt, and 1.441 ns high and 0.402 ns
 low at ss.
 
-``make read-check`` on this run's tt file, and the same check run once
-on its ss file, gave the delays below on the full macro at 0.122 ns and
-10 fF, each the worst over the moves and bits with the amount by which
-it exceeds the Liberty's table. The slowest bit is RD13 in each arc and
-edge but CLK to RD rising, where it is RD3, and the slowest moves are
-word 3 to word 2 rising and word 7 to word 6 falling. All eight lie
-within the 5% that the check allows.
+``make read-check`` on the tt file made at commit 89741bf, whose RD
+tables this run's files repeat to the last digit, and the same check run
+once on its ss file, gave the delays below on the full macro at 0.122 ns
+and 10 fF, each the worst over the moves and bits with the amount by
+which it exceeds the Liberty's table. The slowest bit is RD13 in each
+arc and edge but CLK to RD rising, where it is RD3, and the slowest
+moves are word 3 to word 2 rising and word 7 to word 6 falling. All
+eight lie within the 5% that the check allows.
 
 .. list-table::
    :header-rows: 1
@@ -372,8 +385,11 @@ within the 5% that the check allows.
 
 ``make write-check`` on this run's files writes a word with WA's hold
 and WE's setup and hold each 20 ps inside those of each file, on the
-slice with the macro's loads. At both corners the target is written and
-every other word keeps its value. ``make pulse-check`` set the widths of
+slice with the macro's loads. Two more cases move WA0 and WA1 apart,
+from word 13 to word 14 after CLK at each bit's own hold and from word
+14 to word 13 before CLK at each bit's own setup, both with 20 ps to
+spare. At both corners the target is written and every other word keeps
+its value in all five cases. ``make pulse-check`` set the widths of
 this run's tt file against decks of its own, with PWL sources and the
 storage nodes read. A high pulse 2% over the file's writes a 1 into word
 15 and leaves word 14, and one 30% short leaves word 15 unwritten. A low
@@ -398,19 +414,31 @@ specification's 10 ns clock at a 50% duty cycle.
 WD is measured on the slice's one bit into word 15, and the other
 fifteen bits of the macro are taken to be alike. WE is searched into one
 word of each group. WA0 and WA1 each move from a word whose other low
-bit is 0, and together from words whose low bits are equal, so a move
-with the other low bit at 1, such as word 2 to word 3, and a move of the
-two bits apart, such as word 1 to word 2, are not searched. WA2 and WA3
-move from the first word of a group only. RA to RD is measured on the
-slice's one bit, and CLK to RD into one word of each group, where each
-load point falls on 12 or 13 of the 16 bits. At the read check's one
-point both lie under the full macro's slowest bit, by the amounts of
-section 7. The high pulse is searched on one word of each group, and the
-low pulse on words one WA bit away from word 0. The delay tables have 5
-points a side, not the characteriser's 7. Setup, hold and the pulse
-widths hold one point, at one slew of CLK and the pin. RD carries no
-capacitance attribute. Leakage is given for one state, the inputs and
-contents where the energy run starts.
+bit is 0, together from words whose low bits are equal, and apart
+between the second and third words of a group, so a move with the other
+low bit at 1, such as word 2 to word 3, is not searched. WA2 and WA3
+move from the first word of a group only, and no move of a low bit
+together with WA2 or WA3 is searched. Giving both edges of WA the worst
+of its cases makes the falling hold 0.171 ns longer at tt and 0.267 ns
+longer at ss than the worst case in which every moving bit falls. The
+high pulse is searched on one word of each group, and the low pulse on
+words one WA bit away from word 0. Setup, hold and the pulse widths hold
+one point, at one slew of CLK and the pin.
+
+RA to RD is measured on the slice's one bit, and CLK to RD into one word
+of each group, where each load point falls on 12 or 13 of the 16 bits.
+At the read check's one point both lie under the full macro's slowest
+bit, by the amounts of section 7. A run of the slice with the macro's
+loads outside the repository, on the sources at commit e322c03 at tt
+with 0.122 ns and 10 fF, wrote a 0 over a 1 into each word. The first
+word of each group wrote through slowest, word 12 in 2.273 ns against
+2.264 ns in word 15, and the spread within each other group was smaller.
+Words 5, 10 and 15, which the table takes, were up to 0.4% faster than
+their groups' first words there.
+
+The delay tables have 5 points a side, not the characteriser's 7. RD
+carries no capacitance attribute. Leakage is given for one state, the
+inputs and contents where the energy run starts.
 
 The order of the slice's unlabelled write clocks rests on the names that
 ``signoff extract`` gives them. If it named them otherwise, the run would

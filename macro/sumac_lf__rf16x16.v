@@ -38,7 +38,7 @@ module sumac_lf__rf16x16 (
         (posedge CLK *> (RD : WD)) = (1.9678, 2.3174);  // cell_rise, cell_fall at 0.122475, 0.0063246
         // Limits, each at its table's middle grid point
         $setuphold(posedge CLK, WE, 0.3709, -0.0662);   // setup rise_constraint at 0.122475, 0.122475, hold fall_constraint at 0.122475, 0.122475
-        $setuphold(posedge CLK, WA, 0.5601, 0.1987);    // setup rise_constraint at 0.122475, 0.122475, hold rise_constraint at 0.122475, 0.122475
+        $setuphold(posedge CLK, WA, 0.6016, 0.1987);    // setup rise_constraint at 0.122475, 0.122475, hold rise_constraint at 0.122475, 0.122475
         $setuphold(posedge CLK, WD, 0.0474, 0.0144);    // setup rise_constraint at 0.122475, 0.122475, hold rise_constraint at 0.122475, 0.122475
         $width(posedge CLK, 0.9184);                    // rise_constraint at 0.122475
         $width(negedge CLK, 0.3551);                    // fall_constraint at 0.122475
