@@ -117,6 +117,28 @@ proc write::constraint {library pin type edge} {
     lmap key {value x y} {expr {[dict get $centre $key] * $unit}}
 }
 
+# timing: the {offset ramp} in s of each moving direction of a case,
+# each edge's constraint and margin, and CLK's ramp, as {timing ramp};
+# CLK must take one slew in every edge's table
+proc write::timing {library name} {
+    variable cases
+    variable margin
+    set fields [dict get $cases $name]
+    set timing [dict create]
+    set clock_slews {}
+    foreach move [moves $name] {
+        set direction [lindex $move 1]
+        lassign [constraint $library [dict get $fields pin] [dict get $fields table] ${direction}_constraint] \
+            value clock_slew pin_slew
+        dict set timing $direction [list [expr {$value + $margin}] [expr {$pin_slew / 0.6}]]
+        lappend clock_slews $clock_slew
+    }
+    if {[llength [lsort -unique -real $clock_slews]] != 1} {
+        error "[liberty::where $library]: the edges of case '$name' take CLK at slews [join $clock_slews { and }] s"
+    }
+    list $timing [expr {[lindex $clock_slews 0] / 0.6}]
+}
+
 # ---------------- Decks ----------------
 
 # deck: the text of one case's deck. timing holds {offset ramp} of each
@@ -202,7 +224,6 @@ proc write::verdict {results name timing vdd context} {
 # error that holds every failing case
 proc write::run {slice_path macro_path work paths} {
     variable cases
-    variable margin
     variable jobs
     variable slice
     variable macro
@@ -229,23 +250,11 @@ proc write::run {slice_path macro_path work paths} {
         set channel [open $netlist w]
         puts $channel [loads::flatten $slice_path $slice $names [loads::corner_loads $sources $cell_library]]
         close $channel
-        dict for {case fields} $cases {
-            set timing [dict create]
-            set clock_slews {}
-            foreach move [moves $case] {
-                set direction [lindex $move 1]
-                lassign [constraint $library [dict get $fields pin] [dict get $fields table] ${direction}_constraint] \
-                    value clock_slew pin_slew
-                dict set timing $direction [list [expr {$value + $margin}] [expr {$pin_slew / 0.6}]]
-                lappend clock_slews $clock_slew
-            }
-            if {[llength [lsort -unique -real $clock_slews]] != 1} {
-                error "$path: the edges of case '$case' take CLK at slews [join $clock_slews { and }] s"
-            }
+        foreach case [dict keys $cases] {
+            lassign [timing $library $case] timing clock_ramp
             set folder [file join $work $name [string map {" " _} $case]]
             pool::folder $folder [deck "$case, [described $case $timing], from $path,\
-                written by char/write_check.tcl" $models $netlist $corner $case $timing \
-                [expr {[lindex $clock_slews 0] / 0.6}]]
+                written by char/write_check.tcl" $models $netlist $corner $case $timing $clock_ramp]
             lappend folders $folder
             lappend decks $folder $name $case $timing [dict get $corner vdd]
         }

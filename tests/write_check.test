@@ -47,6 +47,21 @@ test write-constraints "each case's moving inputs read their own group and edge,
     }
 } -result {{WA hold} {{WA0 rise 0.3410 0.1225 0.2823}} {WA hold apart} {{WA0 fall 0.3420 0.1225 0.2823} {WA1 rise 0.3410 0.1225 0.2823}} {WA setup apart} {{WA0 rise 0.3310 0.1225 0.2823} {WA1 fall 0.3320 0.1225 0.2823}} {WE setup} {{WE rise 0.3110 0.1225 0.2823}} {WE hold} {{WE fall 0.3220 0.1225 0.2823}}}
 
+# Each edge's constraint plus 20 ps, and the pin's and CLK's slews over
+# 0.6 as ramps.
+test write-timing "a move apart takes each direction's constraint and margin, with CLK's ramp" -body {
+    lassign [write::timing [liberty::read $write_case_lib] {WA hold apart}] timing ramp
+    list [dict map {direction pair} $timing {lmap value $pair {format %.4f [expr {$value * 1e9}]}}] \
+        [format %.4f [expr {$ramp * 1e9}]]
+} -result {{fall {0.3620 0.4705} rise {0.3610 0.4705}} 0.2041}
+
+test write-timing-slews "edges whose tables take CLK at unequal slews fail" -body {
+    write::timing [liberty::read [write_variant slews.lib [list \
+        "index_1 (\"0.1224745\");\n                    index_2 (\"0.2823108\");\n                    values (\"0.3420000\");" \
+        "index_1 (\"0.2823108\");\n                    index_2 (\"0.2823108\");\n                    values (\"0.3420000\");"]]] \
+        {WA hold apart}
+} -returnCodes error -match glob -result {library (sumac_lf__rf16x16__case_write) at *slews.lib:*: the edges of case 'WA hold apart' take CLK at slews 2.823108e-10 and 1.224745e-10 s}
+
 test write-constraint-missing "a pin without a hold group fails" -body {
     write_constraint [write_variant nohold.lib {"hold_rising" "recovery_rising"}] WE hold_rising fall_constraint
 } -returnCodes error -match glob -result {pin (WE) at *nohold.lib:* has 0 hold_rising groups against CLK, not one}
